@@ -1,0 +1,159 @@
+# ------------------------------------------------------------------
+# make_cases.tcl    Writes the synthetic sweep files of this folder
+# ------------------------------------------------------------------
+
+cd [file dirname [file normalize [info script]]]
+
+# Currents in uA, IREF 10 uA unless given
+proc ideal {range} {
+    set unit [expr {$range eq "low" ? 1.0 : 4.0}]
+    set currents {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend currents [expr {$unit * $code}]
+    }
+    return $currents
+}
+
+# Step errors of +a at code 20, -a/2 at 45 and 46, -a/3 at 50, +a/3 at 55
+proc pattern {range a} {
+    set unit   [expr {$range eq "low" ? 1.0 : 4.0}]
+    set offset 0.0
+    set currents {}
+    for {set code 0} {$code < 64} {incr code} {
+        switch $code {
+            20      { set offset [expr {$offset + $a}] }
+            45 - 46 { set offset [expr {$offset - $a / 2.0}] }
+            50      { set offset [expr {$offset - $a / 3.0}] }
+            55      { set offset [expr {$offset + $a / 3.0}] }
+        }
+        lappend currents [expr {$unit * ($code + $offset)}]
+    }
+    return $currents
+}
+
+proc sweep_lines {range currents {references {}}} {
+    set lines {}
+    set code 0
+    foreach current $currents {
+        set reference [expr {[llength $references] ? [lindex $references $code] : 10.0}]
+        lappend lines [format "%s %d %.10g %.10g" $range $code \
+            [expr {$current * 1e-6}] [expr {$reference * 1e-6}]]
+        incr code
+    }
+    return $lines
+}
+
+proc write_case {name description lines} {
+    set rule "# [string repeat - 66]"
+    set channel [open $name.txt w]
+    puts $channel $rule
+    puts $channel "# $name.txt    $description"
+    puts $channel $rule
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# ------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------
+
+set low  [sweep_lines low [ideal low]]
+set high [sweep_lines high [ideal high]]
+write_case ideal "Ideal staircase, 1 uA and 4 uA per code" [concat $low $high]
+
+set step {}
+for {set code 0} {$code < 64} {incr code} {
+    lappend step [expr {$code < 32 ? $code : $code + 0.3}]
+}
+set step_lines [concat [sweep_lines low $step] $high]
+write_case dnl_step "Low range, code 32 step of 1.3 LSB" $step_lines
+
+write_case worst_positive "Worst step wide, low +0.6, high +0.3 LSB" \
+    [concat [sweep_lines low [pattern low 0.6]] [sweep_lines high [pattern high 0.3]]]
+write_case worst_negative "Worst step narrow, low -0.3, high -0.45 LSB" \
+    [concat [sweep_lines low [pattern low -0.3]] [sweep_lines high [pattern high -0.45]]]
+
+set low_full {}
+set high_full {}
+set low_reference {}
+set high_reference {}
+for {set code 0} {$code < 64} {incr code} {
+    lappend low_full       [expr {1.26 + $code}]
+    lappend high_full      [expr {4.137 * $code}]
+    lappend low_reference  [expr {$code == 63 ? 10.0 : 9.9}]
+    lappend high_reference [expr {$code == 63 ? 10.5 : 9.9}]
+}
+write_case full_scale "Full scale +2.0 % low, -1.5 % high" \
+    [concat [sweep_lines low $low_full $low_reference] [sweep_lines high $high_full $high_reference]]
+
+set low_bow {}
+set high_bow {}
+for {set code 0} {$code < 64} {incr code} {
+    lappend low_bow  [expr {$code + 0.001 * $code * (63 - $code)}]
+    lappend high_bow [expr {4.0 * ($code - 0.0005 * $code * (63 - $code))}]
+}
+write_case bow "Bowed staircases, low up and high down" \
+    [concat [sweep_lines low $low_bow] [sweep_lines high $high_bow]]
+
+# Fixed seed, so the file is the same on every run
+expr {srand(7)}
+set shuffled $step_lines
+for {set index [expr {[llength $shuffled] - 1}]} {$index > 0} {incr index -1} {
+    set other [expr {int(rand() * ($index + 1))}]
+    set line  [lindex $shuffled $index]
+    lset shuffled $index [lindex $shuffled $other]
+    lset shuffled $other $line
+}
+set lines {}
+set count 0
+foreach line $shuffled {
+    incr count
+    if {$count % 17 == 0} {
+        lappend lines ""
+    }
+    if {$count % 29 == 0} {
+        lappend lines "# sweep point $count"
+    }
+    if {$count % 5 == 0} {
+        set line "  [string map {" " "\t"} $line]  "
+    }
+    lappend lines $line
+}
+write_case shuffled "Code 32 step case in shuffled order" $lines
+
+# ------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------
+
+proc edited {index line} {
+    set lines [concat $::low $::high]
+    lset lines $index $line
+    return $lines
+}
+
+write_case truncated "Sweep cut after high range code 39" [concat $low [lrange $high 0 39]]
+write_case missing_range "Low range only, high range absent" $low
+write_case garbled_current "High range code 50 current is nan" \
+    [edited 114 "high 50 nan 1e-05"]
+write_case garbled_fields "Low range code 17 lacks its IREF field" \
+    [edited 17 "low 17 1.7e-05"]
+write_case unknown_range "Range word mid on one line" \
+    [edited 72 [string map {high mid} [lindex $high 8]]]
+write_case code_out_of_range "Low range code 64 in place of 63" \
+    [edited 63 [string map {"low 63 " "low 64 "} [lindex $low 63]]]
+write_case code_not_integer "Low range code written as 17.5" \
+    [edited 17 [string map {"low 17 " "low 17.5 "} [lindex $low 17]]]
+write_case duplicate_code "Low range code 17 twice, code 18 absent" \
+    [edited 18 [string map {"low 18 " "low 17 "} [lindex $low 18]]]
+write_case iref_zero "Low range IREF zero at code 63" \
+    [edited 63 "low 63 6.3e-05 0"]
+
+set reversed {}
+foreach current [ideal high] {
+    lappend reversed [expr {-$current}]
+}
+write_case reversed_sign "High range currents with reversed sign" [concat $low [sweep_lines high $reversed]]
+
+set lines [concat $low $high]
+write_case joined_lines "Low range codes 17 and 18 on one line" \
+    [lreplace $lines 17 18 "[lindex $lines 17] [lindex $lines 18]"]

@@ -1,0 +1,215 @@
+# ------------------------------------------------------------------
+# run_tests.tcl    Known-answer tests of the DNL and INL extraction
+# ------------------------------------------------------------------
+
+cd [file dirname [file dirname [file normalize [info script]]]]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    dnl_inl_tests_[pid]]
+file mkdir $scratch
+
+set passed 0
+set failed 0
+
+# Figure tolerance, relative, with a floor for figures of zero
+set relative 1e-6
+set floor    1e-9
+
+# ------------------------------------------------------------------
+# Running and judging
+# ------------------------------------------------------------------
+
+proc case {name} {
+    return tests/cases/$name.txt
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc run_tool {arguments} {
+    set stdout [file join $::scratch stdout]
+    set stderr [file join $::scratch stderr]
+    if {[catch {exec tclsh tools/dnl_inl.tcl {*}$arguments > $stdout 2> $stderr} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return [dict create status "not run" stdout "" stderr $message]
+        }
+        set status [lindex $code 2]
+    } else {
+        set status 0
+    }
+    dict create status $status stdout [read_text $stdout] stderr [read_text $stderr]
+}
+
+proc report {name problem} {
+    if {$problem eq ""} {
+        puts "ok $name"
+        incr ::passed
+    } else {
+        puts "FAIL $name: $problem"
+        incr ::failed
+    }
+}
+
+proc figure_problem {run expected} {
+    set stderr [string trim [dict get $run stderr]]
+    if {[dict get $run status] != 0} {
+        return "exit status [dict get $run status] ($stderr)"
+    }
+    if {$stderr ne ""} {
+        return "unexpected stderr ($stderr)"
+    }
+
+    set lines [split [string trim [dict get $run stdout]] \n]
+    set figures [dict create]
+    foreach line $lines {
+        if {![regexp {^(\w+) = (\S+)$} $line -> figure value] || ![string is double -strict $value]} {
+            return "unreadable line \"$line\""
+        }
+        dict set figures $figure $value
+    }
+    if {[llength $lines] != [dict size $expected]
+            || [lsort [dict keys $figures]] ne [lsort [dict keys $expected]]} {
+        return "printed [join $lines {, }], expected [join [dict keys $expected] {, }]"
+    }
+
+    dict for {figure value} $expected {
+        set printed [dict get $figures $figure]
+        if {abs($printed - $value) > $::relative * abs($value) + $::floor} {
+            return "$figure = $printed, expected $value"
+        }
+    }
+    return ""
+}
+
+# The message must be one line on stderr, matching a glob pattern
+proc failure_problem {run pattern} {
+    set stderr [string trim [dict get $run stderr]]
+    if {[dict get $run status] != 1} {
+        return "exit status [dict get $run status], expected 1 ($stderr)"
+    }
+    if {[string first = [dict get $run stdout]] >= 0} {
+        return "figure printed on failure"
+    }
+    if {[string first \n $stderr] >= 0 || ![string match $pattern $stderr]} {
+        return "message \"$stderr\" does not match \"$pattern\""
+    }
+    return ""
+}
+
+proc check_figures {name arguments expected} {
+    report $name [figure_problem [run_tool $arguments] $expected]
+}
+
+proc check_failure {name arguments pattern} {
+    report $name [failure_problem [run_tool $arguments] $pattern]
+}
+
+# ------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------
+
+set ideal {
+    dnl_low_lsb     0
+    dnl_high_lsb    0
+    inl_low_lsb     0
+    inl_high_lsb    0
+    fs_low_err_pct  0
+    fs_high_err_pct 0
+    range_ratio     4
+}
+check_figures ideal           [list [case ideal]] $ideal
+check_figures ideal_linearity [list --figures linearity [case ideal]] $ideal
+
+# Low range, 1.3 uA step into code 32, so the endpoint LSB is 63.3/63 uA
+# and INL peaks with opposite signs at codes 31 and 32
+set lsb [expr {63.3 / 63}]
+set step [dict merge $ideal [dict create \
+    dnl_low_lsb    [expr {1.3 / $lsb - 1}] \
+    inl_low_lsb    [expr {32.3 / $lsb - 32}] \
+    fs_low_err_pct [expr {100 * (63.3 / 63 - 1)}] \
+    range_ratio    [expr {252 / 63.3}]]]
+check_figures dnl_step [list [case dnl_step]] $step
+check_figures shuffled [list [case shuffled]] $step
+
+# Step errors of +a at code 20, -a/2 at 45 and 46, -a/3 at 50 and +a/3
+# at 55, so DNL is worst at +a against -a/2 and INL at +a against -a/3
+check_figures worst_positive [list [case worst_positive]] [dict merge $ideal {
+    dnl_low_lsb  0.6
+    dnl_high_lsb 0.3
+    inl_low_lsb  0.6
+    inl_high_lsb 0.3
+}]
+check_figures worst_negative [list [case worst_negative]] [dict merge $ideal {
+    dnl_low_lsb  0.3
+    dnl_high_lsb 0.45
+    inl_low_lsb  0.3
+    inl_high_lsb 0.45
+}]
+
+# Low 1.26 uA + k x 1 uA against IREF 10 uA, high k x 4.137 uA against
+# IREF 10.5 uA; IREF reads 9.9 uA on every other line
+check_figures full_scale [list [case full_scale]] [dict merge $ideal [dict create \
+    fs_low_err_pct  2.0 \
+    fs_high_err_pct -1.5 \
+    range_ratio     [expr {(4.137 * 63) / (1.26 + 63)}]]]
+
+# Low k + 0.001 k (63 - k) LSB, high k - 0.0005 k (63 - k) LSB
+check_figures bow [list [case bow]] [dict merge $ideal [dict create \
+    dnl_low_lsb  [expr {0.001 * 62}] \
+    dnl_high_lsb [expr {0.0005 * 62}] \
+    inl_low_lsb  [expr {0.001 * 31 * 32}] \
+    inl_high_lsb [expr {0.0005 * 31 * 32}]]]
+
+check_figures function_low_worst  [list --figures function [case worst_positive]] {worst_error_lsb 0.6}
+check_figures function_high_worst [list --figures function [case worst_negative]] {worst_error_lsb 0.45}
+check_figures function_step       [list --figures function [case dnl_step]] \
+    [dict create worst_error_lsb [dict get $step inl_low_lsb]]
+
+file copy -force [case dnl_step] [file join $scratch sweep.txt]
+set env(SIGNOFF_DIR) $scratch
+check_figures default_file {} $step
+
+# ------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------
+
+check_failure truncated [list [case truncated]] \
+    "dnl_inl: [case truncated]: range high has 40 of 64 codes, missing 40..63"
+check_failure truncated_function [list --figures function [case truncated]] \
+    "dnl_inl: [case truncated]: range high has 40 of 64 codes, missing 40..63"
+check_failure missing_range [list [case missing_range]] \
+    "dnl_inl: [case missing_range]: range high *missing"
+check_failure garbled_current [list [case garbled_current]] \
+    "dnl_inl: [case garbled_current]: line 118: *current*nan*"
+check_failure garbled_fields [list [case garbled_fields]] \
+    "dnl_inl: [case garbled_fields]: line 21: *4 fields*3*"
+check_failure joined_lines [list [case joined_lines]] \
+    "dnl_inl: [case joined_lines]: line 21: *4 fields*8*"
+check_failure unknown_range [list [case unknown_range]] \
+    "dnl_inl: [case unknown_range]: line 76: *range*mid*"
+check_failure code_out_of_range [list [case code_out_of_range]] \
+    "dnl_inl: [case code_out_of_range]: line 67: *code*64*"
+check_failure code_not_integer [list [case code_not_integer]] \
+    "dnl_inl: [case code_not_integer]: line 21: *code*17.5*"
+check_failure duplicate_code [list [case duplicate_code]] \
+    "dnl_inl: [case duplicate_code]: line 22: code 17 of range low*twice*"
+check_failure reversed_sign [list [case reversed_sign]] \
+    "dnl_inl: [case reversed_sign]: range high *endpoint step*"
+check_failure iref_zero [list [case iref_zero]] \
+    "dnl_inl: [case iref_zero]: range low *IREF*"
+check_failure missing_file [list [case absent]] \
+    "dnl_inl: [case absent]: *"
+check_failure unknown_figure_set [list --figures spectrum [case ideal]] \
+    "dnl_inl: *spectrum*"
+
+unset env(SIGNOFF_DIR)
+check_failure no_signoff_dir {} "dnl_inl: *SIGNOFF_DIR*"
+
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

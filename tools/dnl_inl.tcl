@@ -1,0 +1,204 @@
+# ------------------------------------------------------------------
+# dnl_inl.tcl    DNL, INL and full-scale extraction of a code sweep
+# ------------------------------------------------------------------
+
+set usage "usage: tclsh dnl_inl.tcl ?--figures linearity|function? ?FILE?"
+
+set last_code 63
+set ranges    {low high}
+
+# Full-scale current over IREF
+set full_scale_ratio {low 6.3 high 25.2}
+
+# Decimal only, so that NaN, Inf and hexadecimal are refused
+set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+proc fail {message} {
+    puts stderr "dnl_inl: $message"
+    exit 1
+}
+
+# ------------------------------------------------------------------
+# Sweep file
+# ------------------------------------------------------------------
+
+proc read_sweep {path} {
+    if {[file isdirectory $path]} {
+        fail "$path: is a directory"
+    }
+    if {[catch {open $path r} channel options]} {
+        fail "$path: cannot open ([lindex [dict get $options -errorcode] end])"
+    }
+    set sweep  [dict create]
+    set number 0
+    while {[gets $channel line] >= 0} {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set where  "$path: line $number"
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4} {
+            fail "$where: expected 4 fields, found [llength $fields]"
+        }
+        lassign $fields range code output reference
+
+        if {$range ni $::ranges} {
+            fail "$where: unknown range \"$range\""
+        }
+        if {![regexp {^0*[0-9]{1,2}$} $code] || [scan $code %d] > $::last_code} {
+            fail "$where: code \"$code\" is not an integer from 0 to $::last_code"
+        }
+        set code [scan $code %d]
+        foreach {name value} [list output $output reference $reference] {
+            if {![regexp $::number_pattern $value]} {
+                fail "$where: $name current \"$value\" is not a number"
+            }
+        }
+        if {[dict exists $sweep $range $code]} {
+            set first [dict get $sweep $range $code line]
+            fail "$where: code $code of range $range appears twice (first on line $first)"
+        }
+
+        # scan reads 010 as decimal where expr would read octal
+        dict set sweep $range $code [dict create \
+            current   [scan $output %g] \
+            reference [scan $reference %g] \
+            line      $number]
+    }
+    close $channel
+    return $sweep
+}
+
+proc spans {codes} {
+    set spans {}
+    set start [lindex $codes 0]
+    set end   $start
+    foreach code [lrange $codes 1 end] {
+        if {$code != $end + 1} {
+            lappend spans [span $start $end]
+            set start $code
+        }
+        set end $code
+    }
+    lappend spans [span $start $end]
+    return [join $spans ", "]
+}
+
+proc span {start end} {
+    expr {$start == $end ? $start : "$start..$end"}
+}
+
+proc range_currents {path sweep range} {
+    if {![dict exists $sweep $range]} {
+        fail "$path: range $range is missing"
+    }
+    set missing {}
+    set currents {}
+    for {set code 0} {$code <= $::last_code} {incr code} {
+        if {[dict exists $sweep $range $code]} {
+            lappend currents [dict get $sweep $range $code current]
+        } else {
+            lappend missing $code
+        }
+    }
+    if {[llength $missing] > 0} {
+        set total [expr {$::last_code + 1}]
+        set found [expr {$total - [llength $missing]}]
+        fail "$path: range $range has $found of $total codes, missing [spans $missing]"
+    }
+    return $currents
+}
+
+# ------------------------------------------------------------------
+# Figures of one range
+# ------------------------------------------------------------------
+
+proc range_figures {path sweep range} {
+    set currents [range_currents $path $sweep $range]
+    set zero      [lindex $currents 0]
+    set full      [lindex $currents end]
+    set reference [dict get $sweep $range $::last_code reference]
+    if {$full <= $zero} {
+        fail [format "%s: range %s has no positive endpoint step (I(0) = %g A, I(%d) = %g A)" \
+            $path $range $zero $::last_code $full]
+    }
+    if {$reference <= 0} {
+        fail [format "%s: range %s has no positive IREF at code %d (%g A)" \
+            $path $range $::last_code $reference]
+    }
+
+    # Endpoint LSB
+    set lsb [expr {($full - $zero) / $::last_code}]
+    set dnl 0.0
+    set inl 0.0
+    for {set code 1} {$code <= $::last_code} {incr code} {
+        set current  [lindex $currents $code]
+        set previous [lindex $currents $code-1]
+        set dnl [expr {max($dnl, abs(($current - $previous) / $lsb - 1))}]
+        set inl [expr {max($inl, abs(($current - $zero) / $lsb - $code))}]
+    }
+
+    set ideal [expr {[dict get $::full_scale_ratio $range] * $reference}]
+    dict create dnl $dnl inl $inl full $full \
+        full_scale_error [expr {100 * ($full / $ideal - 1)}]
+}
+
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+
+proc parse_arguments {arguments} {
+    set figures linearity
+    if {[lindex $arguments 0] eq "--figures"} {
+        if {[llength $arguments] < 2} {
+            fail $::usage
+        }
+        set figures   [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+        if {$figures ni {linearity function}} {
+            fail "unknown figure set \"$figures\"; $::usage"
+        }
+    }
+    if {[llength $arguments] > 1 || [string match -* [lindex $arguments 0]]} {
+        fail $::usage
+    }
+    if {[llength $arguments] == 1} {
+        set path [lindex $arguments 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set path [file join $::env(SIGNOFF_DIR) sweep.txt]
+    } else {
+        fail "no sweep file given and SIGNOFF_DIR is not set"
+    }
+    list $figures $path
+}
+
+proc print_figure {name value} {
+    puts [format "%s = %.9g" $name $value]
+}
+
+# Every check runs before the first figure is printed
+proc main {arguments} {
+    lassign [parse_arguments $arguments] figures path
+    set sweep [read_sweep $path]
+    foreach range $::ranges {
+        set result($range) [range_figures $path $sweep $range]
+    }
+
+    set inl_low  [dict get $result(low) inl]
+    set inl_high [dict get $result(high) inl]
+    if {$figures eq "function"} {
+        print_figure worst_error_lsb [expr {max($inl_low, $inl_high)}]
+        return
+    }
+    print_figure dnl_low_lsb     [dict get $result(low) dnl]
+    print_figure dnl_high_lsb    [dict get $result(high) dnl]
+    print_figure inl_low_lsb     $inl_low
+    print_figure inl_high_lsb    $inl_high
+    print_figure fs_low_err_pct  [dict get $result(low) full_scale_error]
+    print_figure fs_high_err_pct [dict get $result(high) full_scale_error]
+    print_figure range_ratio     [expr {[dict get $result(high) full] / [dict get $result(low) full]}]
+}
+
+main $argv
