@@ -48,7 +48,7 @@ RD5  SRC_D5 PIN_D5 1k
 .control
 set num_threads=1
 save i(vload) i(viref)
-tran 1n 54u uic
+tran 1n 54u 0 20n uic
 shell rm -f sweep.txt
 let code = 0
 while code < 64

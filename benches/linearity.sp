@@ -1,7 +1,7 @@
-* KOMID linearity: DC code sweep in both ranges
+* KOMID linearity: settled code walk in both ranges
 
 * ------------------------------------------------------------------
-* linearity.sp    DC code sweep of both ranges
+* linearity.sp    static transfer curve of both ranges
 * ------------------------------------------------------------------
 
 .include spice/komid_top.spice
@@ -20,15 +20,15 @@ XREF  REF 0 komid_reference
 VLOAD IOUT SENSE 0
 XLOAD IOUT SENSE 0 komid_load
 
-* pins through 1 kOhm, bits decoded from the swept code
-.func bitof(c, w) = floor(c / w + 0.5 / w) - 2 * floor(floor(c / w + 0.5 / w) / 2)
-VCODE  CODE 0 0
-BD0    SRC_D0 0 V = {vdd} * bitof(v(CODE), 1)
-BD1    SRC_D1 0 V = {vdd} * bitof(v(CODE), 2)
-BD2    SRC_D2 0 V = {vdd} * bitof(v(CODE), 4)
-BD3    SRC_D3 0 V = {vdd} * bitof(v(CODE), 8)
-BD4    SRC_D4 0 V = {vdd} * bitof(v(CODE), 16)
-BD5    SRC_D5 0 V = {vdd} * bitof(v(CODE), 32)
+* code walk from the operating point at code 0, 300 ns a code
+* A DC sweep stalls ngspice at every code change with these devices,
+* so each code is held until the output is static instead.
+VD0    SRC_D0 0 PULSE(0 {vdd} 300n 1n 1n 299n 600n)
+VD1    SRC_D1 0 PULSE(0 {vdd} 600n 1n 1n 599n 1.2u)
+VD2    SRC_D2 0 PULSE(0 {vdd} 1.2u 1n 1n 1.199u 2.4u)
+VD3    SRC_D3 0 PULSE(0 {vdd} 2.4u 1n 1n 2.399u 4.8u)
+VD4    SRC_D4 0 PULSE(0 {vdd} 4.8u 1n 1n 4.799u 9.6u)
+VD5    SRC_D5 0 PULSE(0 {vdd} 9.6u 1n 1n 9.599u 19.2u)
 VRANGE SRC_RANGE 0 0
 RRANGE SRC_RANGE PIN_RANGE 1k
 RD0    SRC_D0 PIN_D0 1k
@@ -44,15 +44,14 @@ save i(vload) i(viref)
 let supply = @vdd[dc]
 shell rm -f sweep.txt
 
-* low range first, RANGE raised after each sweep
+* low range first, RANGE raised after each walk
 foreach range low high
-  dc vcode 0 63 1
-  let iout = i(vload)
-  let iref = i(viref)
+  tran 1n 19.2u 0 20n
   let code = 0
   while code < 64
-    let current = iout[code]
-    let reference = iref[code]
+    let sample = (code + 1) * 300n - 5n
+    meas tran current find i(vload) at = $&sample
+    meas tran reference find i(viref) at = $&sample
     echo "$range $&code $&current $&reference" >> sweep.txt
     let code = code + 1
   end

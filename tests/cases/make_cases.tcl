@@ -47,7 +47,7 @@ proc write_case {name description lines} {
     set rule "# [string repeat - 66]"
     set channel [open $name.txt w]
     puts $channel $rule
-    puts $channel "# $name.txt    $description"
+    puts $channel "# $name.txt    $description, typed out by make_cases.tcl"
     puts $channel $rule
     puts $channel [join $lines \n]
     close $channel

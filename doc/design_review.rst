@@ -1,0 +1,84 @@
+.. ------------------------------------------------------------------
+.. design_review.rst    findings of the architecture review
+.. ------------------------------------------------------------------
+
+==========================
+KOMID Design Review Record
+==========================
+
+1. Findings
+===========
+
+The plan was reviewed against the specification before design work by
+reviewers who had no part in it. They worked concrete cases by hand from
+the kit's model files and ran no simulation. Each finding is listed with
+the fix adopted in the first cut and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Supply step, low range, code 63, VDD 3.0 V to 3.3 V in 100 ns:
+       the plan's 100 fF on the bit nets was 200 to 300 fF, and three
+       paths were missing, so the sum reached 1.05 to 1.35 LSB.
+     - serious
+     - Five-path budget with 0.15 LSB reserve. Cascodes near minimum
+       (1 um by 0.5 um), switches sized for 0.3 V of drop, bit tracks
+       over a VSS shield in the wire-load estimate, R_b over a VDD
+       n-well, 2.4 pF on the VCP line.
+     - Row supply_step at every corner (bench ``supply_step``). The
+       extracted array's path 3 is not budgeted yet because the array
+       is not drawn.
+   * - R2
+     - ss, -40 C, 3.0 V, high range: the VCP filter's series PMOS with
+       its n-well at VDD is cut off, and the line stalls after power-up.
+     - serious
+     - Each filter's series PMOS sits in its own n-well tied to IN.
+     - Rows function and function_tt (bench ``function``), which ramp
+       VDD from zero with no operating point at every corner.
+   * - R3
+     - Range change: the time constant left out the array gates, the
+       series PMOS and the master's 1/gm, so a range change takes
+       3 to 7 us.
+     - moderate
+     - Time constant counted with every term. The function bench walks
+       upward and holds RANGE 10 us after it changes. The RANGE-driven
+       bypass of part of R_f is not built.
+     - Rows range_settle (stretch) and function.
+   * - R4
+     - slow_cold, 3.0 V, high range: the IREF pin sits near 1.14 V, where
+       a cascoded NMOS sink falls to 1 to 2 MOhm.
+     - moderate
+     - The pin range (1.1 V to 2.0 V) and the reference's 10 MOhm and
+       50 fF are stated as conditions of use.
+     - A supply-step run with a 2 MOhm reference among the crossings.
+       Not run yet.
+   * - R5
+     - ff, 125 C, wcs resistors: IREF x R_b of 0.73 V puts the master
+       cascode in triode.
+     - moderate
+     - R_b of 55 kOhm (0.5 um by 105 um of rppd).
+     - Rows at fast_hot. The crossing ff, 125 C with wcs resistors is
+       not run yet.
+   * - R6
+     - Settle, code 31 to 32: GP and GN from adjacent stages of one
+       chain open both switches for 0.1 to 0.3 ns.
+     - moderate
+     - GP and GN at equal depth (a held-on pass gate against an
+       inverter), last inverters pulling down harder than up.
+     - Row settle (bench ``settle``), which also prints the 32 to 31
+       figure ``t_settle_down_ns``.
+
+2. Options not adopted
+======================
+
+A capacitor of about 50 fF from VDD to the IREF node does not reduce
+path 1, because the node follows VDD and the capacitor carries no
+current. Only several picofarads help, at the cost of range settling,
+so it is left out.
