@@ -49,7 +49,8 @@ whenever a driver flipped.
 
 The bench now walks the codes in a transient that starts from the
 operating point at code 0 and holds each code 300 ns, which is 30 load
-time constants. The walk takes 39 s at tt and 4 min 13 s at slow_cold, and agrees with the DC sweep
+time constants. The walk took 39 s at tt and 4 min 13 s at slow_cold before the pivot
+floor of note 2.2 (40 s at slow_cold after it), and agrees with the DC sweep
 at tt in every DNL and INL figure to within 0.0007 LSB. The departure
 from a DC sweep is listed in signoff/pending.
 
@@ -59,10 +60,23 @@ from a DC sweep is listed in signoff/pending.
 The same 1.2 us transient of the whole DAC took 3.7 s at tt and 24 s at
 ss and -40 C, with 1475 and 1652 Newton iterations. The slowdown follows
 the temperature, not the process corner (5.0 s at ss and 27 C), and is
-not caused by denormal arithmetic or by the rppd model. The linearity
-walk therefore uses ngspice's default trapezoidal integration and
-tolerances, which took 1000 iterations for eight codes against 2200 with
-Gear and a relative tolerance of 1e-4.
+not caused by the rppd model. The linearity walk therefore uses
+ngspice's default trapezoidal integration and tolerances, which took
+1000 iterations for eight codes against 2200 with Gear and a relative
+tolerance of 1e-4.
+
+The cause was found later with a profile of the operating point at
+slow_cold (``perf record`` on one ngspice run): most of the time was in
+ngspice's sparse solver, not in the PSP model. At -40 C the off devices
+leave pivots below the solver's default floor (pivtol = 1e-13), so the
+matrix is reordered at every iteration. The operating point took 7.8 s
+at -40 C against 2.0 s at 27 C with the same 374 to 390 iterations, and
+2.5 s at -40 C with pivtol = 1e-18. One linearity walk at slow_cold with
+the seed of sample 1 took 337 s before and 40 s after, with the same
+16915 iterations and the same currents to 1e-20 A. The floor is set for
+every simulation in ``[spice] options`` of signoff/komid.toml. The
+30-sample linearity run at slow_cold then took 3 min 53 s on 8 cores
+(``signoff sim signoff/komid.toml linearity --corner slow_cold``).
 
 2.3 Transient step limited to the print step
 --------------------------------------------
