@@ -8,6 +8,10 @@
 .include benches/komid_fixture.spice
 
 .option num_threads=1
+* Gear integration: with the trapezoidal rule one mismatch sample at
+* fast_hot failed to converge on the filter's inner node at the 31 to 32
+* step (design notes, section 2)
+.option method=gear
 
 VDD   VDD 0 {vdd}
 XDUT  VDD 0 PIN_IREF PIN_RANGE PIN_D0 PIN_D1 PIN_D2 PIN_D3 PIN_D4 PIN_D5 IOUT komid_top

@@ -104,3 +104,24 @@ A ``let`` after an analysis writes into that analysis's plot, so loop
 counters defined before it could no longer be found by ``alter``. The
 loops now keep their counters where the analysis does not move them,
 and read each analysis's results straight after it.
+
+2.6 Linearity walk stopped at the 31 to 32 step
+-----------------------------------------------
+
+In the first whole CI run with mismatch, one of the 90 linearity runs
+(fast_hot, seed 16) stopped at 9.6003 us, the 31 to 32 step of the low
+range, with "Timestep too small ... trouble with node xdut.xfcp.mid",
+the inner node of the VCP filter between the series PMOS and R_f. Node
+voltages had not moved at that point (MID at 2.425 V, IOUT at 0.143 V),
+and 40 Newton iterations a time point instead of 10 did not help, so
+Newton is caught on a nearly capacitance-free node at almost zero
+current, not on a large swing. The run passed with a 2 fF or 5 fF
+capacitor on MID but not with 1 fF, with a 1 pS shunt on every node,
+with a 10 ns maximum step, and with Gear integration. A capacitor sized
+to make one seed pass and a shunt that would hide a floating node were
+not taken. The linearity deck now integrates with Gear: all 30
+fast_hot samples then ran (``signoff sim signoff/komid.toml linearity
+--corner fast_hot``, 3 min 54 s on 8 cores, worst DNL 0.106 LSB low
+range). Against the trapezoidal runs of seeds 1 and 15 at fast_hot and
+seed 7 at slow_cold, the currents moved by at most 9.4 nA, which is
+0.009 LSB of the low range.
