@@ -115,9 +115,9 @@ the inner node of the VCP filter between the series PMOS and R_f. Node
 voltages had not moved at that point (MID at 2.425 V, IOUT at 0.143 V),
 and 40 Newton iterations a time point instead of 10 did not help, so
 Newton is caught on a nearly capacitance-free node at almost zero
-current, not on a large swing. The run passed with a 2 fF or 5 fF
-capacitor on MID but not with 1 fF, with a 1 pS shunt on every node,
-with a 10 ns maximum step, and with Gear integration. A capacitor sized
+current, not on a large swing. Each of these let the run pass: a 2 fF
+or 5 fF capacitor on MID (1 fF did not), a 1 pS shunt on every node, a
+10 ns maximum step, and Gear integration. A capacitor sized
 to make one seed pass and a shunt that would hide a floating node were
 not taken. The linearity deck now integrates with Gear: all 30
 fast_hot samples then ran (``signoff sim signoff/komid.toml linearity
