@@ -34,35 +34,36 @@ IOUT or to the dump node, which is VSS.
 
 ## 1. Results
 
-The table below gives the figures of the schematic, with estimated wire
-loads, from single runs without mismatch (`signoff sim signoff/komid.toml
-BENCH --corner CORNER`, run while the first cut was built). The
-mismatch figures of the linearity rows (30 fixed seeds at each corner)
-come from `signoff run`, which writes them to
-build/signoff/komid/spec/table.md. Nothing is drawn yet, so no figure is
-extracted.
+Every figure below comes from one run of `.ci/run` on a fresh clone of
+commit 17fee53 on 2026-12-24, which ran `signoff run signoff/komid.toml`
+in 638 s on 8 cores and ended SIGNOFF OPEN. All figures are of the
+schematic with estimated wire loads; nothing is drawn yet, so no figure
+is extracted. The linearity rows ran 30 mismatch samples with fixed
+seeds at each corner: the table gives the worst of the 30 (or the range
+of the 30 for the signed rows); every other row is one run a corner,
+without mismatch.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | function.worst_error_lsb | 0.5 LSB | 0.0010 | 0.0014 | 0.0008 |
-| linearity.dnl_low_lsb | 0.5 LSB | 0.0006 | 0.0026 | 0.0048 |
-| linearity.dnl_high_lsb | 0.5 LSB | 0.0002 | 0.0008 | 0.0005 |
-| linearity.inl_low_lsb | 0.75 LSB | 0.0006 | 0.0026 | 0.0048 |
-| linearity.inl_high_lsb | 0.75 LSB | 0.0009 | 0.0016 | 0.0011 |
-| linearity.fs_low_err_pct | +-3 % | 0.005 | 0.003 | 0.011 |
-| linearity.fs_high_err_pct | +-3 % | 0.002 | -0.002 | 0.007 |
-| linearity.range_ratio | 3.92 to 4.08 | 3.996 | 3.996 | 3.995 |
+| linearity.dnl_low_lsb (worst of 30) | 0.5 LSB | 0.128 | 0.147 | 0.106 |
+| linearity.dnl_high_lsb (worst of 30) | 0.5 LSB | 0.072 | 0.081 | 0.061 |
+| linearity.inl_low_lsb (worst of 30) | 0.75 LSB | 0.088 | 0.102 | 0.073 |
+| linearity.inl_high_lsb (worst of 30) | 0.75 LSB | 0.049 | 0.055 | 0.041 |
+| linearity.fs_low_err_pct (30) | +-3 % | -0.40 to 0.44 | -0.47 to 0.50 | -0.32 to 0.38 |
+| linearity.fs_high_err_pct (30) | +-3 % | -0.46 to 0.50 | -0.51 to 0.56 | -0.39 to 0.43 |
+| linearity.range_ratio (30) | 3.92 to 4.08 | 3.972 to 4.012 | 3.969 to 4.015 | 3.975 to 4.008 |
 | compliance.fs_change_lsb (3.0 V, -40 C) | 0.5 LSB | 0.0004 | 0.0003 | 0.0006 |
 | settle.t_settle_ns | 100 ns | 9.8 | 11.2 | 8.8 |
 | supply_step.peak_lsb | 1 LSB | 0.54 | 0.56 | 0.51 |
 | supply.idd_ua (3.3 V, 27 C) | 600 uA | 264 | 264 | 264 |
 | range_step.t_settle_us (stretch) | 2 us | 2.32 | 2.32 | 2.49 |
 
-The settle bench also steps back from code 32 to 31, which takes 11.7 ns
-at tt, 13.6 ns at slow_cold and 10.2 ns at fast_hot. The range-change row
-is a stretch goal and is missed. The Verilog-A model and its agreement
-row are not built. Every open item is listed in signoff/pending, which CI
-prints.
+In the same run the settle bench also stepped back from code 32 to 31,
+which took 11.7 ns at tt, 13.6 ns at slow_cold and 10.2 ns at fast_hot.
+The range-change row is a stretch goal and is missed. The Verilog-A
+model and its agreement row are not built. Every open item is listed in
+signoff/pending, which CI prints.
 
 ## 2. Set-up
 
