@@ -167,8 +167,19 @@ check_figures bow [list [case bow]] [dict merge $ideal [dict create \
 
 check_figures function_low_worst  [list --figures function [case worst_positive]] {worst_error_lsb 0.6}
 check_figures function_high_worst [list --figures function [case worst_negative]] {worst_error_lsb 0.45}
-check_figures function_step       [list --figures function [case dnl_step]] \
-    [dict create worst_error_lsb [dict get $step inl_low_lsb]]
+check_figures function_step       [list --figures function [case dnl_step]] {worst_error_lsb 0.3}
+
+# Worst code against code x IREF / 10 (low) and code x 0.4 IREF (high)
+check_figures function_range_stuck [list --figures function [case high_equals_low]] \
+    {worst_error_lsb 47.25}
+check_figures function_gain        [list --figures function [case gain_high]] {worst_error_lsb 1.26}
+check_figures function_code_low    [list --figures function [case worst_code_low]] {worst_error_lsb 0.4}
+check_figures function_code_high   [list --figures function [case worst_code_high]] {worst_error_lsb 0.4}
+
+# Each code against its own IREF: 9.9 uA but at code 63, so code 62 of
+# the high range (4.137 uA a code) is worst, above the low range's 1.90
+check_figures function_full_scale  [list --figures function [case full_scale]] \
+    [dict create worst_error_lsb [expr {4.137 * 62 / 3.96 - 62}]]
 
 file copy -force [case dnl_step] [file join $scratch sweep.txt]
 set env(SIGNOFF_DIR) $scratch

@@ -7,8 +7,9 @@ set usage "usage: tclsh dnl_inl.tcl ?--figures linearity|function? ?FILE?"
 set last_code 63
 set ranges    {low high}
 
-# Full-scale current over IREF
+# Full-scale current and nominal LSB over IREF
 set full_scale_ratio {low 6.3 high 25.2}
+set lsb_ratio        {low 0.1 high 0.4}
 
 # Decimal only, so that NaN, Inf and hexadecimal are refused
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -124,10 +125,6 @@ proc range_figures {path sweep range} {
         fail [format "%s: range %s has no positive endpoint step (I(0) = %g A, I(%d) = %g A)" \
             $path $range $zero $::last_code $full]
     }
-    if {$reference <= 0} {
-        fail [format "%s: range %s has no positive IREF at code %d (%g A)" \
-            $path $range $::last_code $reference]
-    }
 
     # Endpoint LSB
     set lsb [expr {($full - $zero) / $::last_code}]
@@ -140,8 +137,19 @@ proc range_figures {path sweep range} {
         set inl [expr {max($inl, abs(($current - $zero) / $lsb - $code))}]
     }
 
+    # Worst code off code x nominal LSB, each code against its own IREF
+    set worst 0.0
+    for {set code 0} {$code <= $::last_code} {incr code} {
+        set nominal [expr {[dict get $::lsb_ratio $range] * [dict get $sweep $range $code reference]}]
+        if {$nominal <= 0} {
+            fail [format "%s: range %s has no positive IREF at code %d (%g A)" \
+                $path $range $code [dict get $sweep $range $code reference]]
+        }
+        set worst [expr {max($worst, abs([lindex $currents $code] / $nominal - $code))}]
+    }
+
     set ideal [expr {[dict get $::full_scale_ratio $range] * $reference}]
-    dict create dnl $dnl inl $inl full $full \
+    dict create dnl $dnl inl $inl full $full worst_error $worst \
         full_scale_error [expr {100 * ($full / $ideal - 1)}]
 }
 
@@ -186,16 +194,15 @@ proc main {arguments} {
         set result($range) [range_figures $path $sweep $range]
     }
 
-    set inl_low  [dict get $result(low) inl]
-    set inl_high [dict get $result(high) inl]
     if {$figures eq "function"} {
-        print_figure worst_error_lsb [expr {max($inl_low, $inl_high)}]
+        print_figure worst_error_lsb \
+            [expr {max([dict get $result(low) worst_error], [dict get $result(high) worst_error])}]
         return
     }
     print_figure dnl_low_lsb     [dict get $result(low) dnl]
     print_figure dnl_high_lsb    [dict get $result(high) dnl]
-    print_figure inl_low_lsb     $inl_low
-    print_figure inl_high_lsb    $inl_high
+    print_figure inl_low_lsb     [dict get $result(low) inl]
+    print_figure inl_high_lsb    [dict get $result(high) inl]
     print_figure fs_low_err_pct  [dict get $result(low) full_scale_error]
     print_figure fs_high_err_pct [dict get $result(high) full_scale_error]
     print_figure range_ratio     [expr {[dict get $result(high) full] / [dict get $result(low) full]}]

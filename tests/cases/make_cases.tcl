@@ -95,6 +95,29 @@ for {set code 0} {$code < 64} {incr code} {
 write_case bow "Bowed staircases, low up and high down" \
     [concat [sweep_lines low $low_bow] [sweep_lines high $high_bow]]
 
+# Function figure: high range left at the low range's currents
+write_case high_equals_low "High range equal to the low range" \
+    [concat $low [sweep_lines high [ideal low]]]
+
+set low_gain {}
+foreach current [ideal low] {
+    lappend low_gain [expr {1.02 * $current}]
+}
+write_case gain_high "Low range full scale 2 % high, 1.26 LSB at code 63" \
+    [concat [sweep_lines low $low_gain] $high]
+
+# One code off its ideal value in each range, the larger in either range
+proc single_code {range code error} {
+    set unit [expr {$range eq "low" ? 1.0 : 4.0}]
+    set currents [ideal $range]
+    lset currents $code [expr {$unit * ($code + $error)}]
+    return $currents
+}
+write_case worst_code_low "Low code 37 off by +0.4 LSB, high code 12 by -0.25 LSB" \
+    [concat [sweep_lines low [single_code low 37 0.4]] [sweep_lines high [single_code high 12 -0.25]]]
+write_case worst_code_high "Low code 37 off by -0.25 LSB, high code 12 by +0.4 LSB" \
+    [concat [sweep_lines low [single_code low 37 -0.25]] [sweep_lines high [single_code high 12 0.4]]]
+
 # Fixed seed, so the file is the same on every run
 expr {srand(7)}
 set shuffled $step_lines
