@@ -2,7 +2,7 @@
 * komid_bias.spice    self-biased cascode master with range switch
 * ------------------------------------------------------------------
 
-.subckt komid_bias VDD VSS IREF RANGE VBPM
+.subckt komid_bias VDD VSS IREF RANGE VBPM RANGEB
 
 * fixed slices, carry IREF alone in the high range
 * source 4u/4u: 16 um2 keeps a slice near 1 % sigma at 0.5 uA

@@ -5,9 +5,9 @@
 .subckt komid_top VDD VSS IREF RANGE D0 D1 D2 D3 D4 D5 IOUT
 
 * bias master and gate filters
-XBIAS  VDD VSS IREF RANGE VBPM komid_bias
-XFBP   VDD VSS VBPM VBP komid_filter cw=58u cl=58u rl=10u
-XFCP   VDD VSS IREF VCP komid_filter cw=40u cl=40u rl=10u
+XBIAS  VDD VSS IREF RANGE VBPM RANGEB komid_bias
+XFBP   VDD VSS VBPM VBP RANGEB komid_filter cw=58u cl=58u rl=10u
+XFCP   VDD VSS IREF VCP RANGEB komid_filter cw=40u cl=40u rl=10u
 
 * unit array and switches, dump node at VSS
 XARRAY VDD VBP VCP C0 C1 C2 C3 C4 C5 komid_array
