@@ -5,9 +5,10 @@
 * Slice source w=4u l=4u ng=1 for 1 % matching, cascode w=1u l=0.5u ng=1
 * near minimum for a small drain junction. The two core dummies have
 * every terminal at VDD. The layout's ring of dummies is shorted the
-* same way and is not listed here.
+* same way and is not listed here. VSS reaches only the layout's
+* substrate ring and bit-track shield.
 
-.subckt komid_array VDD VBP VCP C0 C1 C2 C3 C4 C5
+.subckt komid_array VDD VSS VBP VCP C0 C1 C2 C3 C4 C5
 
 * row 0
 XSr0c0 Nr0c0 VBP VDD VDD sg13_hv_pmos w=4u l=4u ng=1

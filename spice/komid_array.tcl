@@ -4,44 +4,7 @@
 #
 # usage: tclsh spice/komid_array.tcl ?OUTPUT?
 
-set rows     8
-set columns  16
-set source   "w=4u l=4u ng=1"
-set cascode  "w=1u l=0.5u ng=1"
-
-# site of the upper half to bit; the lower half is its 180 degree image
-proc site_bit {row column} {
-    if {($row + $column) % 2 == 0} { return 5 }
-    if {$row % 2 == 0}             { return 4 }
-    if {$row == 1}                 { return 3 }
-    switch -- $column {
-        0 - 4 - 8 - 12 { return 2 }
-        2 - 10         { return 1 }
-        6              { return 0 }
-        default        { return dummy }
-    }
-}
-
-# placement map of the core
-set count [dict create]
-for {set row 0} {$row < $rows} {incr row} {
-    for {set column 0} {$column < $columns} {incr column} {
-        if {$row < $rows / 2} {
-            set bit [site_bit $row $column]
-        } else {
-            set bit [site_bit [expr {$rows - 1 - $row}] [expr {$columns - 1 - $column}]]
-        }
-        set place($row,$column) $bit
-        dict incr count $bit
-    }
-}
-
-# counts must follow the binary weights
-for {set bit 0} {$bit < 6} {incr bit} {
-    if {[dict get $count $bit] != 2 ** ($bit + 1)} {
-        error "bit $bit holds [dict get $count $bit] slices"
-    }
-}
+source [file join [file dirname [info script]] komid_map.tcl]
 
 set output [expr {$argc > 0 ? [lindex $argv 0] : "spice/komid_array.spice"}]
 set file [open $output w]
@@ -52,9 +15,10 @@ puts $file "* Generated file: edit spice/komid_array.tcl and rerun it."
 puts $file "* Slice source $source for 1 % matching, cascode $cascode"
 puts $file "* near minimum for a small drain junction. The two core dummies have"
 puts $file "* every terminal at VDD. The layout's ring of dummies is shorted the"
-puts $file "* same way and is not listed here."
+puts $file "* same way and is not listed here. VSS reaches only the layout's"
+puts $file "* substrate ring and bit-track shield."
 puts $file ""
-puts $file ".subckt komid_array VDD VBP VCP C0 C1 C2 C3 C4 C5"
+puts $file ".subckt komid_array VDD VSS VBP VCP C0 C1 C2 C3 C4 C5"
 
 for {set row 0} {$row < $rows} {incr row} {
     puts $file ""

@@ -10,7 +10,7 @@ XFBP   VDD VSS VBPM VBP komid_filter cw=58u cl=58u rl=10u
 XFCP   VDD VSS IREF VCP komid_filter cw=40u cl=40u rl=10u
 
 * unit array and switches, dump node at VSS
-XARRAY VDD VBP VCP C0 C1 C2 C3 C4 C5 komid_array
+XARRAY VDD VSS VBP VCP C0 C1 C2 C3 C4 C5 komid_array
 XSTEER VDD C0 C1 C2 C3 C4 C5 GP0 GP1 GP2 GP3 GP4 GP5
 +      GN0 GN1 GN2 GN3 GN4 GN5 IOUT VSS komid_steer
 
