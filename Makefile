@@ -9,21 +9,45 @@ BENCH   ?= function
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all array sim transfer test check layout model yield crossings datasheet
+MAGIC      ?= magic
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all array layout layout-png sim transfer test check model yield crossings datasheet
 
 # ------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------
 
-all: build/spice/komid_array.spice
+all: build/spice/komid_array.spice build/layout/komid_array.gds
 
-build/spice/komid_array.spice: spice/komid_array.tcl
+build/spice/komid_array.spice: spice/komid_array.tcl spice/komid_map.tcl
 	mkdir -p build/spice
 	$(TCLSH) spice/komid_array.tcl $@
 
 # rewrite the committed array netlist after editing its script
 array:
 	$(TCLSH) spice/komid_array.tcl spice/komid_array.spice
+
+# ------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------
+
+layout: build/layout/komid_array.gds
+
+# Magic waits at its prompt after a script error, so its input is
+# closed and the GDS is checked for afterwards.
+build/layout/komid_array.gds: layout/komid_array.tcl spice/komid_map.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/komid_array.tcl \
+	    < /dev/null > build/layout/komid_array.log 2>&1
+	@test -s $@ || { tail -20 build/layout/komid_array.log >&2; exit 1; }
+
+layout-png: doc/komid_array_layout.png
+
+doc/komid_array_layout.png: build/layout/komid_array.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # ------------------------------------------------------------------
 # Benches
@@ -49,6 +73,6 @@ check: all test
 # Later work, listed in signoff/pending
 # ------------------------------------------------------------------
 
-layout model yield crossings datasheet:
+model yield crossings datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
