@@ -46,9 +46,16 @@ check: all test
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # ------------------------------------------------------------------
+# Crossings outside CI, about 25 minutes on 2 cores
+# ------------------------------------------------------------------
+
+crossings: all
+	SIGNOFF=$(SIGNOFF) $(TCLSH) crossings/run.tcl
+
+# ------------------------------------------------------------------
 # Later work, listed in signoff/pending
 # ------------------------------------------------------------------
 
-layout model yield crossings datasheet:
+layout model yield datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

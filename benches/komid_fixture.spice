@@ -3,9 +3,12 @@
 * ------------------------------------------------------------------
 
 * reference sink, a cascoded NMOS mirror's 20 MOhm and 50 fF
+* The output resistance is a global parameter, not a subcircuit default,
+* so that a corner's params can replace it: a default would shadow it.
+.param ref_ohms = 20meg
 .subckt komid_reference IREF VSS
 IREF  IREF VSS 10u
-RREF  IREF VSS 20meg
+RREF  IREF VSS {ref_ohms}
 CREF  IREF VSS 50f
 .ends komid_reference
 
