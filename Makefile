@@ -46,7 +46,7 @@ check: all test
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # ------------------------------------------------------------------
-# Crossings outside CI, about 25 minutes on 2 cores
+# Crossings outside CI, about 10 minutes on 2 cores
 # ------------------------------------------------------------------
 
 crossings: all

@@ -127,6 +127,11 @@ proc parse_figures {lines} {
         if {![regexp {^(\w+) ([^:]+): (.*)$} $line -> bench where list]} {
             continue
         }
+
+        # a run that ended in an error still gets its place
+        if {![dict exists $figures $bench $where]} {
+            dict set figures $bench $where {}
+        }
         foreach item [split $list ,] {
             if {[regexp {^\s*(\w+)=(\S+)\s*$} $item -> name value]
                     && [regexp $::number_pattern $value]} {
