@@ -17,10 +17,11 @@ set runs [list \
     [list linearity   {linearity}   [list --corner $crossings --samples 0]] \
     [list compliance  {compliance}  [list --corner $crossings --at temp=-40,125]] \
     [list weak_reference {supply_step} {--corner slow_cold_ref_2meg,fast_hot_ref_2meg}] \
+    [list master      {master}      [list --corner tt,fast_hot,$crossings --schematic]] \
 ]
 
 # printed beside the rows, with no limit of their own
-set extra_figures {settle.t_settle_down_ns}
+set extra_figures {settle.t_settle_down_ns master.*}
 
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
@@ -192,8 +193,11 @@ foreach run $runs {
                 lappend table [list $figure $where $value [limit_text $bounds] [judge $value $bounds]]
             }
             dict for {name value} $values {
-                if {"$bench.$name" in $extra_figures} {
-                    lappend table [list $bench.$name $where $value "no row" "printed"]
+                foreach pattern $extra_figures {
+                    if {[string match $pattern $bench.$name]} {
+                        lappend table [list $bench.$name $where $value "no row" "printed"]
+                        break
+                    }
                 }
             }
         }
