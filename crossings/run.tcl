@@ -13,11 +13,11 @@ set crossings [join {slow_cold fast_hot_3v0 ss_bcs_hot ff_wcs_hot fast_hot_wcs_r
 
 # Each run: folder, benches, options
 set runs [list \
-    [list benches     {function settle supply_step} [list --corner $crossings]] \
-    [list linearity   {linearity}   [list --corner $crossings --samples 0]] \
-    [list compliance  {compliance}  [list --corner $crossings --at temp=-40,125]] \
+    [list benches        {function settle supply_step} [list --corner $crossings]] \
+    [list linearity      {linearity}   [list --corner $crossings --samples 0]] \
+    [list compliance     {compliance}  [list --corner $crossings --at temp=-40,125]] \
     [list weak_reference {supply_step} {--corner slow_cold_ref_2meg,fast_hot_ref_2meg}] \
-    [list master      {master}      [list --corner tt,fast_hot,$crossings --schematic]] \
+    [list master         {master}      [list --corner tt,fast_hot,$crossings --schematic]] \
 ]
 
 # printed beside the rows, with no limit of their own
@@ -35,7 +35,7 @@ proc fail {message} {
 # ------------------------------------------------------------------
 
 # Returns figure -> {min max}, an empty string for a missing bound.
-# Stretch rows are left out; they gate nothing.
+# Stretch rows are left out, since they gate nothing.
 proc read_limits {path} {
     if {[catch {open $path r} channel]} {
         fail "$path: cannot open"

@@ -57,15 +57,16 @@ the fix adopted in the first cut and the run that covers it.
      - moderate
      - The pin range (1.1 V to 2.0 V) and the reference's 10 MOhm and
        50 fF are stated as conditions of use.
-     - A supply-step run with a 2 MOhm reference among the crossings.
-       Not run yet.
+     - A supply-step run with a 2 MOhm reference among the crossings
+       (doc/crossings.rst), 0.854 LSB at slow_cold.
    * - R5
      - ff, 125 C, wcs resistors: IREF x R_b of 0.73 V puts the master
        cascode in triode.
      - moderate
      - R_b of 55 kOhm (0.5 um by 105 um of rppd).
-     - Rows at fast_hot. The crossing ff, 125 C with wcs resistors is
-       not run yet.
+     - Rows at fast_hot, and the crossing ff, 125 C with wcs resistors
+       (doc/crossings.rst), where the master cascode still sits 19 mV
+       into triode in the low range.
    * - R6
      - Settle, code 31 to 32: GP and GN from adjacent stages of one
        chain open both switches for 0.1 to 0.3 ns.
