@@ -70,9 +70,16 @@ check: all test
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # ------------------------------------------------------------------
+# Crossings outside CI, about 10 minutes on 2 cores
+# ------------------------------------------------------------------
+
+crossings: all
+	SIGNOFF=$(SIGNOFF) $(TCLSH) crossings/run.tcl
+
+# ------------------------------------------------------------------
 # Later work, listed in signoff/pending
 # ------------------------------------------------------------------
 
-model yield crossings datasheet:
+model yield datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
