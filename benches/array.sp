@@ -17,9 +17,9 @@
 * ------------------------------------------------------------------
 
 VDD    VDD 0 {vdd}
-XBIAS  VDD 0 IREF PIN_RANGE VBPM komid_bias
-XFBP   VDD 0 VBPM VBP komid_filter cw=58u cl=58u rl=10u
-XFCP   VDD 0 IREF VCP komid_filter cw=40u cl=40u rl=10u
+XBIAS  VDD 0 IREF PIN_RANGE VBPM RANGEB komid_bias
+XFBP   VDD 0 VBPM VBP RANGEB komid_filter cw=58u cl=58u rl=10u
+XFCP   VDD 0 IREF VCP RANGEB komid_filter cw=40u cl=40u rl=10u
 XDUT   VDD 0 VBP VCP C0 C1 C2 C3 C4 C5 komid_array
 XSTEER VDD C0 C1 C2 C3 C4 C5 GP0 GP1 GP2 GP3 GP4 GP5
 +      GN0 GN1 GN2 GN3 GN4 GN5 IOUT 0 komid_steer

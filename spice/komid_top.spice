@@ -23,20 +23,29 @@ XDRV4  VDD VSS D4 GP4 GN4 komid_driver k=2
 XDRV5  VDD VSS D5 GP5 GN5 komid_driver k=4
 
 * estimated wire loads
-* gate lines run over the array's n-well, bit tracks over a VSS shield
+* The array's own gate lines and bit tracks come from its extraction.
+* What is left here are the runs between blocks.
+
+* master to filters, and the IREF pin to the master
 XWBPM  VBPM VSS cparasitic c=20f
-XWBP   VBP  VSS cparasitic c=10f
-XWBPD  VBP  VDD cparasitic c=40f
-XWCP   VCP  VSS cparasitic c=10f
-XWCPD  VCP  VDD cparasitic c=40f
 XWREF  IREF VSS cparasitic c=10f
-XWC0   C0   VSS cparasitic c=20f
-XWC1   C1   VSS cparasitic c=20f
-XWC2   C2   VSS cparasitic c=20f
-XWC3   C3   VSS cparasitic c=20f
-XWC4   C4   VSS cparasitic c=25f
-XWC5   C5   VSS cparasitic c=30f
+
+* filters to the array's edge
+XWBP   VBP  VSS cparasitic c=5f
+XWCP   VCP  VSS cparasitic c=5f
+
+* array's edge to the switches
+XWC0   C0   VSS cparasitic c=5f
+XWC1   C1   VSS cparasitic c=5f
+XWC2   C2   VSS cparasitic c=5f
+XWC3   C3   VSS cparasitic c=5f
+XWC4   C4   VSS cparasitic c=5f
+XWC5   C5   VSS cparasitic c=5f
+
+* output route to the pin
 XWOUT  IOUT VSS cparasitic c=50f
+
+* drivers to switch gates
 XWGP0  GP0  VSS cparasitic c=5f
 XWGP1  GP1  VSS cparasitic c=5f
 XWGP2  GP2  VSS cparasitic c=5f
