@@ -25,8 +25,82 @@ The range change settles in 2.32 us at tt, 2.32 us at slow_cold and
 signoff/komid.toml range_step``, schematic, no mismatch). Low to high is
 the slow direction. The VBP line's time constant is set for the supply
 step, which is the binding row, and the supply step is met with about
-0.45 LSB to spare (0.54 LSB at tt). A RANGE-driven PMOS that shorts part
-of R_f in the high range is the planned fix and is not built.
+0.45 LSB to spare (0.54 LSB at tt). This was the first recorded
+attempt on the row. The second and third follow in notes 1.6 and 1.7.
+
+1.3 Supply step, dominant path
+------------------------------
+
+The supply-step run at slow_cold (``signoff sim signoff/komid.toml
+supply_step --corner slow_cold``, schematic array, 2026-12-24) was rerun
+in a copy of its run folder with the pin, master and gate-line voltages
+saved. The IREF pin follows VDD by 291 mV of the 300 mV step, so the
+reference's 50 fF draws C dV/dt of 147 nA during the edge, and the
+current out of the pin rises by 162 nA in all. That current is taken
+from the master, whose VSG moves by 1.5 mV. After the filter VBP's VSG
+moves by 0.8 mV, and the output peaks 0.56 LSB above its value before the
+step (0.558 LSB figure). Of that, the 20 MOhm of the reference gives
+0.094 LSB that stays after the edge (15 nA into the pin). Path 1 of the
+budget is therefore the dominant one.
+
+1.4 Supply step, path 3 from the extracted array
+------------------------------------------------
+
+The drawn array's bit nets hold 143.5 fF to nodes that follow VDD (the
+VDD lines, VBP, VCP and the cascode source nodes), from 8.2 fF on C0 to
+54.3 fF on C5 (``signoff extract signoff/komid_array.toml
+komid_array``). At 3 V/us that is 0.43 uA into the output during the
+edge, or 0.43 LSB of the low range, against the 0.3 LSB budgeted for
+100 fF. The first layout gave 1.41 LSB because the VSS shield ran over
+the source gates and C5's track ran beside VDD. Stopping the shield short
+of the gates, widening the column pitch from 9 to 12.5 um and placing a
+metal-3 VSS strip under each VDD line brought the row to 0.77 LSB at tt,
+0.79 LSB at slow_cold and 0.72 LSB at fast_hot on the extracted array
+(``signoff sim signoff/komid.toml supply_step --corner
+tt,slow_cold,fast_hot``), with the top level's estimates for the array's
+own lines removed. C5's metal-2 drain straps and the metal-4 bit tracks
+carry the rest.
+
+1.5 Cascode tie-off fault not caught by the compliance row
+----------------------------------------------------------
+
+A planted fault that ties the array's cascode gates to VSS at the top
+level leaves each slice as its 4 um source device alone. The compliance
+row then reads 0.019, 0.015 and 0.023 LSB at tt, slow_cold and fast_hot
+(``signoff sim signoff/komid.toml compliance``, extracted array), well
+inside 0.5 LSB. Tying them to IOUT reads 0.34 LSB at slow_cold. No tie-off
+that keeps the DAC sourcing its current fails the row, because the long
+source device already holds the output within it. The fault is listed in
+signoff/pending, and the design is not weakened to make it visible.
+
+1.6 Range change, second attempt: filter bypass in the high range
+-----------------------------------------------------------------
+
+The waveforms of a range step at tt show that VBPM, IREF, VBP and VCP
+fall 205 mV together with one time constant of about 460 ns, while the
+switched-slice node SW settles within 11 ns. About 16 pF of gate lines
+(the VBP filter capacitor, the 126 array gates and the VCP line) hang on
+VBPM through the master's 1/gm of about 22 kOhm in the high range, and
+the filters' series path adds 12.9 kOhm in front of the VBP line. A PMOS
+(4u/0.5u) across each filter, driven from the bias block's RANGEB, now
+shorts the series PMOS and rppd in the high range only. The low range,
+where the supply step is judged, keeps the whole filter. The row read
+1.80, 1.73 and 2.00 us at tt, slow_cold and fast_hot on the schematic
+array, and 1.84, 1.76 and 2.04 us on the extracted array (``signoff sim
+signoff/komid.toml range_step --corner tt,slow_cold,fast_hot``). The
+supply step, settle, compliance and function rows moved by less than
+0.001 LSB or 2 ps. The change is kept.
+
+1.7 Range change, third attempt: idle master gates parked at VDD
+----------------------------------------------------------------
+
+The 15 switched master slices took their gates from a node that a pass
+PMOS joined to VBPM in the low range and a second PMOS pulled to VDD in
+the high range, to take their gate capacitance off VBPM. The row read
+1.70, 1.68 and 1.88 us on the schematic array. The supply step grew by
+0.02 LSB at every corner (0.576 LSB at slow_cold), and the settle run at
+tt stopped with "timestep too small" on a master slice's inner node,
+which floats with the idle slices fully off. The change was reverted.
 
 2. Benches
 ==========
@@ -125,3 +199,37 @@ fast_hot samples then ran (``signoff sim signoff/komid.toml linearity
 range). Against the trapezoidal runs of seeds 1 and 15 at fast_hot and
 seed 7 at slow_cold, the currents moved by at most 9.4 nA, which is
 0.009 LSB of the low range.
+
+2.7 DC code sweep timed again
+-----------------------------
+
+With the pivot floor of note 2.2, the DC code sweep (a copy of the
+linearity deck with pwl() decoding of a swept code) and the transient
+walk were each run for two mismatch samples on 2 cores, one after the
+other (``signoff sim ... linearity --samples 2 -j 2``). The sweep took
+159 s at tt and 208 s at slow_cold, against 73 s and 78 s for the walk.
+It costs more than twice the walk, so the linearity rows keep the walk,
+and the departure stays listed in signoff/pending.
+
+3. Layout
+=========
+
+3.1 Unit array
+--------------
+
+The array is drawn by layout/komid_array.tcl in Magic from the kit's
+sg13_hv_pmos generator, with the placement map in spice/komid_map.tcl
+shared with the netlist script. It measures 230.28 um by 64.78 um
+(14,918 um2), with a full ring of 52 dummy slices, an n-well tap strip
+in each row and a substrate tie ring to VSS. The faults met on the way
+were these:
+
+- The generator's parameters must be passed as separate key and value
+  arguments, not as one list.
+- The tied cascode dummies' upper gate contact left a lone metal-1 pad
+  under the minimum area (M1.d), so tied cascodes keep only the lower
+  contact.
+- The VCP via stack sat on the cascode gate via, and its metal-2 pad
+  came 0.15 um from the drain's metal 2 (M2.b). The stack was moved
+  0.25 um up.
+- The first extracted supply step read 1.41 LSB (note 1.4).

@@ -10,8 +10,8 @@ KOMID Design Review Record
 ===========
 
 The plan was reviewed against the specification before design work by
-reviewers who had no part in it. They worked concrete cases by hand from
-the kit's model files and ran no simulation. Each finding is listed with
+reviewers who had no part in it. They worked concrete cases through it
+from the kit's model files, with no simulation. Each finding is listed with
 the fix adopted in the first cut and the run that covers it.
 
 .. list-table::
@@ -58,14 +58,14 @@ the fix adopted in the first cut and the run that covers it.
      - The pin range (1.1 V to 2.0 V) and the reference's 10 MOhm and
        50 fF are stated as conditions of use.
      - A supply-step run with a 2 MOhm reference among the crossings
-       (doc/crossings.rst), 0.854 LSB at slow_cold.
+       (KOMID Crossings Record), 0.854 LSB at slow_cold.
    * - R5
      - ff, 125 C, wcs resistors: IREF x R_b of 0.73 V puts the master
        cascode in triode.
      - moderate
      - R_b of 55 kOhm (0.5 um by 105 um of rppd).
      - Rows at fast_hot, and the crossing ff, 125 C with wcs resistors
-       (doc/crossings.rst), where the master cascode still sits 19 mV
+       (KOMID Crossings Record), where the master cascode still sits 19 mV
        into triode in the low range.
    * - R6
      - Settle, code 31 to 32: GP and GN from adjacent stages of one
@@ -75,6 +75,47 @@ the fix adopted in the first cut and the run that covers it.
        inverter), last inverters pulling down harder than up.
      - Row settle (bench ``settle``), which also prints the 32 to 31
        figure ``t_settle_down_ns``.
+   * - R7
+     - Function row blind to the range switch and to gain: the endpoint
+       INL of each range reads 0 for a RANGE pin that never switches or
+       a full scale off by a factor of 2.
+     - serious
+     - worst_error_lsb is the worst settled code off code x IREF / 10
+       (low) or code x 0.4 IREF (high), with IREF measured out of the
+       pin.
+     - ``make test``: cases for a high range equal to the low range
+       (47.25 LSB), a full scale 2 % high (1.26 LSB) and one worst code
+       in either range. Rows function and function_tt.
+   * - R8
+     - Supply step, slow_cold, code 63, low range: the IREF pin follows
+       VDD and the reference's 50 fF draws 147 nA through the master
+       during the edge.
+     - moderate
+     - Path recorded with its figures (design notes, section 1.3). Path 3
+       budgeted again from the extracted array (section 1.4).
+     - Row supply_step on the extracted array at every corner, 0.79 LSB
+       at worst.
+   * - R9
+     - Range change: the slow pole is the master node VBPM, not the
+       filter.
+     - minor (stretch row)
+     - High-range bypass of the filters' series path kept, idle-gate
+       parking tried and reverted (design notes, sections 1.6 and 1.7).
+     - Stretch row range_settle, 2.04 us at fast_hot on the extracted
+       array, listed in signoff/pending.
+   * - R10
+     - Linearity from a transient walk, not a DC sweep, with the sweep
+       last timed before the pivot floor.
+     - minor
+     - Sweep timed again. It costs more than twice the walk, so the walk
+       is kept (design notes, section 2.7).
+     - Listed in signoff/pending as linearity_dc.
+   * - R11
+     - This record said that the plan's cases were worked by hand.
+     - minor
+     - Reworded to what was done: concrete cases from the kit's model
+       files, with no simulation.
+     - This record, section 1.
 
 2. Options not adopted
 ======================

@@ -68,12 +68,15 @@ signoff/pending, which CI prints.
 ## 2. Set-up
 
 The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under
-`$PDK_ROOT`, tclsh and make, and the sign-off command `signoff`, which
-judges every row of the specification. Only a last line of SIGNOFF PASS
-from `signoff run` is signed off. SIGNOFF OPEN means that all that failed
-is on the pending list.
+`$PDK_ROOT`, Magic 8.3, tclsh and make, and the sign-off command
+`signoff`, which judges every row of the specification. Only a last line
+of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
+all that failed is on the pending list. The layout plot also needs
+Python with the klayout module (`$PYTHON_EXE`).
 
-The typical transfer curve of both ranges is run with
+`make all` types out the array netlist and draws the array in Magic
+(build/layout/komid_array.gds). The typical transfer curve of both ranges
+is run with
 
     make transfer
 
@@ -84,14 +87,40 @@ and the tests of the project's own measurement code with
 which ends with a line `N passed, N failed`. `make sim BENCH=settle
 CORNER=slow_cold` runs one bench at one corner, and `make check` runs the
 tests and then `signoff run` on every configuration in signoff/.
+`make layout-png` redraws doc/komid_array_layout.png from the GDS.
 
-## 3. Contents
+`make crossings` runs the benches once at the crossings outside CI (slow
+and cold at 3.0 V, fast and hot at 3.0 V, each MOS extreme against the
+opposite resistor and capacitor corner, and the supply step with a
+2 MOhm reference) through crossings/komid_crossings.toml, in about
+9 minutes on 2 cores. doc/crossings.rst records every figure with its
+command. Every row is met there, and the bias master's cascode sits
+19 mV into triode in the low range at ff, 125 C with wcs resistors,
+which is listed in signoff/pending.
+
+## 3. Layout
+
+The unit array is drawn common-centroid in Magic from the kit's
+sg13_hv_pmos generator (230.28 um by 64.78 um, 14,918 um2). The 8 by 16
+core is surrounded by a ring of dummy slices, with the cascodes beside
+their source devices, the bit tracks on metal 4 over a VSS shield, and
+VBP and VCP kept from the bit tracks by VDD lines. It passes sign-off's
+DRC and LVS, and every bench of signoff/komid.toml simulates its
+capacitance-only extraction. The plot below is made by `make layout-png`.
+
+![komid_array layout](doc/komid_array_layout.png)
+
+## 4. Contents
+
+The repository is organised as follows.
 
 | path | content |
 |---|---|
-| spice/ | one hand-written subcircuit a block, and komid_array.tcl, which types out komid_array.spice |
-| benches/ | one ngspice deck a row of the specification, and the bench reference and load |
-| tools/dnl_inl.tcl | DNL, INL, full-scale and range-ratio extraction of a code walk |
-| tests/ | tests of the extraction on synthetic staircases in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review record and the design notes |
+| spice/ | one hand-written subcircuit a block, the placement map komid_map.tcl, and komid_array.tcl, which types out komid_array.spice |
+| layout/ | the Magic script that draws the array from the same map, and the plot script |
+| benches/ | one ngspice deck a row of the specification, the array's block bench, and the bench reference and load |
+| tools/dnl_inl.tcl | DNL, INL, full-scale, range-ratio and function-error extraction of a code walk |
+| tests/ | tests of the extraction on synthetic staircases in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations (whole DAC and drawn array), the locked limits and the pending list |
+| crossings/ | the crossings configuration, its driver and the master-margin deck |
+| doc/ | the design review record, the design notes, the crossings record and the layout plot |
