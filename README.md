@@ -35,35 +35,44 @@ IOUT or to the dump node, which is VSS.
 ## 1. Results
 
 Every figure below comes from one run of `.ci/run` on a fresh clone of
-commit 17fee53 on 2026-12-24, which ran `signoff run signoff/komid.toml`
-in 638 s on 8 cores and ended SIGNOFF OPEN. All figures are of the
-schematic with estimated wire loads; nothing is drawn yet, so no figure
-is extracted. The linearity rows ran 30 mismatch samples with fixed
-seeds at each corner: the table gives the worst of the 30 (or the range
-of the 30 for the signed rows); every other row is one run a corner,
-without mismatch.
+commit ee19bf8 on 2026-12-24, which ran `signoff run` on
+signoff/komid.toml and signoff/komid_array.toml in 19 min on 8 cores.
+komid.toml ended SIGNOFF OPEN, with only the model row failing, and
+komid_array.toml ended SIGNOFF PASS. The array is simulated from its
+capacitance-only extraction in every bench, and the bias master,
+filters, switches and drivers from their schematics with estimated wire
+loads. The linearity rows and the array row ran 30 mismatch samples with
+fixed seeds at each corner, and every other row ran once a corner,
+without mismatch. The table gives the worst figure with its corner, and
+the least and greatest over the corners and samples.
 
-| row | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| function.worst_error_lsb | 0.5 LSB | 0.0010 | 0.0014 | 0.0008 |
-| linearity.dnl_low_lsb (worst of 30) | 0.5 LSB | 0.128 | 0.147 | 0.106 |
-| linearity.dnl_high_lsb (worst of 30) | 0.5 LSB | 0.072 | 0.081 | 0.061 |
-| linearity.inl_low_lsb (worst of 30) | 0.75 LSB | 0.088 | 0.102 | 0.073 |
-| linearity.inl_high_lsb (worst of 30) | 0.75 LSB | 0.049 | 0.055 | 0.041 |
-| linearity.fs_low_err_pct (30) | +-3 % | -0.40 to 0.44 | -0.47 to 0.50 | -0.32 to 0.38 |
-| linearity.fs_high_err_pct (30) | +-3 % | -0.46 to 0.50 | -0.51 to 0.56 | -0.39 to 0.43 |
-| linearity.range_ratio (30) | 3.92 to 4.08 | 3.972 to 4.012 | 3.969 to 4.015 | 3.975 to 4.008 |
-| compliance.fs_change_lsb (3.0 V, -40 C) | 0.5 LSB | 0.0004 | 0.0003 | 0.0006 |
-| settle.t_settle_ns | 100 ns | 9.8 | 11.2 | 8.8 |
-| supply_step.peak_lsb | 1 LSB | 0.54 | 0.56 | 0.51 |
-| supply.idd_ua (3.3 V, 27 C) | 600 uA | 264 | 264 | 264 |
-| range_step.t_settle_us (stretch) | 2 us | 2.32 | 2.32 | 2.49 |
+| row | limit | worst (where) | least to greatest |
+|---|---|---|---|
+| function_tt, function.worst_error_lsb | 0.5 LSB | 0.0029 (tt) | |
+| function, function.worst_error_lsb | 0.5 LSB | 0.0067 (fast_hot) | 0.0021 to 0.0067 |
+| linearity.dnl_low_lsb | 0.5 LSB | 0.152 (slow_cold) | 0.014 to 0.152 |
+| linearity.dnl_high_lsb | 0.5 LSB | 0.087 (slow_cold) | 0.009 to 0.087 |
+| linearity.inl_low_lsb | 0.75 LSB | 0.087 (slow_cold) | 0.011 to 0.087 |
+| linearity.inl_high_lsb | 0.75 LSB | 0.051 (slow_cold) | 0.008 to 0.051 |
+| linearity.fs_low_err_pct | +-3 % | 0.46 (slow_cold) | -0.39 to 0.46 |
+| linearity.fs_high_err_pct | +-3 % | -0.57 (slow_cold) | -0.57 to 0.56 |
+| linearity.range_ratio | 3.92 to 4.08 | 3.968 (slow_cold) | 3.968 to 4.013 |
+| compliance.fs_change_lsb (3.0 V, -40 C) | 0.5 LSB | 0.0006 (fast_hot) | 0.0003 to 0.0006 |
+| settle.t_settle_ns | 100 ns | 12.8 (slow_cold) | 10.5 to 12.8 |
+| supply_step.peak_lsb | 1 LSB | 0.79 (slow_cold) | 0.72 to 0.79 |
+| supply.idd_ua (3.3 V, 27 C) | 600 uA | 264 (fast_hot) | 264 to 264 |
+| range_step.t_settle_us (stretch) | 2 us | 2.04 (fast_hot), missed | 1.76 to 2.04 |
+| array.bit_error_lsb (komid_array.toml) | 0.25 LSB | 0.068 (tt) | 0.007 to 0.068 |
 
-In the same run the settle bench also stepped back from code 32 to 31,
-which took 11.7 ns at tt, 13.6 ns at slow_cold and 10.2 ns at fast_hot.
-The range-change row is a stretch goal and is missed. The Verilog-A
-model and its agreement row are not built. Every open item is listed in
-signoff/pending, which CI prints.
+The drawn array passed DRC with zero errors and LVS, and the planted
+faults fault_vbp_cap_to_vss (supply step) and fault_bit_track (LVS) were
+caught. The supply step rose from 0.56 LSB on the schematic array to
+0.79 LSB on the extracted one, because the bit nets hold 144 fF to nodes
+that follow VDD. The range-change row is a stretch goal and is missed
+at fast_hot after three recorded attempts. The Verilog-A model, the
+yield and the datasheet are not built, and the cascode tie-off fault is
+not caught by any row. Every open item is listed in signoff/pending,
+which CI prints.
 
 ## 2. Set-up
 
