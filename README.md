@@ -103,7 +103,9 @@ and cold at 3.0 V, fast and hot at 3.0 V, each MOS extreme against the
 opposite resistor and capacitor corner, and the supply step with a
 2 MOhm reference) through crossings/komid_crossings.toml, in about
 9 minutes on 2 cores. doc/crossings.rst records every figure with its
-command. Every row is met there, and the bias master's cascode sits
+command. That run was made on the schematic array before the high-range
+filter bypass was added, and has not been repeated since. Every row is
+met there, and the bias master's cascode sits
 19 mV into triode in the low range at ff, 125 C with wcs resistors,
 which is listed in signoff/pending.
 
