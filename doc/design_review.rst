@@ -124,3 +124,41 @@ A capacitor of about 50 fF from VDD to the IREF node does not reduce
 path 1, because the node follows VDD and the capacitor carries no
 current. Only several picofarads help, at the cost of range settling,
 so it is left out.
+
+3. Review of the changed plan
+=============================
+
+The high-range filter bypass and the array's VSS port and shields were
+reviewed after they were built, against the specification and a short
+description of the change, by a reviewer who had no part in them. The
+reviewer worked concrete cases from the kit's model files, with no
+simulation. The two findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Low range: if RANGEB were taken after two inverters it would equal
+       RANGE, and both bypasses would short the filters in the range
+       where the supply step is judged.
+     - none in the circuit
+     - The description was ambiguous. RANGEB is taken after the first
+       inverter of the bias block's RANGE buffer, so the bypass conducts
+       only while RANGE is high.
+     - Row supply_step (low range) at 0.79 LSB at worst on the extracted
+       array, unchanged by the bypass to within 0.001 LSB.
+   * - R13
+     - Range change high to low: the bypass turns off on the same edge,
+       so the gate lines move through the whole filter, and its channel
+       charge kicks VBP by about 1 mV.
+     - minor (stretch row)
+     - None. The range-step bench judges both directions, and high to
+       low settles in 1.68 us at tt, 1.75 us at slow_cold and 1.73 us
+       at fast_hot on the extracted array, inside 2 us.
+     - Stretch row range_settle, in the CI run of commit ee19bf8.
