@@ -7,9 +7,8 @@ set usage "usage: tclsh dnl_inl.tcl ?--figures linearity|function? ?FILE?"
 set last_code 63
 set ranges    {low high}
 
-# Full-scale current and nominal LSB over IREF
-set full_scale_ratio {low 6.3 high 25.2}
-set lsb_ratio        {low 0.1 high 0.4}
+# Nominal LSB over IREF, so full scale is 6.3 and 25.2 x IREF
+set lsb_ratio {low 0.1 high 0.4}
 
 # Decimal only, so that NaN, Inf and hexadecimal are refused
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -148,7 +147,7 @@ proc range_figures {path sweep range} {
         set worst [expr {max($worst, abs([lindex $currents $code] / $nominal - $code))}]
     }
 
-    set ideal [expr {[dict get $::full_scale_ratio $range] * $reference}]
+    set ideal [expr {$::last_code * [dict get $::lsb_ratio $range] * $reference}]
     dict create dnl $dnl inl $inl full $full worst_error $worst \
         full_scale_error [expr {100 * ($full / $ideal - 1)}]
 }
