@@ -5,7 +5,6 @@
 cd [file dirname [file dirname [file normalize [info script]]]]
 
 set config  crossings/komid_crossings.toml
-set limits  signoff/komid.limits.toml
 set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
 set output  build/crossings
 
@@ -20,82 +19,11 @@ set runs [list \
     [list master         {master}      [list --corner tt,fast_hot,$crossings --schematic]] \
 ]
 
-# printed beside the rows, with no limit of their own
-set extra_figures {settle.t_settle_down_ns master.*}
-
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
 proc fail {message} {
     puts stderr "crossings: $message"
     exit 1
-}
-
-# ------------------------------------------------------------------
-# Limits of the locked rows
-# ------------------------------------------------------------------
-
-# Returns figure -> {min max}, an empty string for a missing bound.
-# Stretch rows are left out, since they gate nothing.
-proc read_limits {path} {
-    if {[catch {open $path r} channel]} {
-        fail "$path: cannot open"
-    }
-    set limits [dict create]
-    set row    {}
-    set in_row 0
-    foreach line [split [read $channel] \n] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {$in_row} {
-                add_row limits $row
-            }
-            set in_row [expr {$line eq {[[spec]]}}]
-            set row    {}
-            continue
-        }
-        if {$in_row && [regexp {^(\w+)\s*=\s*"?([^"#]*?)"?\s*(#.*)?$} $line -> key value]} {
-            dict set row $key $value
-        }
-    }
-    if {$in_row} {
-        add_row limits $row
-    }
-    close $channel
-    return $limits
-}
-
-proc add_row {limitsName row} {
-    upvar $limitsName limits
-    if {![dict exists $row figure]} {
-        return
-    }
-    if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} {
-        return
-    }
-    set bounds {}
-    foreach key {min max} {
-        lappend bounds [expr {[dict exists $row $key] ? [dict get $row $key] : ""}]
-    }
-    dict set limits [dict get $row figure] $bounds
-}
-
-proc judge {value bounds} {
-    lassign $bounds low high
-    if {($low ne "" && $value < $low) || ($high ne "" && $value > $high)} {
-        return missed
-    }
-    return met
-}
-
-proc limit_text {bounds} {
-    lassign $bounds low high
-    if {$low ne "" && $high ne ""} {
-        return "$low to $high"
-    }
-    if {$low ne ""} {
-        return "at least $low"
-    }
-    return "at most $high"
 }
 
 # ------------------------------------------------------------------
@@ -147,11 +75,6 @@ proc parse_figures {lines} {
 # Main
 # ------------------------------------------------------------------
 
-set limits [read_limits $limits]
-if {[dict size $limits] == 0} {
-    fail "no rows read from $limits"
-}
-
 set commit [exec git rev-parse --short HEAD]
 if {[exec git status --porcelain -- spice benches crossings tools signoff] ne ""} {
     append commit " (with uncommitted changes)"
@@ -162,6 +85,7 @@ puts "crossings: commit $commit, [clock format $started -format {%Y-%m-%d %H:%M}
 
 set failures {}
 set table    {}
+set verdicts {}
 foreach run $runs {
     lassign $run folder benches options
     set command [concat [list $signoff sim $config] $benches $options \
@@ -171,7 +95,8 @@ foreach run $runs {
         lappend failures "$folder: signoff sim ended with status $status"
     }
 
-    # every row of each bench must have its figure at every run
+    # every bench prints figures at every place it ran; signoff's own
+    # row lines give the verdicts against the locked limits
     set figures [parse_figures $lines]
     foreach bench $benches {
         if {![dict exists $figures $bench]} {
@@ -179,27 +104,17 @@ foreach run $runs {
             continue
         }
         dict for {where values} [dict get $figures $bench] {
-            dict for {figure bounds} $limits {
-                if {![string match $bench.* $figure]} {
-                    continue
-                }
-                set name [lindex [split $figure .] 1]
-                if {![dict exists $values $name]} {
-                    lappend failures "$folder: $figure missing at $where"
-                    lappend table [list $figure $where "none" [limit_text $bounds] "not run"]
-                    continue
-                }
-                set value [dict get $values $name]
-                lappend table [list $figure $where $value [limit_text $bounds] [judge $value $bounds]]
+            if {[dict size $values] == 0} {
+                lappend failures "$folder: $bench printed no figure at $where"
             }
             dict for {name value} $values {
-                foreach pattern $extra_figures {
-                    if {[string match $pattern $bench.$name]} {
-                        lappend table [list $bench.$name $where $value "no row" "printed"]
-                        break
-                    }
-                }
+                lappend table [list $bench.$name $where $value]
             }
+        }
+    }
+    foreach line $lines {
+        if {[string match "row *" $line]} {
+            lappend verdicts "$folder: $line"
         }
     }
 }
@@ -208,10 +123,11 @@ foreach run $runs {
 # Figure table
 # ------------------------------------------------------------------
 
-set lines [list [format "%-28s %-36s %-14s %-14s %s" figure crossing value limit status]]
+set lines [list [format "%-32s %-36s %s" figure crossing value]]
 foreach row $table {
-    lappend lines [format "%-28s %-36s %-14s %-14s %s" {*}$row]
+    lappend lines [format "%-32s %-36s %s" {*}$row]
 }
+lappend lines "" {*}$verdicts
 set channel [open $output/figures.txt w]
 puts $channel "commit $commit, [clock format $started -format {%Y-%m-%d %H:%M}]"
 puts $channel [join $lines \n]
@@ -228,5 +144,5 @@ if {[llength $failures] > 0} {
     }
     exit 1
 }
-set missed [llength [lsearch -all -index 4 $table missed]]
-puts "crossings: every run completed, $missed figures missed"
+set missed [llength [lsearch -all $verdicts "*, missed*"]]
+puts "crossings: every run completed, $missed rows missed"

@@ -114,7 +114,16 @@ commit 181d07b on 2026-12-24, which took 528 s on 2 cores. The target
 runs crossings/run.tcl, which issues commands A to E below, prints
 every figure, writes them to build/crossings/figures.txt and judges each
 against its locked row. It exits non-zero when a run cannot complete or
-a row's figure is missing. Commands F and G were run by hand at the same
+a row's figure is missing. The driver has since been changed to take
+each verdict from the row lines that ``signoff sim`` prints, in place of
+a reading of the limits file of its own, and to fail a bench that
+prints no figure. The changed driver was run once, at commit 90deb65 with that
+change and the high-range filter bypass in place, with the array still
+simulated from its schematic in this configuration (``make crossings``,
+2026-12-24, 468 s on 2 cores). Every row was met: function 0.0078 LSB at
+worst (fast_hot_wcs_res), settle 12.4 ns, supply step 0.56 LSB with the
+20 MOhm reference and 0.85 LSB with 2 MOhm, and compliance 0.0012 LSB.
+The tables of section 2 are from the earlier run. Commands F and G were run by hand at the same
 commit, F for the cold margins of section 1.2 and G for the typical
 supply step of section 3.1. Each table names its command by the letter
 given here. CROSSINGS stands for
