@@ -181,6 +181,29 @@ check_figures function_code_high   [list --figures function [case worst_code_hig
 check_figures function_full_scale  [list --figures function [case full_scale]] \
     [dict create worst_error_lsb [expr {4.137 * 62 / 3.96 - 62}]]
 
+# Model against transistors, each code in the reference's LSB
+check_figures model_same      [list --figures model [case ideal] [case ideal]] {max_error_lsb 0}
+check_figures model_code_low  [list --figures model [case ideal] [case worst_code_low]] {max_error_lsb 0.4}
+check_figures model_code_high [list --figures model [case ideal] [case worst_code_high]] {max_error_lsb 0.4}
+check_figures model_reversed  [list --figures model [case worst_code_high] [case ideal]] {max_error_lsb 0.4}
+check_figures model_gain      [list --figures model [case ideal] [case gain_high]] {max_error_lsb 1.26}
+check_figures model_range     [list --figures model [case ideal] [case high_equals_low]] {max_error_lsb 47.25}
+
+# Per-code table, code 32 of the low range carries the 1.3 LSB step
+set run [run_tool [list --figures codes [case dnl_step]]]
+set lines [split [string trim [dict get $run stdout]] \n]
+set problem ""
+if {[dict get $run status] != 0} {
+    set problem "exit status [dict get $run status]"
+} elseif {[llength $lines] != 129} {
+    set problem "[llength $lines] lines, expected 129"
+} elseif {[lindex $lines 33] ne [format "low  32 %+.6f %+.6f" [expr {1.3 / $lsb - 1}] [expr {32.3 / $lsb - 32}]]} {
+    set problem "code 32 reads \"[lindex $lines 33]\""
+} elseif {![regexp {^high 63 [-+]0\.000000 [-+]0\.000000$} [lindex $lines end]]} {
+    set problem "last line reads \"[lindex $lines end]\""
+}
+report codes_step $problem
+
 file copy -force [case dnl_step] [file join $scratch sweep.txt]
 set env(SIGNOFF_DIR) $scratch
 check_figures default_file {} $step
@@ -217,6 +240,18 @@ check_failure missing_file [list [case absent]] \
     "dnl_inl: [case absent]: *"
 check_failure unknown_figure_set [list --figures spectrum [case ideal]] \
     "dnl_inl: *spectrum*"
+
+check_failure model_truncated [list --figures model [case ideal] [case truncated]] \
+    "dnl_inl: [case truncated]: range high has 40 of 64 codes, missing 40..63"
+check_failure model_reference_truncated [list --figures model [case truncated] [case ideal]] \
+    "dnl_inl: [case truncated]: range high has 40 of 64 codes, missing 40..63"
+check_failure model_garbled [list --figures model [case ideal] [case garbled_current]] \
+    "dnl_inl: [case garbled_current]: line 118: *current*nan*"
+check_failure model_missing_file [list --figures model [case ideal] [case absent]] \
+    "dnl_inl: [case absent]: *"
+check_failure model_one_file [list --figures model [case ideal]] "dnl_inl: usage: *"
+check_failure codes_truncated [list --figures codes [case truncated]] \
+    "dnl_inl: [case truncated]: range high has 40 of 64 codes, missing 40..63"
 
 unset env(SIGNOFF_DIR)
 check_failure no_signoff_dir {} "dnl_inl: *SIGNOFF_DIR*"

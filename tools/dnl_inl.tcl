@@ -2,7 +2,7 @@
 # dnl_inl.tcl    DNL, INL and full-scale extraction of a code sweep
 # ------------------------------------------------------------------
 
-set usage "usage: tclsh dnl_inl.tcl ?--figures linearity|function? ?FILE?"
+set usage "usage: tclsh dnl_inl.tcl ?--figures linearity|function|codes? ?FILE?, or --figures model REFERENCE FILE"
 
 set last_code 63
 set ranges    {low high}
@@ -129,11 +129,15 @@ proc range_figures {path sweep range} {
     set lsb [expr {($full - $zero) / $::last_code}]
     set dnl 0.0
     set inl 0.0
+    set dnl_codes {0.0}
+    set inl_codes {0.0}
     for {set code 1} {$code <= $::last_code} {incr code} {
         set current  [lindex $currents $code]
         set previous [lindex $currents $code-1]
-        set dnl [expr {max($dnl, abs(($current - $previous) / $lsb - 1))}]
-        set inl [expr {max($inl, abs(($current - $zero) / $lsb - $code))}]
+        lappend dnl_codes [expr {($current - $previous) / $lsb - 1}]
+        lappend inl_codes [expr {($current - $zero) / $lsb - $code}]
+        set dnl [expr {max($dnl, abs([lindex $dnl_codes end]))}]
+        set inl [expr {max($inl, abs([lindex $inl_codes end]))}]
     }
 
     # Worst code off code x nominal LSB, each code against its own IREF
@@ -149,7 +153,25 @@ proc range_figures {path sweep range} {
 
     set ideal [expr {$::last_code * [dict get $::lsb_ratio $range] * $reference}]
     dict create dnl $dnl inl $inl full $full worst_error $worst \
-        full_scale_error [expr {100 * ($full / $ideal - 1)}]
+        full_scale_error [expr {100 * ($full / $ideal - 1)}] \
+        dnl_codes $dnl_codes inl_codes $inl_codes
+}
+
+# Worst code of FILE off REFERENCE, in the reference's nominal LSB
+proc model_error {reference_path reference path sweep range} {
+    set expected [range_currents $reference_path $reference $range]
+    set currents [range_currents $path $sweep $range]
+    set worst 0.0
+    for {set code 0} {$code <= $::last_code} {incr code} {
+        set nominal [expr {[dict get $::lsb_ratio $range] * [dict get $reference $range $code reference]}]
+        if {$nominal <= 0} {
+            fail [format "%s: range %s has no positive IREF at code %d (%g A)" \
+                $reference_path $range $code [dict get $reference $range $code reference]]
+        }
+        set error [expr {abs([lindex $currents $code] - [lindex $expected $code]) / $nominal}]
+        set worst [expr {max($worst, $error)}]
+    }
+    return $worst
 }
 
 # ------------------------------------------------------------------
@@ -164,9 +186,15 @@ proc parse_arguments {arguments} {
         }
         set figures   [lindex $arguments 1]
         set arguments [lrange $arguments 2 end]
-        if {$figures ni {linearity function}} {
+        if {$figures ni {linearity function codes model}} {
             fail "unknown figure set \"$figures\"; $::usage"
         }
+    }
+    if {$figures eq "model"} {
+        if {[llength $arguments] != 2 || [string match -* [lindex $arguments 0]]} {
+            fail $::usage
+        }
+        return [list $figures {*}$arguments]
     }
     if {[llength $arguments] > 1 || [string match -* [lindex $arguments 0]]} {
         fail $::usage
@@ -187,10 +215,33 @@ proc print_figure {name value} {
 
 # Every check runs before the first figure is printed
 proc main {arguments} {
-    lassign [parse_arguments $arguments] figures path
+    lassign [parse_arguments $arguments] figures path model_path
     set sweep [read_sweep $path]
+
+    if {$figures eq "model"} {
+        set model [read_sweep $model_path]
+        set worst 0.0
+        foreach range $::ranges {
+            set worst [expr {max($worst, [model_error $path $sweep $model_path $model $range])}]
+        }
+        print_figure max_error_lsb $worst
+        return
+    }
+
     foreach range $::ranges {
         set result($range) [range_figures $path $sweep $range]
+    }
+
+    if {$figures eq "codes"} {
+        puts "# range code dnl_lsb inl_lsb"
+        foreach range $::ranges {
+            set code 0
+            foreach dnl [dict get $result($range) dnl_codes] inl [dict get $result($range) inl_codes] {
+                puts [format "%-4s %2d %+.6f %+.6f" $range $code $dnl $inl]
+                incr code
+            }
+        }
+        return
     }
 
     if {$figures eq "function"} {
