@@ -10,6 +10,7 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGIC      ?= magic
+OPENVAF    ?= openvaf
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -19,7 +20,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Build
 # ------------------------------------------------------------------
 
-all: build/spice/komid_array.spice build/layout/komid_array.gds
+all: build/spice/komid_array.spice build/layout/komid_array.gds build/model/komid.osdi
 
 build/spice/komid_array.spice: spice/komid_array.tcl spice/komid_map.tcl
 	mkdir -p build/spice
@@ -48,6 +49,16 @@ layout-png: doc/komid_array_layout.png
 
 doc/komid_array_layout.png: build/layout/komid_array.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# ------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------
+
+model: build/model/komid.osdi
+
+build/model/komid.osdi: model/komid.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@
 
 # ------------------------------------------------------------------
 # Benches
@@ -80,6 +91,6 @@ crossings: all
 # Later work, listed in signoff/pending
 # ------------------------------------------------------------------
 
-model yield datasheet:
+yield datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

@@ -1,9 +1,10 @@
-* KOMID unit array: bit weights, unit current and output resistance
+* KOMID unit array: bit weights, unit current, output and pin resistance
 
 * ------------------------------------------------------------------
 * array.sp    unit-array block bench, one bit at a time
 * ------------------------------------------------------------------
 
+.include spice/komid_top.spice
 .include spice/komid_bias.spice
 .include spice/komid_filter.spice
 .include spice/komid_steer.spice
@@ -13,26 +14,16 @@
 .option num_threads=1 method=gear reltol=1e-4
 
 * ------------------------------------------------------------------
-* Array with its own bias, filters, switches and drivers
+* Array inside the whole DAC
 * ------------------------------------------------------------------
 
 VDD    VDD 0 {vdd}
-XBIAS  VDD 0 IREF PIN_RANGE VBPM RANGEB komid_bias
-XFBP   VDD 0 VBPM VBP RANGEB komid_filter cw=58u cl=58u rl=10u
-XFCP   VDD 0 IREF VCP RANGEB komid_filter cw=40u cl=40u rl=10u
-XDUT   VDD 0 VBP VCP C0 C1 C2 C3 C4 C5 komid_array
-XSTEER VDD C0 C1 C2 C3 C4 C5 GP0 GP1 GP2 GP3 GP4 GP5
-+      GN0 GN1 GN2 GN3 GN4 GN5 IOUT 0 komid_steer
-XDRV0  VDD 0 PIN_D0 GP0 GN0 komid_driver k=1
-XDRV1  VDD 0 PIN_D1 GP1 GN1 komid_driver k=1
-XDRV2  VDD 0 PIN_D2 GP2 GN2 komid_driver k=1
-XDRV3  VDD 0 PIN_D3 GP3 GN3 komid_driver k=1
-XDRV4  VDD 0 PIN_D4 GP4 GN4 komid_driver k=2
-XDRV5  VDD 0 PIN_D5 GP5 GN5 komid_driver k=4
+XDUT   VDD 0 IREF PIN_RANGE PIN_D0 PIN_D1 PIN_D2 PIN_D3 PIN_D4 PIN_D5 IOUT komid_top
 
 * reference, current measured out of the pin
 VIREF  IREF REF 0
 XREF   REF 0 komid_reference
+IPROBE REF 0 0
 
 * output held by a source in place of the load
 VOUT   IOUT 0 PWL(0 1.0 2.4u 1.0 2.401u 0 2.7u 0 2.701u 1.5)
@@ -59,7 +50,7 @@ RD5    SRC_D5 PIN_D5 1k
 
 .control
 set num_threads=1
-save i(vout) i(viref)
+save i(vout) i(viref) v(iref)
 let supply = @vdd[dc]
 
 * worst bit kept in a shell variable, which outlives each analysis plot
@@ -84,8 +75,9 @@ foreach range low high
     let start = (bit + 1) * 300n + 250n
     let stop = start + 50n
     meas tran alone avg i(vout) from = $&start to = $&stop
-    let error = abs((alone - zero) / unit - weight)
-    echo "array: range $range bit $&bit error $&error LSB"
+    let signed = (alone - zero) / unit - weight
+    let error = abs(signed)
+    echo "bit{$&bit}_{$range}_lsb = $&signed"
     let previous = $worst
     if error > previous
       set worst = "$&error"
@@ -100,6 +92,20 @@ foreach range low high
   echo "unit_ua_$range = $&unit_ua"
   echo "unit_iref_$range = $&unit_iref"
   echo "rout_mohm_$range = $&rout_mohm"
+
+  * IREF pin at code 0, then with 1 uA more drawn out of it
+  op
+  set pin_volts = "$&v(iref)"
+  set pin_amps = "$&i(viref)"
+  alter iprobe dc = 1u
+  op
+  let pin_ohms = ($pin_volts - v(iref)) / (i(viref) - $pin_amps)
+  let pin_ua = $pin_amps * 1e6
+  let drop = const.supply - $pin_volts
+  echo "pin_drop_v_$range = $&drop"
+  echo "pin_ua_$range = $&pin_ua"
+  echo "pin_ohms_$range = $&pin_ohms"
+  alter iprobe dc = 0
   alter vrange dc = $&const.supply
 end
 
