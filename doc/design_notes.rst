@@ -233,3 +233,58 @@ were these:
   came 0.15 um from the drain's metal 2 (M2.b). The stack was moved
   0.25 um up.
 - The first extracted supply step read 1.41 LSB (note 1.4).
+
+4. Model
+========
+
+4.1 IREF pin of the model
+-------------------------
+
+The first model run at tt read 0.22 LSB against the 0.1 LSB of the
+model row, growing with the code to 0.21 LSB at code 63 of the low
+range and 0.22 LSB of the high range (``signoff sim signoff/komid.toml
+model --corner tt``). Every code was 0.35 % high, so the fault was in
+the reference and not in the array. The model had taken the pin's
+voltage at 10 uA from benches/array.sp, while the bench driver passed
+it as the voltage at zero current, so the model's pin stood about
+0.7 V above the transistors' pin. The bench reference's 20 MOhm then
+drew 34 nA more out of the model's pin. The pin is now one equation,
+a voltage below VDD behind the input resistance, and the bench takes
+both from two operating points 1 uA apart at code 0. The same run then
+read 0.013 LSB at tt, 0.0097 LSB at slow_cold and 0.019 LSB at fast_hot
+(``signoff sim signoff/komid.toml model --corner
+tt,slow_cold,fast_hot``, extracted array, commit 58b8e10). What is left
+is the low range's output resistance, which the model takes from a 0 V
+to 1.5 V span while the low range's full scale sits at 0.32 V.
+
+4.2 Output-resistance fault
+---------------------------
+
+The model takes the high range's output resistance at code 63 from the
+array's block run, and the row model_rout_high holds it to 0.75 MOhm
+(0.5 LSB of 4 uA over 1.5 V). A planted fault on the cascode gate line
+was tried first in four forms, each on the block run of
+signoff/komid_array.toml (``signoff sim signoff/komid_array.toml array
+--samples 0``, extracted array). The following table gives rout_mohm_high
+and the unit current of the high range.
+
+========================================  ========  ================  ==========
+Slip at the top level                     Corner    Output resistance Unit
+========================================  ========  ================  ==========
+none                                      tt        15.3 MOhm         4.03 uA
+VCP filter fed from VBPM, not IREF        tt        4.37 MOhm         3.28 uA
+VBP and VCP swapped at the array          tt        1.67 MOhm         6.24 uA
+VBP and VCP swapped at the array          slow_cold 1.58 MOhm         6.25 uA
+VBP and VCP swapped at the array          fast_hot  1.69 MOhm         5.97 uA
+array's VBP port tied to VSS              tt        0.042 MOhm        30.6 uA
+========================================  ========  ================  ==========
+
+With the cascode gate line tied to VSS (note 1.5) or to the mirror
+line, one of the two devices of each slice stays in saturation, and the
+4 um source device alone gives more than 1.5 MOhm at full scale. No
+tie-off of the cascode gate line fails the row, so the planted fault
+fault_array_vbp_to_vss ties off the mirror gate port of the array
+instead. The source devices are then driven fully on, and the 0.5 um
+cascodes alone set the current. It reads 0.042 MOhm, and the model row
+reads 732 LSB with it (``signoff sim signoff/komid.toml model --corner
+tt`` on a patched copy).
