@@ -70,8 +70,9 @@ row then reads 0.019, 0.015 and 0.023 LSB at tt, slow_cold and fast_hot
 (``signoff sim signoff/komid.toml compliance``, extracted array), well
 inside 0.5 LSB. Tying them to IOUT reads 0.34 LSB at slow_cold. No tie-off
 that keeps the DAC sourcing its current fails the row, because the long
-source device already holds the output within it. The fault is listed in
-signoff/pending, and the design is not weakened to make it visible.
+source device already holds the output within it. The design is not
+weakened to make such a fault visible. The fault that stands for it is
+on the model's output-resistance row (note 4.2).
 
 1.6 Range change, second attempt: filter bypass in the high range
 -----------------------------------------------------------------
