@@ -212,6 +212,24 @@ other (``signoff sim ... linearity --samples 2 -j 2``). The sweep took
 It costs more than twice the walk, so the linearity rows keep the walk,
 and the departure stays listed in signoff/pending.
 
+2.8 DC code sweep, third attempt: graded code changes
+----------------------------------------------------
+
+The code pins were driven from one swept source through pwl() tables
+in which every bit that changes between two codes ramps over the second
+half of a code step, so that no sweep point jumps a driver from rail to
+rail. The sweep ran from code 0 to 63 in steps of 0.05 code (1261
+points a range) and was read at the whole codes. It matched the walk
+(DNL 0.0002 LSB, range ratio 3.996 at tt), but took 12 min 15 s at tt
+on one core against 73 s for the walk, and ngspice fell back to dynamic
+gmin stepping 177 times (``signoff sim`` on a scratch configuration
+with the extracted array, commit 58b8e10, deck not kept). Mid-ramp,
+each steering pair passes through a point where both switches are
+nearly off. The slice's drain node then has only junction leakage to
+hold it in a DC solution, while a transient holds it on its
+capacitance. This is the third recorded attempt, and the linearity rows
+keep the walk.
+
 3. Layout
 =========
 
