@@ -14,7 +14,7 @@ OPENVAF    ?= openvaf
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all array layout layout-png sim transfer test check model yield crossings datasheet
+.PHONY: all array layout layout-png kit-rules sim transfer test check model yield crossings datasheet
 
 # ------------------------------------------------------------------
 # Build
@@ -44,6 +44,10 @@ build/layout/komid_array.gds: layout/komid_array.tcl spice/komid_map.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/komid_array.tcl \
 	    < /dev/null > build/layout/komid_array.log 2>&1
 	@test -s $@ || { tail -20 build/layout/komid_array.log >&2; exit 1; }
+
+# LU.b and the wide-metal spacing rules, measured by the project's own script
+kit-rules: build/layout/komid_array.gds
+	python3 tools/kit_rules.py $<
 
 layout-png: doc/komid_array_layout.png
 
@@ -76,8 +80,9 @@ transfer: all
 
 test:
 	$(TCLSH) tests/run_tests.tcl
+	python3 tests/kit_rules_tests.py
 
-check: all test
+check: all test kit-rules
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # ------------------------------------------------------------------
