@@ -34,6 +34,11 @@ set num_threads=1
 save i(vout) i(viref)
 dc vout 0 1.5 0.1
 let iout = -i(vout)
+
+* sweep for the datasheet
+set wr_singlescale wr_vecnames
+wrdata compliance.txt iout i(viref)
+
 let lsb = 0.4 * mean(i(viref))
 let fs_change_lsb = (vecmax(iout) - vecmin(iout)) / lsb
 echo "fs_change_lsb = $&fs_change_lsb"

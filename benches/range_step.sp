@@ -36,6 +36,10 @@ set num_threads=1
 save i(vload) i(viref)
 tran 1n 21u 0 20n
 
+* waveforms for the datasheet
+set wr_singlescale wr_vecnames
+wrdata range_step.txt i(vload) i(viref)
+
 * final currents, LSB of the range that is settled into
 meas tran high_final avg i(vload) from = 10.5u to = 11u
 meas tran low_final avg i(vload) from = 20.5u to = 21u

@@ -37,6 +37,10 @@ set num_threads=1
 save i(vload) i(viref)
 tran 0.1n 5u 0 5n
 
+* waveforms for the datasheet
+set wr_singlescale wr_vecnames
+wrdata settle.txt i(vload) i(viref)
+
 * final currents and the high range's LSB
 meas tran up_final avg i(vload) from = 2.8u to = 3u
 meas tran down_final avg i(vload) from = 4.8u to = 5u

@@ -32,8 +32,13 @@ RD5    VDD PIN_D5 1k
 
 .control
 set num_threads=1
-save i(vload) i(viref)
+save i(vload) i(viref) v(vdd)
 tran 1n 12u 0 10n
+
+* waveforms for the datasheet
+set wr_singlescale wr_vecnames
+wrdata supply_step.txt i(vload) i(viref) v(vdd)
+
 meas tran before avg i(vload) from = 1.8u to = 2u
 meas tran reference avg i(viref) from = 1.8u to = 2u
 meas tran highest max i(vload) from = 2u to = 12u
