@@ -11,6 +11,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 MAGIC      ?= magic
 PYTHON_EXE ?= python3
+PYTHON     ?= python3
+
+DATASHEET  := build/datasheet
+CORNERS    := tt,slow_cold,fast_hot
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all array layout layout-png sim transfer test check model yield crossings datasheet
@@ -56,8 +60,29 @@ doc/komid_array_layout.png: build/layout/komid_array.gds layout/plot.py
 sim: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# ------------------------------------------------------------------
+# Datasheet plots, transfer 2 min and datasheet 22 min on 2 cores
+# ------------------------------------------------------------------
+
+# $(call datasheet_run,NAME,BENCH AND OPTIONS) keeps its command beside the run
+define datasheet_run
+	$(SIGNOFF) sim $(CONFIG) $(2) -j 2 --out $(DATASHEET)/$(1)
+	echo "$(SIGNOFF) sim $(CONFIG) $(2) -j 2 --out $(DATASHEET)/$(1)" > $(DATASHEET)/$(1)/command.txt
+endef
+
 transfer: all
-	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --samples 0
+	$(call datasheet_run,transfer,linearity --corner tt --samples 0)
+	$(PYTHON) tools/datasheet_plots.py transfer $(DATASHEET) doc
+
+# The worst DNL of the last CI run was at slow_cold, so its 30 samples
+# give the DNL and INL plot.
+datasheet: transfer
+	$(call datasheet_run,mismatch,linearity --corner slow_cold --samples 30)
+	$(call datasheet_run,settle,settle --corner $(CORNERS))
+	$(call datasheet_run,supply_step,supply_step --corner $(CORNERS))
+	$(call datasheet_run,compliance,compliance --corner $(CORNERS))
+	$(call datasheet_run,range_step,range_step --corner $(CORNERS))
+	$(PYTHON) tools/datasheet_plots.py all $(DATASHEET) doc
 
 # ------------------------------------------------------------------
 # Tests and sign-off
@@ -80,6 +105,6 @@ crossings: all
 # Later work, listed in signoff/pending
 # ------------------------------------------------------------------
 
-model yield datasheet:
+model yield:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
