@@ -115,6 +115,16 @@ proc range_currents {path sweep range} {
 # Figures of one range
 # ------------------------------------------------------------------
 
+# Nominal LSB of one code, against that code's own IREF
+proc nominal_lsb {path sweep range code} {
+    set reference [dict get $sweep $range $code reference]
+    set nominal [expr {[dict get $::lsb_ratio $range] * $reference}]
+    if {$nominal <= 0} {
+        fail [format "%s: range %s has no positive IREF at code %d (%g A)" $path $range $code $reference]
+    }
+    return $nominal
+}
+
 proc range_figures {path sweep range} {
     set currents [range_currents $path $sweep $range]
     set zero      [lindex $currents 0]
@@ -143,11 +153,7 @@ proc range_figures {path sweep range} {
     # Worst code off code x nominal LSB, each code against its own IREF
     set worst 0.0
     for {set code 0} {$code <= $::last_code} {incr code} {
-        set nominal [expr {[dict get $::lsb_ratio $range] * [dict get $sweep $range $code reference]}]
-        if {$nominal <= 0} {
-            fail [format "%s: range %s has no positive IREF at code %d (%g A)" \
-                $path $range $code [dict get $sweep $range $code reference]]
-        }
+        set nominal [nominal_lsb $path $sweep $range $code]
         set worst [expr {max($worst, abs([lindex $currents $code] / $nominal - $code))}]
     }
 
@@ -163,11 +169,7 @@ proc model_error {reference_path reference path sweep range} {
     set currents [range_currents $path $sweep $range]
     set worst 0.0
     for {set code 0} {$code <= $::last_code} {incr code} {
-        set nominal [expr {[dict get $::lsb_ratio $range] * [dict get $reference $range $code reference]}]
-        if {$nominal <= 0} {
-            fail [format "%s: range %s has no positive IREF at code %d (%g A)" \
-                $reference_path $range $code [dict get $reference $range $code reference]]
-        }
+        set nominal [nominal_lsb $reference_path $reference $range $code]
         set error [expr {abs([lindex $currents $code] - [lindex $expected $code]) / $nominal}]
         set worst [expr {max($worst, $error)}]
     }
