@@ -29,7 +29,9 @@ VRANGE SRC_RANGE 0 {vdd}
 RRANGE SRC_RANGE PIN_RANGE 1k
 
 * Slice 0 stands for the master. Its cascode (drain at VBPM, gate at the
-* IREF pin) and its source device are read in each range.
+* IREF pin) and its source device are read in each range. Slice 5 is read
+* in the low range as well, because the switched cascodes' drains sit at
+* SW, one range-switch drop above VBPM.
 .control
 set num_threads=1
 
@@ -54,11 +56,17 @@ let rb_low_v = v(xdut.vbpm) - v(pin_iref)
 let cascode_room_low_v = @n.xdut.xbias.xc0.nsg13_hv_pmos[vth] - rb_low_v
 let cascode_margin_low_v = @n.xdut.xbias.xc0.nsg13_hv_pmos[vds] - @n.xdut.xbias.xc0.nsg13_hv_pmos[vdss]
 let source_margin_low_v = @n.xdut.xbias.xs0.nsg13_hv_pmos[vds] - @n.xdut.xbias.xs0.nsg13_hv_pmos[vdss]
+let switch_drop_low_v = v(xdut.xbias.sw) - v(xdut.vbpm)
+let switched_cascode_margin_low_v = @n.xdut.xbias.xc5.nsg13_hv_pmos[vds] - @n.xdut.xbias.xc5.nsg13_hv_pmos[vdss]
+let switched_source_margin_low_v = @n.xdut.xbias.xs5.nsg13_hv_pmos[vds] - @n.xdut.xbias.xs5.nsg13_hv_pmos[vdss]
 echo "pin_low_v = $&pin_low_v"
 echo "rb_low_v = $&rb_low_v"
 echo "cascode_room_low_v = $&cascode_room_low_v"
 echo "cascode_margin_low_v = $&cascode_margin_low_v"
 echo "source_margin_low_v = $&source_margin_low_v"
+echo "switch_drop_low_v = $&switch_drop_low_v"
+echo "switched_cascode_margin_low_v = $&switched_cascode_margin_low_v"
+echo "switched_source_margin_low_v = $&switched_source_margin_low_v"
 .endc
 
 .end
