@@ -55,10 +55,10 @@ XC19 SW IREF S19 VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XRS  SW RSEL VBPM VDD sg13_hv_pmos w=2u l=0.4u ng=1
 
 * self-bias resistor over a VDD n-well
-* 0.5u x 95u of rppd: 49 kOhm, IREF x R_b near 0.49 V. The length is
-* centred between the cascode's triode edge at ff, 125 C, wcs and the
-* source devices' 0.1 V drain margin at ss, 125 C, bcs.
-XRB  VBPM IREF VDD rppd w=0.5u l=95u b=0
+* 0.5u x 91u of rppd: 47 kOhm, IREF x R_b near 0.47 V. The length is
+* centred between the switched cascodes' triode edge at ff, 125 C, wcs
+* and the source devices' 0.1 V drain margin at ss, 125 C, bcs.
+XRB  VBPM IREF VDD rppd w=0.5u l=91u b=0
 
 * RANGE buffer
 * minimum hv devices: one gate load, no timing need
