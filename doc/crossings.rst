@@ -21,7 +21,8 @@ loads and without mismatch. The configuration is
 crossings/komid_crossings.toml, which includes the locked limits and
 lies outside signoff/, so CI does not run it. The bias master's drain
 margins come from crossings/master.sp, an operating point of the whole
-DAC at code 63 into 1.5 V.
+DAC at code 63 into 1.5 V, which reads slice 0 in both ranges and a
+switched slice (slice 5) in the low range.
 
 1.2 Crossings
 -------------
@@ -63,8 +64,8 @@ The HBT corner follows the resistors, since KOMID contains no HBT.
      - bcs
      - bcs
      - Low R_b and the larger overdrive of a hot cascode leave the
-       master's source devices the least drain margin (0.154 V here,
-       0.217 V at the same corners and -40 C). The gate filters have
+       master's source devices the least drain margin (0.108 V here,
+       0.171 V at the same corners and -40 C). The gate filters have
        their smallest R_f and C_f.
    * - ff_wcs_hot
      - ff
@@ -73,9 +74,9 @@ The HBT corner follows the resistors, since KOMID contains no HBT.
      - wcs
      - wcs
      - High R_b and the low threshold of a hot cascode leave the master
-       cascode the least drain margin (-0.019 V here, 0.190 V at the
-       same corners and -40 C). The gate filters have their longest
-       time constants.
+       cascodes the least drain margin (0.011 V for the switched slices
+       here, 0.225 V at the same corners and -40 C). The gate filters
+       have their longest time constants.
    * - fast_hot_wcs_res
      - ff
      - 3.6
@@ -110,24 +111,18 @@ default.
 -------
 
 Every figure of section 2 comes from one run of ``make crossings`` at
-commit 181d07b on 2026-12-24, which took 528 s on 2 cores. The target
-runs crossings/run.tcl, which issues commands A to E below, prints
-every figure, writes them to build/crossings/figures.txt and judges each
-against its locked row. It exits non-zero when a run cannot complete or
-a row's figure is missing. The driver has since been changed to take
-each verdict from the row lines that ``signoff sim`` prints, in place of
-a reading of the limits file of its own, and to fail a bench that
-prints no figure. The changed driver was run once, at commit 90deb65 with that
-change and the high-range filter bypass in place, with the array still
-simulated from its schematic in this configuration (``make crossings``,
-2026-12-24, 468 s on 2 cores). Every row was met: function 0.0078 LSB at
-worst (fast_hot_wcs_res), settle 12.4 ns, supply step 0.56 LSB with the
-20 MOhm reference and 0.85 LSB with 2 MOhm, and compliance 0.0012 LSB.
-The tables of section 2 are from the earlier run. Commands F and G were run by hand at the same
-commit, F for the cold margins of section 1.2 and G for the typical
-supply step of section 3.1. Each table names its command by the letter
-given here. CROSSINGS stands for
-``slow_cold,fast_hot_3v0,ss_bcs_hot,ff_wcs_hot,fast_hot_wcs_res``.
+commit a84dfe5 on 2026-12-24, which took 469 s on 2 cores. That commit
+has R_b of 0.5 um by 91 um and the high-range filter bypass. The
+array is simulated from its schematic in this configuration. The target
+runs crossings/run.tcl, which issues commands A to E below, prints every
+figure, writes them to build/crossings/figures.txt and takes each
+verdict from the row lines that ``signoff sim`` prints. It exits
+non-zero when a run cannot complete or a bench prints no figure.
+Commands F to H were run by hand at the same commit. F gives the cold
+margins of section 1.2, G the rows of signoff/komid.toml on the
+extracted array and H the mismatch spread of the margins (section 3.1).
+Each table names its command by the letter given here. CROSSINGS stands
+for ``slow_cold,fast_hot_3v0,ss_bcs_hot,ff_wcs_hot,fast_hot_wcs_res``.
 
 .. list-table::
    :header-rows: 1
@@ -156,15 +151,19 @@ given here. CROSSINGS stands for
        ss_bcs_hot,ff_wcs_hot --at temp=-40 --schematic -j 2 --out
        build/crossings/master_cold``
    * - G
-     - ``signoff sim signoff/komid.toml supply_step --corner tt,fast_hot
-       -j 2 --out build/crossings/supply_step_ci``
+     - ``signoff sim signoff/komid.toml function supply_step settle
+       compliance range_step --corner tt,slow_cold,fast_hot -j 2 --out
+       build/ci_rb91``
+   * - H
+     - ``signoff sim crossings/komid_crossings.toml master --corner
+       ss_bcs_hot,ff_wcs_hot --schematic --samples 30 -j 2 --out
+       build/mc/L91``
 
 2. Results
 ==========
 
-Every row is met at every crossing. The bias master's cascode leaves
-saturation in the low range at ff, 125 C with wcs resistors, which no
-row detects (section 3.1).
+Every row is met at every crossing, and every drain margin of the bias
+master is positive (section 2.6).
 
 2.1 Function
 ------------
@@ -176,17 +175,18 @@ line is given in the following table (run A).
 ==================  ===============  =========  ======
 Crossing            Worst error      Limit      Status
 ==================  ===============  =========  ======
-slow_cold           0.0014 LSB       0.5 LSB    met
-fast_hot_3v0        0.0014 LSB       0.5 LSB    met
-ss_bcs_hot          0.0008 LSB       0.5 LSB    met
-ff_wcs_hot          0.0047 LSB       0.5 LSB    met
-fast_hot_wcs_res    0.0027 LSB       0.5 LSB    met
+slow_cold           0.0017 LSB       0.5 LSB    met
+fast_hot_3v0        0.0052 LSB       0.5 LSB    met
+ss_bcs_hot          0.0042 LSB       0.5 LSB    met
+ff_wcs_hot          0.0050 LSB       0.5 LSB    met
+fast_hot_wcs_res    0.0064 LSB       0.5 LSB    met
 ==================  ===============  =========  ======
 
-The largest error, at ff_wcs_hot, is code 45 of the high range. The
-gate lines were read there (VBP, VCP and VBPM saved in a copy of the
-run): after RANGE rises at 28 us, VBP settles to within 0.1 mV of its
-final value by 33 us, 5 us before the high-range walk starts.
+In the run of commit 181d07b the largest error was code 45 of the high
+range at ff_wcs_hot. The gate lines were read there (VBP, VCP and VBPM
+saved in a copy of the run). After RANGE rises at 28 us, VBP settles to
+within 0.1 mV of its final value by 33 us, 5 us before the high-range
+walk starts.
 
 2.2 Static accuracy without mismatch
 ------------------------------------
@@ -199,11 +199,11 @@ Crossing            DNL low   DNL high  INL low   INL high  FS low    FS high   
                     (LSB)     (LSB)     (LSB)     (LSB)     (%)       (%)
 ==================  ========  ========  ========  ========  ========  ========  ======
 Limit               0.5       0.5       0.75      0.75      +-3       +-3       3.92 to 4.08
-slow_cold           0.0001    0.0002    0.0001    0.0013    0.0027    -0.0018   3.9962
-fast_hot_3v0        0.0001    0.0004    0.0001    0.0013    0.0082    0.0018    3.9949
-ss_bcs_hot          0.0001    0.0001    0.0001    0.0008    0.0053    0.0023    3.9948
-ff_wcs_hot          0.0001    0.0006    0.0001    0.0040    0.0096    -0.0054   3.9945
-fast_hot_wcs_res    0.0001    0.0006    0.0001    0.0025    0.0124    0.0011    3.9947
+slow_cold           0.0001    0.0004    0.0001    0.0014    0.0028    -0.0019   3.9962
+fast_hot_3v0        0.0001    0.0003    0.0001    0.0013    0.0082    0.0045    3.9950
+ss_bcs_hot          0.0001    0.0002    0.0001    0.0008    0.0066    0.0046    3.9949
+ff_wcs_hot          0.0001    0.0007    0.0001    0.0040    0.0079    -0.0049   3.9946
+fast_hot_wcs_res    0.0001    0.0005    0.0001    0.0025    0.0101    0.0024    3.9948
 ==================  ========  ========  ========  ========  ========  ========  ======
 
 2.3 Output compliance
@@ -219,11 +219,11 @@ fixed 3.0 V, so the two give the same DC figures.
 ==================  ===============  ===============
 Crossing            -40 C (LSB)      125 C (LSB)
 ==================  ===============  ===============
-slow_cold           0.00033          0.00076
-fast_hot_3v0        0.00059          0.00121
-ss_bcs_hot          0.00040          0.00114
-ff_wcs_hot          0.00050          0.00090
-fast_hot_wcs_res    0.00050          0.00090
+slow_cold           0.00038          0.00098
+fast_hot_3v0        0.00068          0.00174
+ss_bcs_hot          0.00049          0.00186
+ff_wcs_hot          0.00056          0.00108
+fast_hot_wcs_res    0.00056          0.00108
 ==================  ===============  ===============
 
 2.4 Settling
@@ -236,11 +236,11 @@ time to the last exit from +-0.5 LSB is given in the following table
 ==================  ===============  ==========  ======  ===============
 Crossing            31 to 32 (ns)    Limit (ns)  Status  32 to 31 (ns)
 ==================  ===============  ==========  ======  ===============
-slow_cold           11.2             100         met     13.6
-fast_hot_3v0        9.5              100         met     10.7
-ss_bcs_hot          10.7             100         met     10.9
-ff_wcs_hot          12.7             100         met     13.2
-fast_hot_wcs_res    10.4             100         met     11.5
+slow_cold           11.1             100         met     13.8
+fast_hot_3v0        9.3              100         met     11.1
+ss_bcs_hot          10.5             100         met     11.2
+ff_wcs_hot          12.4             100         met     13.8
+fast_hot_wcs_res    9.9              100         met     12.1
 ==================  ===============  ==========  ======  ===============
 
 2.5 Supply step
@@ -253,11 +253,11 @@ move of the output is given in the following table (runs A and D).
 ==================  =============  ==========  =========  ======
 Crossing            Reference      Peak (LSB)  Limit      Status
 ==================  =============  ==========  =========  ======
-slow_cold           20 MOhm        0.558       1 LSB      met
-fast_hot_3v0        20 MOhm        0.506       1 LSB      met
-ss_bcs_hot          20 MOhm        0.493       1 LSB      met
-ff_wcs_hot          20 MOhm        0.459       1 LSB      met
-fast_hot_wcs_res    20 MOhm        0.477       1 LSB      met
+slow_cold           20 MOhm        0.568       1 LSB      met
+fast_hot_3v0        20 MOhm        0.527       1 LSB      met
+ss_bcs_hot          20 MOhm        0.517       1 LSB      met
+ff_wcs_hot          20 MOhm        0.475       1 LSB      met
+fast_hot_wcs_res    20 MOhm        0.498       1 LSB      met
 slow_cold_ref_2meg  2 MOhm         0.854       1 LSB      met
 fast_hot_ref_2meg   2 MOhm         0.843       1 LSB      met
 ==================  =============  ==========  =========  ======
@@ -279,86 +279,94 @@ Crossing            IREF     IREF x   Casc.    Casc.    Casc.    Casc.    Source
                     high              low      high     low      high     low      high
 ==================  =======  =======  =======  =======  =======  =======  =======  =======
 Target                                0.1      0.1      0        0        0.1      0.1
-tt                  1.727    0.540    0.280    0.299    0.218    0.311    0.300    0.245
-fast_hot            2.180    0.497    0.160    0.184    0.057    0.173    0.240    0.184
-slow_cold           1.298    0.587    0.357    0.373    0.324    0.402    0.347    0.293
-fast_hot_3v0        1.582    0.495    0.161    0.185    0.057    0.174    0.239    0.183
-ss_bcs_hot          1.466    0.495    0.288    0.314    0.186    0.308    0.212    0.154
-ff_wcs_hot          1.473    0.605    0.080    0.104    -0.019   0.095    0.314    0.260
-fast_hot_wcs_res    2.070    0.607    0.078    0.103    -0.020   0.094    0.315    0.261
+tt                  1.798    0.468    0.332    0.351    0.270    0.363    0.249    0.194
+fast_hot            2.245    0.430    0.208    0.232    0.103    0.220    0.194    0.138
+slow_cold           1.376    0.508    0.414    0.430    0.380    0.459    0.291    0.237
+fast_hot_3v0        1.647    0.429    0.209    0.233    0.104    0.221    0.193    0.137
+ss_bcs_hot          1.531    0.429    0.335    0.361    0.231    0.355    0.167    0.108
+ff_wcs_hot          1.553    0.524    0.139    0.163    0.037    0.153    0.259    0.204
+fast_hot_wcs_res    2.151    0.526    0.138    0.162    0.036    0.152    0.260    0.205
 ==================  =======  =======  =======  =======  =======  =======  =======  =======
 
-The cascode room and the cascode margin of the low range are missed at
-ff_wcs_hot and fast_hot_wcs_res. Every other entry is met.
+The 15 switched slices carry current in the low range only. Their
+cascodes drain into SW, which sits one range-switch drop above VBPM, so
+they keep less margin than slice 0. Slice 5 stands for them in the
+following table (run E, in V).
+
+==================  ============  ============  ============
+Crossing            Switch drop   Casc. margin  Source margin
+==================  ============  ============  ============
+Target                            0             0.1
+tt                  0.025         0.245         0.249
+fast_hot            0.020         0.083         0.194
+slow_cold           0.034         0.347         0.291
+fast_hot_3v0        0.026         0.078         0.193
+ss_bcs_hot          0.039         0.193         0.166
+ff_wcs_hot          0.026         0.011         0.258
+fast_hot_wcs_res    0.020         0.016         0.260
+==================  ============  ============  ============
+
+Every entry meets its target.
 
 3. Findings
 ===========
 
-3.1 Master cascode in triode at ff, 125 C, wcs resistors
---------------------------------------------------------
+3.1 Master cascodes near triode at ff, 125 C, wcs resistors
+-----------------------------------------------------------
 
-At ff, 125 C with wcs resistors, IREF x R_b reaches 0.605 V against a
-cascode threshold of 0.685 V in the low range, so the master cascodes
-sit 19 mV into triode (run E). The low range is the tighter one
-because each slice carries 0.5 uA, and its cascode's gate-source
-voltage is smaller. The resistors set the case, not the capacitors or
-the supply: fast_hot_wcs_res at 3.6 V gives the same margins as
-ff_wcs_hot at 3.0 V.
+With R_b of 0.5 um by 105 um, IREF x R_b reached 0.605 V at ff, 125 C
+with wcs resistors against a cascode threshold of 0.685 V in the low
+range, and slice 0's cascode sat 19 mV into triode. The switched
+slices' cascodes, which the master bench did not read then, sat 44 mV
+into triode. The low range is the tighter one because each slice
+carries 0.5 uA and its cascode's gate-source voltage is smaller. The
+resistors set the case, not the capacitors or the supply, so
+fast_hot_wcs_res at 3.6 V gives nearly the same margins as ff_wcs_hot at
+3.0 V. No row detected it, because the 4 um source devices hold their
+current within a few millivolts of drain movement.
 
-No row detects it. The source devices' drains move by a few millivolts,
-and their 4 um channels make that a full-scale change of 0.002 % of the
-low range (ff_wcs_hot, run B, against the fix below). The margin is
-still gone, and mismatch of the cascode threshold, which these runs
-leave out, moves the edge further.
+R_b is now 0.5 um by 91 um (commit a84dfe5). Each micrometre of length
+moves the switched cascodes' margin by about 4 mV and the high-range
+source margin by about 3.3 mV the other way, so the targets of section
+2.6 hold from 89 um to 93.7 um, and 91 um sits in the middle. The two
+designs are compared in the following table. The 105 um margins come
+from run E with R_b set back to 105 um in a working copy of commit
+a84dfe5, the 105 um row figures from runs A, D and G at commit 5fc12e4,
+and the mismatch figures from run H (at commit 5fc12e4 for 105 um,
+whose bench did not yet read slice 5).
 
-The proposed fix is R_b of 0.5 um by 90 um of rppd (about 47 kOhm
-typical, from 105 um). It was tried in a scratch copy of commit 181d07b
-outside the repository, with that one change to
-spice/komid_bias.spice, which this record leaves unchanged. The runs
-there were:
+============================================  ===========  ===========
+Figure                                        R_b 105 um   R_b 91 um
+============================================  ===========  ===========
+Cascode margin, slice 0, low, ff_wcs_hot      -0.019 V     0.037 V
+Cascode margin, slice 5, low, ff_wcs_hot      -0.044 V     0.011 V
+Cascode margin, slice 5, low, fast_hot        0.037 V      0.083 V
+Source margin, high, ss_bcs_hot               0.154 V      0.108 V
+Source margin, high, fast_hot                 0.184 V      0.138 V
+Least of 30 samples, slice 0 cascode, low     -0.028 V     0.029 V
+Least of 30 samples, slice 5 cascode, low                  0.001 V
+Least of 30 samples, source, high             0.140 V      0.095 V
+Supply step, slow_cold (run A)                0.560 LSB    0.568 LSB
+Supply step, ff_wcs_hot (run A)               0.469 LSB    0.475 LSB
+Supply step, slow_cold_ref_2meg (run D)       0.854 LSB    0.854 LSB
+Settle 31 to 32, ff_wcs_hot (run A)           12.36 ns     12.36 ns
+Function, fast_hot_wcs_res (run A)            0.0078 LSB   0.0064 LSB
+============================================  ===========  ===========
 
-- ``signoff sim crossings/komid_crossings.toml master --corner
-  tt,fast_hot,CROSSINGS --schematic -j 2 --out build/fix_master``
-- ``signoff sim crossings/komid_crossings.toml supply_step settle
-  --corner tt,fast_hot,CROSSINGS,slow_cold_ref_2meg -j 2 --out
-  build/fix_benches``
-- ``signoff sim crossings/komid_crossings.toml linearity --samples 0
-  --corner ss_bcs_hot,ff_wcs_hot,fast_hot_wcs_res -j 2 --out
-  build/fix_linearity``
-
-Their figures are compared with those of the present design (runs A,
-B, D, E and G) in the following table.
-
-==========================================  ===========  ===========
-Figure                                      R_b 105 um   R_b 90 um
-==========================================  ===========  ===========
-Cascode room, low range, ff_wcs_hot         0.080 V      0.143 V
-Cascode margin, low range, ff_wcs_hot       -0.019 V     0.041 V
-Cascode margin, low range, fast_hot         0.057 V      0.106 V
-Source margin, high range, ss_bcs_hot       0.154 V      0.105 V
-Source margin, high range, fast_hot         0.184 V      0.134 V
-Supply step, slow_cold                      0.558 LSB    0.572 LSB
-Supply step, tt                             0.539 LSB    0.550 LSB
-Supply step, fast_hot                       0.506 LSB    0.516 LSB
-Supply step, ff_wcs_hot                     0.459 LSB    0.473 LSB
-Supply step, slow_cold_ref_2meg             0.854 LSB    0.854 LSB
-Settle 31 to 32, ff_wcs_hot                 12.66 ns     12.66 ns
-FS low error, ff_wcs_hot                    0.0096 %     0.0076 %
-==========================================  ===========  ===========
-
-With 90 um, every entry of section 2.6 meets its target at tt,
-fast_hot and the five crossings, and the supply step rises by at most
-0.014 LSB. Settling at the other crossings moved by less than 0.1 ns.
-The function bench and the 30-sample linearity rows were not run with
-the fix.
+The mismatch samples spread each margin with a sigma of 5 mV, taken at
+ff_wcs_hot for the cascodes and at ss_bcs_hot for the source devices.
+Every sample keeps every cascode in saturation, and the least source
+margin falls 5 mV below its 0.1 V target. The rows of signoff/komid.toml
+on the extracted array are compared in design note 1.8. The supply
+step rises by 0.009 LSB at most there.
 
 3.2 Weak reference
 ------------------
 
 With a 2 MOhm reference the supply step reads 0.854 LSB at slow_cold,
-against 0.558 LSB with 20 MOhm, and meets its row with 0.15 LSB to
+against 0.568 LSB with 20 MOhm, and meets its row with 0.15 LSB to
 spare. The output and the reference current were saved in a copy of the
-slow_cold_ref_2meg run. The IREF pin follows VDD from 1.435 V to
+slow_cold_ref_2meg run at commit 181d07b. The IREF pin follows VDD from 1.435 V to
 1.725 V, the reference current rises from 10.717 uA to 10.863 uA, and
 the output settles from 67.52 uA to 68.44 uA, which is 6.3 times the
 rise. The DAC therefore copies its reference exactly, and nearly all of
@@ -379,4 +387,5 @@ The following were not run at the crossings:
   -40 C, except for the margins of run F;
 - the weak reference at tt, in the high range, or in any bench other
   than the supply step;
-- any extracted netlist, since nothing is drawn yet.
+- the extracted array, since this configuration simulates the array
+  from its schematic.

@@ -102,6 +102,74 @@ the high range, to take their gate capacitance off VBPM. The row read
 tt stopped with "timestep too small" on a master slice's inner node,
 which floats with the idle slices fully off. The change was reverted.
 
+1.8 Self-bias resistor window
+-----------------------------
+
+The master's cascode gates sit at the IREF pin and its source gates at
+VBPM, so IREF x R_b sets both drain margins and moves them in opposite
+directions. With R_b of 0.5 um by 105 um (54 kOhm), IREF x R_b reached
+0.605 V at ff, 125 C and 3.0 V with wcs resistors, and slice 0's cascode
+sat 19 mV into triode in the low range, while at ss, 125 C with bcs
+resistors the source devices kept 0.154 V in the high range (KOMID
+Crossings Record, run E). The operating point at ff, 125 C with wcs
+resistors showed a second case that the master bench did not read. The
+15 switched slices' cascodes drain into SW, which sits 20 to 39 mV above
+VBPM behind the range switch, so their margin at that corner was 25 mV
+less than slice 0's (-0.044 V). crossings/master.sp now reads slice 5 in the low range
+as well.
+
+Each micrometre of R_b moves the switched cascodes' margin by 4 mV and
+the source devices' margin by 3.3 mV the other way. Without mismatch,
+the lengths that keep every cascode in saturation and every source
+device 0.1 V above it run from 89 um to 93.7 um. R_b is now 0.5 um by 91 um (47 kOhm), which
+leaves the switched cascodes 0.011 V and the high-range source devices
+0.108 V at their worst crossings. Thirty mismatch samples of slice 0
+and slice 5 spread each margin with a sigma of 5 mV, and the least
+sample is given in the following table with the nominal figures (KOMID
+Crossings Record, runs E and H).
+
+=============================================  ===========  ===========
+Margin (worst crossing)                        R_b 105 um   R_b 91 um
+=============================================  ===========  ===========
+Slice 0 cascode, low range (ff_wcs_hot)        -0.019 V     0.037 V
+Slice 5 cascode, low range (ff_wcs_hot)        -0.044 V     0.011 V
+Source devices, high range (ss_bcs_hot)        0.154 V      0.108 V
+Slice 5 cascode, least of 30 samples                        0.001 V
+Source devices, least of 30 samples            0.140 V      0.095 V
+=============================================  ===========  ===========
+
+The design rows moved as follows on the extracted array, from commit
+5fc12e4 to commit a84dfe5 (``signoff sim signoff/komid.toml function
+supply_step settle compliance range_step --corner tt,slow_cold,fast_hot
+-j 2``, and ``signoff sim crossings/komid_crossings.toml supply_step
+--corner slow_cold_ref_2meg,fast_hot_ref_2meg -j 2`` for the 2 MOhm
+reference).
+
+==============================  ==========  ==========  ==========
+Figure                          Corner      R_b 105 um  R_b 91 um
+==============================  ==========  ==========  ==========
+supply_step.peak_lsb            tt          0.767       0.776
+supply_step.peak_lsb            slow_cold   0.793       0.801
+supply_step.peak_lsb            fast_hot    0.718       0.727
+supply_step.peak_lsb, 2 MOhm    slow_cold   0.8536      0.8537
+supply_step.peak_lsb, 2 MOhm    fast_hot    0.8428      0.8429
+settle.t_settle_ns              slow_cold   12.764      12.764
+settle.t_settle_ns              fast_hot    10.522      10.528
+function.worst_error_lsb        fast_hot    0.0067      0.0074
+compliance.fs_change_lsb        fast_hot    0.00059     0.00068
+range_step.t_settle_us          tt          1.842       1.823
+range_step.t_settle_us          slow_cold   1.764       1.738
+range_step.t_settle_us          fast_hot    2.039       2.027
+==============================  ==========  ==========  ==========
+
+The supply step rises by 0.008 to 0.009 LSB at every corner, and the
+range step, which is still missed at fast_hot, is 12 to 26 ns shorter.
+In a copy of the slow_cold supply-step run, the IREF pin sits 78 mV
+higher, VBPM keeps its 0.935 V below VDD, and its largest move during
+the step grows from 1.57 mV to 1.63 mV. The window is narrow because the range switch's drop is taken from the
+switched cascodes. A wider range switch would widen it and is not
+built.
+
 2. Benches
 ==========
 
