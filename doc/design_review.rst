@@ -63,10 +63,11 @@ the fix adopted in the first cut and the run that covers it.
      - ff, 125 C, wcs resistors: IREF x R_b of 0.73 V puts the master
        cascode in triode.
      - moderate
-     - R_b of 55 kOhm (0.5 um by 105 um of rppd).
+     - R_b of 47 kOhm (0.5 um by 91 um of rppd), centred in the window
+       of the master's drain margins (design note 1.8).
      - Rows at fast_hot, and the crossing ff, 125 C with wcs resistors
-       (KOMID Crossings Record), where the master cascode still sits 19 mV
-       into triode in the low range.
+       (KOMID Crossings Record), where every master slice now keeps a
+       positive drain margin in both ranges.
    * - R6
      - Settle, code 31 to 32: GP and GN from adjacent stages of one
        chain open both switches for 0.1 to 0.3 ns.

@@ -26,7 +26,7 @@ IOUT or to the dump node, which is VSS.
  +-+-----+----+ VBPM +-------------+ VBP  +-------------+ C0..C5 +-------------+
  | komid_bias |----->| komid_filter|----->|             |------->|             |--> IOUT
  | 20 slices  | IREF +-------------+ VCP  | komid_array |        | komid_steer |
- | R_b 55 kOhm|----->| komid_filter|----->| 126 slices  |        | 6 PMOS pairs|--> VSS
+ | R_b 47 kOhm|----->| komid_filter|----->| 126 slices  |        | 6 PMOS pairs|--> VSS
  +------------+      +-------------+      +-------------+        +------+------+
                                                                         | GP0..5, GN0..5
  D0..D5 ---------------------------------------------------> komid_driver x6
