@@ -42,7 +42,7 @@ layout: build/layout/komid_array.gds
 
 # Magic waits at its prompt after a script error, so its input is
 # closed and the GDS is checked for afterwards.
-build/layout/komid_array.gds: layout/komid_array.tcl spice/komid_map.tcl
+build/layout/komid_array.gds: layout/komid_array.tcl layout/draw.tcl spice/komid_map.tcl
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/komid_array.tcl \

@@ -6,6 +6,7 @@
 #        layout/komid_array.tcl    (from the project root; writes build/layout/komid_array.gds)
 
 source [file join [file dirname [info script]] .. spice komid_map.tcl]
+source [file join [file dirname [info script]] draw.tcl]
 
 set output build/layout/komid_array.gds
 
@@ -56,30 +57,7 @@ set vbp_bus      {1.0 2.0}
 set vdd_bus      {2.5 2.9}
 set vcp_bus      {3.4 4.4}
 
-# ------------------------------------------------------------------
-# Drawing helpers
-# ------------------------------------------------------------------
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# square cut with 0.1 um pads on both metals
-proc via {cut x y} {
-    set metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}}
-    foreach metal [dict get $metals $cut] {
-        rect $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        via via$level $x $y
-    }
-}
-
+# centre of a bit's metal-4 track in a column
 proc bit_x {bit} {
     global bit_left bit_pitch bit_width bit_order
     set track [lsearch $bit_order $bit]
@@ -102,31 +80,12 @@ set devices {
 }
 
 foreach {name parameters} $devices {
-    load komid_scratch_$name -force
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_hv_pmos $name nf 1 m 1 guard 0 doports 0 {*}$parameters
-    set generated [cellname list children komid_scratch_$name]
-    cellname rename $generated $name
-
-    # offset from the cell origin to the gate centre
-    load $name
-    select top cell
-    box values -20um -20um 20um 20um
-    select clear
-    select area hvpfet
-    lassign [select bbox] x1 y1 x2 y2
-    set centre($name) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    device $name $parameters
 }
 
 load komid_array -force
 units microns
 box values 0 0 0 0
-
-proc place {name x y} {
-    global centre
-    lassign $centre($name) dx dy
-    getcell $name child 0 0 parent [expr {$x - $dx}]um [expr {$y - $dy}]um
-}
 
 # ------------------------------------------------------------------
 # Slices
