@@ -24,7 +24,7 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Build
 # ------------------------------------------------------------------
 
-all: build/spice/komid_array.spice build/layout/komid_array.gds build/model/komid.osdi
+all: build/spice/komid_array.spice build/layout/komid_array.gds build/layout/komid_steer.gds build/model/komid.osdi
 
 build/spice/komid_array.spice: spice/komid_array.tcl spice/komid_map.tcl
 	mkdir -p build/spice
@@ -38,7 +38,7 @@ array:
 # Layout
 # ------------------------------------------------------------------
 
-layout: build/layout/komid_array.gds
+layout: build/layout/komid_array.gds build/layout/komid_steer.gds
 
 # Magic waits at its prompt after a script error, so its input is
 # closed and the GDS is checked for afterwards.
@@ -49,14 +49,25 @@ build/layout/komid_array.gds: layout/komid_array.tcl layout/draw.tcl spice/komid
 	    < /dev/null > build/layout/komid_array.log 2>&1
 	@test -s $@ || { tail -20 build/layout/komid_array.log >&2; exit 1; }
 
+build/layout/komid_steer.gds: layout/komid_steer.tcl layout/draw.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/komid_steer.tcl \
+	    < /dev/null > build/layout/komid_steer.log 2>&1
+	@test -s $@ || { tail -20 build/layout/komid_steer.log >&2; exit 1; }
+
 # LU.b and the wide-metal spacing rules, measured by the project's own script
 kit-rules: build/layout/komid_array.gds
 	$(PYTHON) tools/kit_rules.py $<
 
-layout-png: doc/komid_array_layout.png
+layout-png: doc/komid_array_layout.png doc/komid_steer_layout.png
 
 doc/komid_array_layout.png: build/layout/komid_array.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# the switch block is small, so a smaller image keeps the file under 100 kB
+doc/komid_steer_layout.png: build/layout/komid_steer.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 1000 420
 
 # ------------------------------------------------------------------
 # Model

@@ -1,18 +1,16 @@
 # ------------------------------------------------------------------
-# plot.py    PNG of the drawn unit-source array
+# plot.py    PNG of a drawn block
 # ------------------------------------------------------------------
 #
-# usage: $PYTHON_EXE layout/plot.py GDS PNG
+# usage: $PYTHON_EXE layout/plot.py GDS PNG [WIDTH HEIGHT]
 
 import os
 import sys
 
 import klayout.lay as lay
 
-WIDTH = 1600
-HEIGHT = 500
-
 gds, png = sys.argv[1], sys.argv[2]
+width, height = (int(size) for size in sys.argv[3:5]) if len(sys.argv) > 3 else (1600, 500)
 properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 view = lay.LayoutView()
@@ -30,4 +28,4 @@ for layer in view.each_layer():
     if layer.source_name in hidden or layer.name.split(".")[0] in hidden:
         layer.visible = False
 
-view.save_image(png, WIDTH, HEIGHT)
+view.save_image(png, width, height)
