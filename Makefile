@@ -57,8 +57,8 @@ build/layout/komid_steer.gds: layout/komid_steer.tcl layout/draw.tcl
 	@test -s $@ || { tail -20 build/layout/komid_steer.log >&2; exit 1; }
 
 # LU.b and the wide-metal spacing rules, measured by the project's own script
-kit-rules: build/layout/komid_array.gds
-	$(PYTHON) tools/kit_rules.py $<
+kit-rules: build/layout/komid_array.gds build/layout/komid_steer.gds
+	for gds in $^; do $(PYTHON) tools/kit_rules.py $$gds || exit 1; done
 
 layout-png: doc/komid_array_layout.png doc/komid_steer_layout.png
 

@@ -253,6 +253,85 @@ were these:
   0.25 um up.
 - The first extracted supply step read 1.41 LSB (note 1.4).
 
+3.2 Steering switches
+---------------------
+
+The switches are drawn by layout/komid_steer.tcl in Magic from the
+kit's sg13_hv_pmos generator, and the drawing helpers of both layout
+scripts are kept in layout/draw.tcl. The block measures 27.28 um by
+10.80 um (294.62 um2). The six pairs sit in one row with bit 0 on the
+left and every diffusion starting at the same height. In each pair the
+two devices face each other across their shared source C_b, which is
+joined on metal 2 and brought to the top edge. The drains run up in
+metal 1 to the IOUT and DUMP tracks on metal 3, and the gates run down
+in metal 2 across the n-well tap strip to the bottom edge. Bit 5 has its
+source in the middle of its two fingers, which puts 7.4 um2 of junction
+on C5 and IOUT together against 8.9 um2 with the drain in the middle.
+
+DRC and LVS passed on the first drawing, and no layout fault had to be
+mended. The following points were met on the way:
+
+- Moving the helpers out of layout/komid_array.tcl left the array's GDS
+  unchanged. A KLayout XOR of the GDS before and after the move is
+  empty on every layer, the labels and cells are the same, and
+  ``signoff extract signoff/komid_array.toml komid_array`` writes the
+  same netlist.
+- The gate via is placed 0.53 um below the gate contact on a metal-1
+  strip. On the contact itself its pad would come about 0.1 um from the
+  source and drain stripes of the 0.32 um devices, against 0.18 um of
+  metal-1 spacing.
+- The block holds no substrate tie because it has no VSS port. The
+  extraction names the substrate untied_substrate, and signoff ties it
+  to ground, where the array's substrate ring holds it on the chip.
+- The layout plot at the array's 1600 by 500 pixels took 110 kB, so
+  layout/plot.py takes the image size, and the switches are plotted at
+  1000 by 420 pixels.
+
+The extraction (``signoff extract signoff/komid_steer.toml
+komid_steer``) holds 28.6 fF of wiring. The following table gives the
+nets that carry output current. IOUT also holds 3.5 fF to DUMP, which is
+VSS at the top level. The 3.4 fF from IOUT and the bit nets to VDD
+carries 10 nA (0.01 LSB of the low range) during a 3 V/us supply step,
+and the supply-step row moved by 0.0002 LSB (last table).
+
+==============  ========  ============
+Net             Total     To VDD
+==============  ========  ============
+IOUT            10.06 fF  1.44 fF
+C0 to C4        1.62 fF   0.25 to 0.43 fF
+C5              2.82 fF   0.07 fF
+==============  ========  ============
+
+The block's row holds the largest source-to-drain drop of an on switch
+to 0.3 V in the high range at code 63 with IOUT held at 1.5 V. The
+following table gives the figures of ``signoff sim
+signoff/komid_steer.toml steer --corner tt,slow_cold,fast_hot -j 2``.
+Bits 4 and 5 drop the same, because bit 5 is two fingers of bit 4's
+device at twice its current.
+
+==========  =========  ==========  =========
+Corner      Bit 0      Bits 4, 5   Output
+==========  =========  ==========  =========
+tt          0.248 V    0.283 V     254.2 uA
+slow_cold   0.242 V    0.278 V     253.6 uA
+fast_hot    0.259 V    0.287 V     254.8 uA
+==========  =========  ==========  =========
+
+Every bench of signoff/komid.toml now simulates the extracted switches.
+The following table gives the worst figure over tt, slow_cold and
+fast_hot from ``signoff sim signoff/komid.toml BENCH --corner
+tt,slow_cold,fast_hot -j 2``, with the switches from their schematic
+(commit fbe6ae5) and from their extraction.
+
+==============================  ==========  ==========
+Figure                          Schematic   Extracted
+==============================  ==========  ==========
+settle.t_settle_ns              12.764      12.962
+supply_step.peak_lsb            0.7931      0.7933
+function.worst_error_lsb        0.006679    0.006679
+compliance.fs_change_lsb        0.000588    0.000588
+==============================  ==========  ==========
+
 4. Model
 ========
 
