@@ -20,7 +20,9 @@ set pair_gap     0.92
 set bit_gap      1.2
 set well_margin  0.62
 
+# half-width of the diffusion with one and with two fingers, and the
 # contact stripes and gate pads about a gate and the diffusion's foot
+set half_width   {0.54 0.93}
 set stripe_x     0.39
 set stripe_foot  0.07
 set pad_low      -0.30
@@ -85,7 +87,7 @@ set x 0.0
 for {set bit 0} {$bit < 6} {incr bit} {
     set width   [lindex $finger_width $bit]
     set nf      [lindex $fingers $bit]
-    set half    [expr {$nf == 1 ? 0.54 : 0.93}]
+    set half    [lindex $half_width [expr {$nf - 1}]]
     set p_x     [expr {$x + $half}]
     set n_x     [expr {$p_x + 2 * $half + $pair_gap}]
 
@@ -146,7 +148,7 @@ set well_right [expr {$x_right + $well_margin}]
 lassign $tap_y tap_low tap_high
 rect nwell $well_left [expr {$tap_low - $well_margin}] $well_right [expr {$row_top + $well_margin}]
 
-rect hvnsd $x_left [expr {$tap_low}] $x_right $tap_high
+rect hvnsd $x_left $tap_low $x_right $tap_high
 rect m1    [expr {$x_left + 0.02}] [expr {$tap_low - 0.03}] [expr {$x_right - 0.02}] [expr {$tap_high + 0.03}]
 rect hvnsc [expr {$x_left + 0.07}] [expr {$tap_low + 0.07}] [expr {$x_right - 0.07}] [expr {$tap_high - 0.07}]
 pin VDD m1 [expr {$x_left + 0.02}] [expr {$tap_low - 0.03}] [expr {$x_left + 0.42}] [expr {$tap_high + 0.03}]
