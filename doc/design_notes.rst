@@ -281,7 +281,7 @@ It costs more than twice the walk, so the linearity rows keep the walk,
 and the departure stays listed in signoff/pending.
 
 2.8 DC code sweep, third attempt: graded code changes
-----------------------------------------------------
+-----------------------------------------------------
 
 The code pins were driven from one swept source through pwl() tables
 in which every bit that changes between two codes ramps over the second
@@ -434,16 +434,16 @@ signoff/komid_array.toml (``signoff sim signoff/komid_array.toml array
 --samples 0``, extracted array). The following table gives rout_mohm_high
 and the unit current of the high range.
 
-========================================  ========  ================  ==========
-Slip at the top level                     Corner    Output resistance Unit
-========================================  ========  ================  ==========
-none                                      tt        15.3 MOhm         4.03 uA
-VCP filter fed from VBPM, not IREF        tt        4.37 MOhm         3.28 uA
-VBP and VCP swapped at the array          tt        1.67 MOhm         6.24 uA
-VBP and VCP swapped at the array          slow_cold 1.58 MOhm         6.25 uA
-VBP and VCP swapped at the array          fast_hot  1.69 MOhm         5.97 uA
-array's VBP port tied to VSS              tt        0.042 MOhm        30.6 uA
-========================================  ========  ================  ==========
+========================================  =========  ==========  ========
+Slip at the top level                     Corner     Rout        Unit
+========================================  =========  ==========  ========
+none                                      tt         15.3 MOhm   4.03 uA
+VCP filter fed from VBPM, not IREF        tt         4.37 MOhm   3.28 uA
+VBP and VCP swapped at the array          tt         1.67 MOhm   6.24 uA
+VBP and VCP swapped at the array          slow_cold  1.58 MOhm   6.25 uA
+VBP and VCP swapped at the array          fast_hot   1.69 MOhm   5.97 uA
+array's VBP port tied to VSS              tt         0.042 MOhm  30.6 uA
+========================================  =========  ==========  ========
 
 With the cascode gate line tied to VSS (note 1.5) or to the mirror
 line, one of the two devices of each slice stays in saturation, and the
