@@ -23,7 +23,7 @@ XDRV4  VDD VSS D4 GP4 GN4 komid_driver k=2
 XDRV5  VDD VSS D5 GP5 GN5 komid_driver k=4
 
 * estimated wire loads
-* The array's own gate lines and bit tracks come from its extraction.
+* The array's and the switches' own wiring come from their extractions.
 * What is left here are the runs between blocks.
 
 * master to filters, and the IREF pin to the master
