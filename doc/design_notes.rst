@@ -171,6 +171,21 @@ the step grows from 1.57 mV to 1.63 mV. The window is narrow because the range s
 switched cascodes. A wider range switch would widen it and is not
 built.
 
+1.9 Wider range switch
+----------------------
+
+The switched master slices lose the range switch's drop from their
+cascodes' drain margin (note 1.8). A range switch of 6u/0.4u in place of
+2u/0.4u cut that drop from 26 mV to 9 mV at ff, 125 C with wcs
+resistors, and with R_b lengthened to 93 um the two binding margins
+rose from 11 mV to 20 mV (switched cascodes, ff_wcs_hot) and from 8 mV
+to 15 mV over the 0.1 V target (source devices, ss_bcs_hot) (``signoff
+sim crossings/komid_crossings.toml master --schematic``). The supply
+step grew from 0.793 LSB to 0.833 LSB at slow_cold, which is the
+binding row with the least margin (``signoff sim signoff/komid.toml
+supply_step --corner tt,slow_cold,fast_hot``, extracted array and
+switches). The change was not kept.
+
 2. Benches
 ==========
 
