@@ -12,6 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC      ?= magic
 OPENVAF    ?= openvaf
 PYTHON_EXE ?= python3
+PYTHON     ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all array layout layout-png sim transfer test check model yield crossings datasheet
@@ -76,6 +77,7 @@ transfer: all
 
 test:
 	$(TCLSH) tests/run_tests.tcl
+	$(PYTHON) tests/test_yield.py
 
 check: all test
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
@@ -88,9 +90,25 @@ crossings: all
 	SIGNOFF=$(SIGNOFF) $(TCLSH) crossings/run.tcl
 
 # ------------------------------------------------------------------
+# Mismatch yield of the model outside CI, about 30 minutes on 2 cores
+# ------------------------------------------------------------------
+
+YIELD_CORNERS := tt slow_cold fast_hot
+
+yield: all
+	for corner in $(YIELD_CORNERS); do \
+	    $(SIGNOFF) sim signoff/komid_array.toml array --corner $$corner --samples 30 -j 2 \
+	        --out build/yield/$$corner/array || exit 1; \
+	    $(SIGNOFF) sim signoff/komid.toml model --corner $$corner -j 2 \
+	        --out build/yield/$$corner/model || exit 1; \
+	done
+	$(PYTHON) tools/yield_run.py --corners $(YIELD_CORNERS) --samples 30 --sets 500 --seed 1 -j 2 \
+	    > build/yield/summary.txt; status=$$?; cat build/yield/summary.txt; exit $$status
+
+# ------------------------------------------------------------------
 # Later work, listed in signoff/pending
 # ------------------------------------------------------------------
 
-yield datasheet:
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
