@@ -11,6 +11,8 @@ import tempfile
 import numpy
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# keeps __pycache__ out of the source folders, which git would list
+sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.join(root, "tools"))
 import yield_run
 import yield_stats as stats

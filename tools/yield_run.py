@@ -15,6 +15,8 @@ import time
 
 import numpy
 
+# keeps __pycache__ out of the source folders, which git would list
+sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import yield_stats as stats
 
