@@ -117,6 +117,7 @@ datasheet: transfer
 test:
 	$(TCLSH) tests/run_tests.tcl
 	$(PYTHON) tests/kit_rules_tests.py
+	$(PYTHON) tests/test_yield.py
 
 check: all test kit-rules
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
@@ -129,9 +130,17 @@ crossings: all
 	SIGNOFF=$(SIGNOFF) $(TCLSH) crossings/run.tcl
 
 # ------------------------------------------------------------------
-# Later work, listed in signoff/pending
+# Mismatch yield of the model outside CI, about an hour on 2 cores
 # ------------------------------------------------------------------
 
-yield:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+YIELD_CORNERS := tt slow_cold fast_hot
+
+yield: all
+	for corner in $(YIELD_CORNERS); do \
+	    $(SIGNOFF) sim signoff/komid_array.toml array --corner $$corner --samples 30 -j 2 \
+	        --out build/yield/$$corner/array || exit 1; \
+	    $(SIGNOFF) sim signoff/komid.toml model --corner $$corner -j 2 \
+	        --out build/yield/$$corner/model || exit 1; \
+	done
+	$(PYTHON) tools/yield_run.py --corners $(YIELD_CORNERS) --samples 30 --sets 500 --seed 1 -j 2 \
+	    > build/yield/summary.txt; status=$$?; cat build/yield/summary.txt; exit $$status
