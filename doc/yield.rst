@@ -85,9 +85,11 @@ tools/yield_run.py on all three corners:
 The driver writes its printout to build/yield/summary.txt. It fails
 when a sample log or the model bench's deck is missing or lacks a
 figure, when a set's ngspice run fails, and when tools/dnl_inl.tcl
-refuses a sweep. The slow_cold array run took 35 min of the 58.
-signoff/komid_array.toml does not set the pivot floor that design note
-2.2 found to cut the cold runs by a factor of eight. The model runs took
+refuses a sweep. The slow_cold array run took 35 min of the 58,
+because signoff/komid_array.toml did not yet set the pivot floor that
+design note 2.2 found to cut the cold runs by a factor of eight. It
+sets it from commit 32bf545 on, and one array run at slow_cold then
+took 25 s. The model runs took
 94 s, 86 s and 84 s for the 500 sets of each corner.
 
 2. Results

@@ -77,37 +77,48 @@ which CI prints.
 ## 2. Set-up
 
 The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under
-`$PDK_ROOT`, Magic 8.3, tclsh and make, and the sign-off command
+`$PDK_ROOT`, Magic 8.3, OpenVAF, tclsh and make, and the sign-off command
 `signoff`, which judges every row of the specification. Only a last line
 of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
-all that failed is on the pending list. The layout plot also needs
-Python with the klayout module (`$PYTHON_EXE`).
+all that failed is on the pending list. The Python scripts and tests
+import numpy, matplotlib and klayout, which are installed from PyPI with
 
-`make all` types out the array netlist and draws the array in Magic
-(build/layout/komid_array.gds). The typical transfer curve of both ranges
-is run with
+    python3 -m pip install -r requirements.txt
 
-    make transfer
+CI installs them the same way into a venv of its own. The layout plots
+use `$PYTHON_EXE`, which must hold the klayout module.
 
-and the tests of the project's own measurement code with
+`make all` types out the array netlist, draws the array and the
+switches in Magic (build/layout/) and compiles the Verilog-A model with
+OpenVAF (build/model/komid.osdi). The tests of the project's own
+measurement code run with
 
     make test
 
-which ends with a line `N passed, N failed`. `make sim BENCH=settle
-CORNER=slow_cold` runs one bench at one corner, and `make check` runs the
-tests and then `signoff run` on every configuration in signoff/.
-`make layout-png` redraws doc/komid_array_layout.png from the GDS.
+which prints one line `N passed, N failed` for each of its three test
+scripts. `make kit-rules` measures the latch-up rule LU.b and the
+wide-metal spacing rules on both drawn blocks with the project's own
+script. `make sim BENCH=settle CORNER=slow_cold` runs one bench at one
+corner, and `make check` runs the tests and then `signoff run` on every
+configuration in signoff/. `make layout-png` redraws the layout plots
+from the GDS files.
 
-`make crossings` runs the benches once at the crossings outside CI (slow
-and cold at 3.0 V, fast and hot at 3.0 V, each MOS extreme against the
-opposite resistor and capacitor corner, and the supply step with a
-2 MOhm reference) through crossings/komid_crossings.toml, in about
-9 minutes on 2 cores. doc/crossings.rst records every figure with its
-command. That run was made on the schematic array before the high-range
-filter bypass was added, and has not been repeated since. Every row is
-met there, and the bias master's cascode sits
-19 mV into triode in the low range at ff, 125 C with wcs resistors,
-which is listed in signoff/pending.
+The typical transfer curve of both ranges is printed as a 64-code table
+and plotted in doc/datasheet_transfer.png by
+
+    make transfer
+
+`make datasheet` reruns the benches behind the datasheet's plots and
+redraws them (doc/datasheet_*.png), in about 22 minutes on 2 cores.
+`make yield` draws 500 sets of unit errors at each corner and runs
+them through the model (about an hour on 2 cores), and doc/yield.rst
+records the result. `make crossings` runs the benches once at the
+crossings outside CI (slow and cold at 3.0 V, fast and hot at 3.0 V,
+each MOS extreme against the opposite resistor and capacitor corner,
+and the supply step with a 2 MOhm reference) through
+crossings/komid_crossings.toml, in about 8 minutes on 2 cores.
+doc/crossings.rst records every figure with its command. None of these
+four targets runs in CI.
 
 ## 3. Layout
 
@@ -115,11 +126,22 @@ The unit array is drawn common-centroid in Magic from the kit's
 sg13_hv_pmos generator (230.28 um by 64.78 um, 14,918 um2). The 8 by 16
 core is surrounded by a ring of dummy slices, with the cascodes beside
 their source devices, the bit tracks on metal 4 over a VSS shield, and
-VBP and VCP kept from the bit tracks by VDD lines. It passes sign-off's
-DRC and LVS, and every bench of signoff/komid.toml simulates its
-capacitance-only extraction. The plot below is made by `make layout-png`.
+VBP and VCP kept from the bit tracks by VDD lines. The plot below is
+made by `make layout-png`.
 
 ![komid_array layout](doc/komid_array_layout.png)
+
+The steering switches are drawn from the same generator as one row of
+six PMOS pairs (27.28 um by 10.80 um), with the IOUT and dump tracks on
+metal 3 along the row.
+
+![komid_steer layout](doc/komid_steer_layout.png)
+
+Both blocks pass sign-off's DRC and LVS in their own configurations
+(signoff/komid_array.toml and signoff/komid_steer.toml), and every
+bench of signoff/komid.toml simulates their capacitance-only
+extractions. The bias master, the filters and the drivers are simulated
+from their schematics with estimated wire loads.
 
 ## 4. Contents
 
@@ -128,10 +150,11 @@ The repository is organised as follows.
 | path | content |
 |---|---|
 | spice/ | one hand-written subcircuit a block, the placement map komid_map.tcl, and komid_array.tcl, which types out komid_array.spice |
-| layout/ | the Magic script that draws the array from the same map, and the plot script |
-| benches/ | one ngspice deck a row of the specification, the array's block bench, and the bench reference and load |
-| tools/dnl_inl.tcl | DNL, INL, full-scale, range-ratio and function-error extraction of a code walk |
-| tests/ | tests of the extraction on synthetic staircases in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations (whole DAC and drawn array), the locked limits and the pending list |
+| layout/ | the Magic scripts that draw the array (from the same map) and the switches, their shared drawing procedures, and the plot script |
+| model/ | the Verilog-A model of the DAC |
+| benches/ | one ngspice deck a row of the specification, the block benches of the array and the switches, the model bench, and the bench reference and load |
+| tools/ | DNL, INL, full-scale, range-ratio, function and model-error extraction (dnl_inl.tcl), the kit-rule script, the yield draw and driver, and the datasheet plots |
+| tests/ | tests of the extraction on synthetic staircases in tests/cases/, of the kit-rule script on drawn test layouts, of the yield statistics, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations (whole DAC, array and switches), the locked limits and the pending list |
 | crossings/ | the crossings configuration, its driver and the master-margin deck |
-| doc/ | the design review record, the design notes, the crossings record and the layout plot |
+| doc/ | the datasheet, the design review record, the design notes, the crossings record, the yield record and the plots |
