@@ -72,7 +72,8 @@ figures of each set to build/yield/CORNER/results.txt.
 -------
 
 Every figure of section 2 comes from one run of ``make yield`` at
-commit d9951d2 on 2026-12-24, which took 58 min on 2 cores. At each of
+commit 3fb802f on 2026-12-24, which took 46 min on 2 cores while
+``make datasheet`` ran on 2 others. At each of
 tt, slow_cold and fast_hot the target runs these two commands, then
 tools/yield_run.py on all three corners:
 
@@ -85,12 +86,9 @@ tools/yield_run.py on all three corners:
 The driver writes its printout to build/yield/summary.txt. It fails
 when a sample log or the model bench's deck is missing or lacks a
 figure, when a set's ngspice run fails, and when tools/dnl_inl.tcl
-refuses a sweep. The slow_cold array run took 35 min of the 58,
-because signoff/komid_array.toml did not yet set the pivot floor that
-design note 2.2 found to cut the cold runs by a factor of eight. It
-sets it from commit 32bf545 on, and one array run at slow_cold then
-took 25 s. The model runs took
-94 s, 86 s and 84 s for the 500 sets of each corner.
+refuses a sweep. Each array run, extraction included, took 10 to 11
+min, each model bench 3 min, and the model runs of the 500 sets 100 s,
+109 s and 113 s at tt, slow_cold and fast_hot.
 
 2. Results
 ==========
@@ -110,8 +108,8 @@ Corner      Unit sigma   Unit sigma   Correlation  Master       Master
                                                    (%)          (%)
 ==========  ===========  ===========  ===========  ===========  ===========
 tt          0.756        0.422        0.994        0.233        0.244
-slow_cold   0.868        0.476        0.995        0.268        0.276
-fast_hot    0.626        0.358        0.992        0.193        0.206
+slow_cold   0.868        0.475        0.995        0.267        0.275
+fast_hot    0.626        0.358        0.992        0.193        0.205
 ==========  ===========  ===========  ===========  ===========  ===========
 
 The master's correlation between the ranges is 0.34 at tt, 0.34 at
@@ -132,15 +130,15 @@ with the transistors, mismatch off, is given in the last line.
 ====================  ==========  ==========  ==========
 Parameter             tt          slow_cold   fast_hot
 ====================  ==========  ==========  ==========
-unit_iref_low         0.0999994   0.0999980   0.100004
-unit_iref_high        0.399995    0.399986    0.400009
-rout_low (MOhm)       41.24       51.96       30.62
-rout_high (MOhm)      15.34       18.12       12.23
-vpin_low (V)          0.7232      0.8430      0.5510
-vpin_high (V)         0.8413      0.9450      0.6954
-rpin_low (kOhm)       63.91       67.37       61.69
-rpin_high (kOhm)      72.56       75.17       71.70
-max_error_lsb         0.0132      0.0097      0.0190
+unit_iref_low         0.0999998   0.0999981   0.100004
+unit_iref_high        0.399997    0.399986    0.400027
+rout_low (MOhm)       40.10       50.22       29.89
+rout_high (MOhm)      14.90       17.46       11.90
+vpin_low (V)          0.7233      0.8430      0.5510
+vpin_high (V)         0.8415      0.9450      0.6957
+rpin_low (kOhm)       56.80       59.63       55.17
+rpin_high (kOhm)      65.44       67.43       65.16
+max_error_lsb         0.0137      0.0101      0.0193
 ====================  ==========  ==========  ==========
 
 2.3 Yield
@@ -174,13 +172,14 @@ INL low (LSB)       0.75         0.113 (442)        0.129 (442)        0.094 (44
 INL high (LSB)      0.75         0.068 (442)        0.075 (442)        0.059 (442)
 FS low (%)          +-3          0.77 (142)         0.88 (142)         0.66 (142)
 FS high (%)         +-3          -0.71 (361)        -0.80 (361)        -0.59 (361)
-Range ratio         3.92 to      3.961 (402)        3.957 (402)        3.964 (402)
+Range ratio         3.92 to      3.961 (402)        3.957 (402)        3.965 (402)
                     4.08
 ==================  ===========  =================  =================  =================
 
 The worst DNL is the major carry from code 31 to 32 of set 442, whose
-bit 5 is 0.40 % high and bits 2 to 4 are 0.17 % to 0.53 % low at tt. The full-scale error and the range ratio follow the
-master's draw, which sets most of the full-scale spread.
+bit 5 is 0.40 % high and bits 2 to 4 are 0.17 % to 0.53 % low at tt.
+The full-scale error and the range ratio follow the master's draw,
+which sets most of the full-scale spread.
 
 3. Limits of the draw
 =====================
