@@ -407,7 +407,10 @@ range change settles to 0.5 LSB within 2 us at tt and slow_cold but not at
 fast_hot, where the master node VBPM carries about 16 pF of gate
 lines through the master's own 1/gm. This row is a stretch goal of the
 specification and gates nothing. About 2.1 us must be allowed after a
-range change before the output is used.
+range change before the output is used. With the VBP filter capacitor
+cut from 58 um to 52 um square, the change settles within 1.92 us at
+every corner, and the supply step rises from 0.80 LSB to 0.85 LSB at
+slow_cold (KOMID Design Notes, section 1.10).
 
 .. image:: datasheet_range_step.png
 
@@ -508,8 +511,8 @@ a thin margin. The first two are listed in signoff/pending, which CI
 prints.
 
 - The range change misses its 2 us stretch row at fast_hot (section
-  6.3) after three recorded attempts (KOMID Design Notes, sections
-  1.2, 1.6 and 1.7).
+  6.3) after four recorded attempts (KOMID Design Notes, sections
+  1.2, 1.6, 1.7 and 1.10).
 - The linearity figures come from a transient walk that holds each code
   for 300 ns, not from a DC code sweep, after three recorded attempts
   at a DC sweep (KOMID Design Notes, sections 2.1, 2.7 and 2.8).

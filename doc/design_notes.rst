@@ -186,6 +186,30 @@ binding row with the least margin (``signoff sim signoff/komid.toml
 supply_step --corner tt,slow_cold,fast_hot``, extracted array and
 switches). The change was not kept.
 
+1.10 Range change, fourth attempt: smaller VBP filter capacitor
+---------------------------------------------------------------
+
+In the high range the VBP filter's capacitor hangs on VBPM through the
+bypass, and it is the largest single part of the gate-line load. It
+was cut from 58 um square to 46 um and to 52 um in a working copy of
+commit a4b4f54 (``signoff sim signoff/komid.toml range_step
+supply_step settle --corner tt,slow_cold,fast_hot``, extracted array
+and switches). The following table gives the two rows that moved. The
+settle row moved by 1 ps at 52 um and was not run at 46 um.
+
+==============================  ==========  ==========  ==========  ==========
+Figure                          Corner      58 um       52 um       46 um
+==============================  ==========  ==========  ==========  ==========
+range_step.t_settle_us          fast_hot    2.027       1.918       1.822
+supply_step.peak_lsb            slow_cold   0.801       0.850       0.900
+==============================  ==========  ==========  ==========  ==========
+
+At 52 um the stretch row is met at every corner (1.72 us at tt, 1.64 us
+at slow_cold), but the supply step, the binding row with the least
+margin, loses 0.05 LSB of its 0.2 LSB. As in note 1.9, the binding
+row's margin is kept and the change was not kept. The datasheet gives
+the trade for a user who needs the faster range change.
+
 2. Benches
 ==========
 
