@@ -87,7 +87,7 @@ sim: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ------------------------------------------------------------------
-# Datasheet plots, transfer 2 min and datasheet 22 min on 2 cores
+# Datasheet plots, transfer 2 min and datasheet 40 min on 2 cores
 # ------------------------------------------------------------------
 
 # $(call datasheet_run,NAME,BENCH AND OPTIONS) keeps its command beside the run
@@ -130,7 +130,7 @@ crossings: all
 	SIGNOFF=$(SIGNOFF) $(TCLSH) crossings/run.tcl
 
 # ------------------------------------------------------------------
-# Mismatch yield of the model outside CI, about an hour on 2 cores
+# Mismatch yield of the model outside CI, about 45 minutes on 2 cores
 # ------------------------------------------------------------------
 
 YIELD_CORNERS := tt slow_cold fast_hot

@@ -34,45 +34,54 @@ IOUT or to the dump node, which is VSS.
 
 ## 1. Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of
-commit ee19bf8 on 2026-12-24, which ran `signoff run` on
-signoff/komid.toml and signoff/komid_array.toml in 19 min on 8 cores.
-komid.toml ended SIGNOFF OPEN, with only the model row failing, and
-komid_array.toml ended SIGNOFF PASS. The array is simulated from its
-capacitance-only extraction in every bench, and the bias master,
-filters, switches and drivers from their schematics with estimated wire
-loads. The linearity rows and the array row ran 30 mismatch samples with
-fixed seeds at each corner, and every other row ran once a corner,
-without mismatch. The table gives the worst figure with its corner, and
-the least and greatest over the corners and samples.
+Every figure below comes from the characterisation runs of the
+datasheet (doc/datasheet.rst, section 4), made with `signoff sim` at
+commit 3fb802f on 2026-12-24. The array and the switches are simulated
+from their capacitance-only extractions in every bench, and the bias
+master, filters and drivers from their schematics with estimated wire
+loads. The linearity rows and the array row ran 30 mismatch samples
+with fixed seeds at each corner, and every other row ran once a
+corner, without mismatch. The table gives the worst figure with its
+corner, and the least and greatest over the corners and samples.
 
-| row | limit | worst (where) | least to greatest |
-|---|---|---|---|
-| function_tt, function.worst_error_lsb | 0.5 LSB | 0.0029 (tt) | |
-| function, function.worst_error_lsb | 0.5 LSB | 0.0067 (fast_hot) | 0.0021 to 0.0067 |
-| linearity.dnl_low_lsb | 0.5 LSB | 0.152 (slow_cold) | 0.014 to 0.152 |
-| linearity.dnl_high_lsb | 0.5 LSB | 0.087 (slow_cold) | 0.009 to 0.087 |
-| linearity.inl_low_lsb | 0.75 LSB | 0.087 (slow_cold) | 0.011 to 0.087 |
-| linearity.inl_high_lsb | 0.75 LSB | 0.051 (slow_cold) | 0.008 to 0.051 |
-| linearity.fs_low_err_pct | +-3 % | 0.46 (slow_cold) | -0.39 to 0.46 |
-| linearity.fs_high_err_pct | +-3 % | -0.57 (slow_cold) | -0.57 to 0.56 |
-| linearity.range_ratio | 3.92 to 4.08 | 3.968 (slow_cold) | 3.968 to 4.013 |
-| compliance.fs_change_lsb (3.0 V, -40 C) | 0.5 LSB | 0.0006 (fast_hot) | 0.0003 to 0.0006 |
-| settle.t_settle_ns | 100 ns | 12.8 (slow_cold) | 10.5 to 12.8 |
-| supply_step.peak_lsb | 1 LSB | 0.79 (slow_cold) | 0.72 to 0.79 |
-| supply.idd_ua (3.3 V, 27 C) | 600 uA | 264 (fast_hot) | 264 to 264 |
-| range_step.t_settle_us (stretch) | 2 us | 2.04 (fast_hot), missed | 1.76 to 2.04 |
-| array.bit_error_lsb (komid_array.toml) | 0.25 LSB | 0.068 (tt) | 0.007 to 0.068 |
+| row | limit | worst (where) | least to greatest | source |
+|---|---|---|---|---|
+| function_tt, function.worst_error_lsb | 0.5 LSB | 0.0030 (tt) | | extracted |
+| function, function.worst_error_lsb | 0.5 LSB | 0.0074 (fast_hot) | 0.0019 to 0.0074 | extracted |
+| linearity.dnl_low_lsb | 0.5 LSB | 0.152 (slow_cold) | 0.014 to 0.152 | extracted |
+| linearity.dnl_high_lsb | 0.5 LSB | 0.088 (slow_cold) | 0.009 to 0.088 | extracted |
+| linearity.inl_low_lsb | 0.75 LSB | 0.087 (slow_cold) | 0.011 to 0.087 | extracted |
+| linearity.inl_high_lsb | 0.75 LSB | 0.051 (slow_cold) | 0.008 to 0.051 | extracted |
+| linearity.fs_low_err_pct | +-3 % | 0.46 (slow_cold) | -0.39 to 0.46 | extracted |
+| linearity.fs_high_err_pct | +-3 % | -0.57 (slow_cold) | -0.57 to 0.56 | extracted |
+| linearity.range_ratio | 3.92 to 4.08 | 3.968 (slow_cold) | 3.968 to 4.013 | extracted |
+| compliance.fs_change_lsb (3.0 V, -40 C) | 0.5 LSB | 0.0007 (fast_hot) | 0.0004 to 0.0007 | extracted |
+| settle.t_settle_ns | 100 ns | 13.0 (slow_cold) | 10.7 to 13.0 | extracted |
+| supply_step.peak_lsb | 1 LSB | 0.80 (slow_cold) | 0.73 to 0.80 | extracted |
+| supply.idd_ua (3.3 V, 27 C) | 600 uA | 264.5 (fast_hot) | 264.2 to 264.5 | extracted |
+| range_step.t_settle_us (stretch) | 2 us | 2.03 (fast_hot), missed | 1.74 to 2.03 | extracted |
+| model.max_error_lsb | 0.1 LSB | 0.019 (fast_hot) | 0.010 to 0.019 | model against extracted |
+| model.rout_high_mohm | at least 0.75 MOhm | 11.9 (fast_hot) | 11.9 to 17.5 | extracted |
+| array.bit_error_lsb (komid_array.toml) | 0.25 LSB | 0.077 (slow_cold) | 0.006 to 0.077 | extracted |
+| steer.switch_drop_v (komid_steer.toml) | 0.3 V | 0.287 (fast_hot) | 0.278 to 0.287 | extracted |
 
-The drawn array passed DRC with zero errors and LVS, and the planted
-faults fault_vbp_cap_to_vss (supply step) and fault_bit_track (LVS) were
-caught. The supply step rose from 0.56 LSB on the schematic array to
-0.79 LSB on the extracted one, because the bit nets hold 144 fF to nodes
-that follow VDD. The range-change row is a stretch goal and is missed
-at fast_hot after three recorded attempts. The Verilog-A model, the
-yield and the datasheet are not built, and the cascode tie-off fault is
-not caught by any row. Every open item is listed in signoff/pending,
-which CI prints.
+The model rows come from the model bench that `make yield` ran at each
+corner, and the array row from the array bench of the same run. The
+switch row comes from the switches' block bench (KOMID Design Notes,
+section 3.2), whose circuit has not changed since. The yield run of the
+same commit met every linearity row in 500 of 500 model sets at each
+of tt, slow_cold and fast_hot, so the yield is above 99.26 % at each
+corner with 95 % confidence (doc/yield.rst).
+
+The drawn array and switches pass DRC with zero errors and LVS, and the
+planted faults fault_vbp_cap_to_vss (supply step),
+fault_array_vbp_to_vss (output resistance of the model row) and
+fault_bit_track (LVS) are caught. The range-change row is a stretch
+goal and is missed at fast_hot after four recorded attempts. The
+linearity rows come from a transient walk rather than a DC sweep, and
+the cascode tie-off fault is not caught by any row. Both open items
+are listed in signoff/pending, which CI prints. The datasheet is
+doc/datasheet.rst.
 
 ## 2. Set-up
 
@@ -109,9 +118,9 @@ and plotted in doc/datasheet_transfer.png by
     make transfer
 
 `make datasheet` reruns the benches behind the datasheet's plots and
-redraws them (doc/datasheet_*.png), in about 22 minutes on 2 cores.
+redraws them (doc/datasheet_*.png), in about 40 minutes on 2 cores.
 `make yield` draws 500 sets of unit errors at each corner and runs
-them through the model (about an hour on 2 cores), and doc/yield.rst
+them through the model (about 45 minutes on 2 cores), and doc/yield.rst
 records the result. `make crossings` runs the benches once at the
 crossings outside CI (slow and cold at 3.0 V, fast and hot at 3.0 V,
 each MOS extreme against the opposite resistor and capacitor corner,
