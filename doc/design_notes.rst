@@ -337,6 +337,44 @@ hold it in a DC solution, while a transient holds it on its
 capacitance. This is the third recorded attempt, and the linearity rows
 keep the walk.
 
+2.9 Linearity walk run time
+---------------------------
+
+The CI run of commit 74adcae took 39 min 42 s on 8 cores, of which the
+90 linearity runs took 13,571 core-seconds, about 150 s each with eight
+running at once. A profile of the low-range walk at tt (ngspice rusage,
+one run alone) gave 2,569 accepted and 473 rejected time points and
+11,418 iterations in 58 s, 80 % of it in the device load of 425 PMOS
+instances, 108 of them the array's dummies. The dummies have every
+terminal at VDD and carry no current, but the extraction keeps them and
+each one is evaluated at every iteration.
+
+Most of the time points follow each code edge, where the truncation
+error sets the step. The following table gives the walk with looser
+settings, each against the default walk (trtol of 7, 20 ns maximum
+step) by the largest change of any code's current.
+
+===============================  ===========  ==============
+Walk                             Iterations   Largest change
+===============================  ===========  ==============
+trtol 7, 20 ns (default)         11,418
+trtol 20, 20 ns                  7,726        0.0001 LSB
+trtol 20, 50 ns                  6,785        0.0003 LSB
+trtol 40, 50 ns                  4,825        0.0003 LSB
+trtol 20, 100 ns                 6,471        0.0013 LSB
+trtol 20, 50 ns, 200 ns a code   6,508        0.0011 LSB
+trapezoidal rule, 20 ns          8,606        0.0004 LSB
+5 ns code edges                  13,427       0.00001 LSB
+===============================  ===========  ==============
+
+The walk now uses trtol of 40 with 50 ns steps. Three samples at each
+corner (``signoff sim signoff/komid.toml linearity --corner
+tt,slow_cold,fast_hot --samples 3 -j 8``) took 59 s to 81 s a run and
+moved every DNL and INL figure by at most 0.0005 LSB, every full-scale
+error by at most 0.0008 % and the range ratio by at most 0.00001 against
+the same samples of the CI run. Shorter holds were not kept, because at
+100 ns a code the INL at tt rose from 0.0014 LSB to 0.0080 LSB.
+
 3. Layout
 =========
 
