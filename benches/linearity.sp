@@ -12,9 +12,6 @@
 * fast_hot failed to converge on the filter's inner node at the 31 to 32
 * step (design notes, section 2)
 .option method=gear
-* Loose truncation error and 50 ns steps in the holds: half the run time,
-* and every code within 0.0005 LSB of trtol=7 with 20 ns (design note 2.9)
-.option trtol=40
 
 VDD   VDD 0 {vdd}
 XDUT  VDD 0 PIN_IREF PIN_RANGE PIN_D0 PIN_D1 PIN_D2 PIN_D3 PIN_D4 PIN_D5 IOUT komid_top
@@ -53,7 +50,7 @@ shell rm -f sweep.txt
 
 * low range first, RANGE raised after each walk
 foreach range low high
-  tran 1n 19.2u 0 50n
+  tran 1n 19.2u 0 20n
   let code = 0
   while code < 64
     let sample = (code + 1) * 300n - 5n

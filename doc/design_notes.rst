@@ -361,19 +361,36 @@ trtol 7, 20 ns (default)         11,418
 trtol 20, 20 ns                  7,726        0.0001 LSB
 trtol 20, 50 ns                  6,785        0.0003 LSB
 trtol 40, 50 ns                  4,825        0.0003 LSB
+trtol 40, 20 ns                  5,668        0.0001 LSB
 trtol 20, 100 ns                 6,471        0.0013 LSB
 trtol 20, 50 ns, 200 ns a code   6,508        0.0011 LSB
 trapezoidal rule, 20 ns          8,606        0.0004 LSB
 5 ns code edges                  13,427       0.00001 LSB
 ===============================  ===========  ==============
 
-The walk now uses trtol of 40 with 50 ns steps. Three samples at each
-corner (``signoff sim signoff/komid.toml linearity --corner
+Three samples at each corner with trtol of 40 and 50 ns steps
+(``signoff sim signoff/komid.toml linearity --corner
 tt,slow_cold,fast_hot --samples 3 -j 8``) took 59 s to 81 s a run and
-moved every DNL and INL figure by at most 0.0005 LSB, every full-scale
-error by at most 0.0008 % and the range ratio by at most 0.00001 against
-the same samples of the CI run. Shorter holds were not kept, because at
-100 ns a code the INL at tt rose from 0.0014 LSB to 0.0080 LSB.
+moved every DNL and INL figure by at most 0.0005 LSB against the same
+samples of the CI run. The CI run of commit 2573736 with those settings
+took 24 min, but slow_cold sample 6 stopped at 11.1 us, the step from
+code 36 to 37 of the low range, with "timestep too small" on the
+master's node xdut.xbias.f0, and the linearity rows gave no value. The
+same deck stopped at the same point with trtol of 10 and 20 at 50 ns,
+and ran to the end with trtol of 40 at 20 ns. That setting takes 5,668
+iterations for the low range at tt, half of the default walk, with every
+code within 0.0001 LSB of it. All 30 samples at slow_cold and fast_hot
+were then run with it (``signoff sim signoff/komid.toml linearity
+--corner slow_cold,fast_hot -j 8``, 646 s), and slow_cold sample 17
+stopped in the same way at 4.8 us, the step from code 15 to 16.
+
+The walk therefore keeps the default truncation error and the 20 ns
+step, with which every one of the 90 runs completed in the CI run of
+commit 74adcae, and CI takes about 40 min on 8 cores. The stalls come at
+major carries at -40 C with mismatch, on the node between a master
+slice's source device and its cascode, and only once the time step is
+allowed to grow. Shorter holds were not kept either, because at 100 ns
+a code the INL at tt rose from 0.0014 LSB to 0.0080 LSB.
 
 3. Layout
 =========
