@@ -372,7 +372,8 @@ the output settles from 67.52 uA to 68.44 uA, which is 6.3 times the
 rise. The DAC therefore copies its reference exactly, and nearly all of
 the figure is the reference's own change, measured in the LSB from
 before the step. A real sink that loses its cascode is not linear, so
-the stated condition of use (at least 10 MOhm at the pin) stands.
+the stated condition of use (at least 20 MOhm at the pin, KOMID
+Datasheet, section 3.2) stands.
 
 4. Not run
 ==========

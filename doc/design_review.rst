@@ -55,8 +55,10 @@ the fix adopted in the first cut and the run that covers it.
      - slow_cold, 3.0 V, high range: the IREF pin sits near 1.14 V, where
        a cascoded NMOS sink falls to 1 to 2 MOhm.
      - moderate
-     - The pin range (1.1 V to 2.0 V) and the reference's 10 MOhm and
-       50 fF are stated as conditions of use.
+     - The pin's voltage at each corner and a reference of at least
+       20 MOhm and at most 50 fF are stated as conditions of use (KOMID
+       Datasheet, section 3.2). The plan gave 10 MOhm, and 20 MOhm is
+       the sink of every characterisation run.
      - A supply-step run with a 2 MOhm reference among the crossings
        (KOMID Crossings Record), 0.854 LSB at slow_cold.
    * - R5
