@@ -11,7 +11,12 @@
 * Gear integration: with the trapezoidal rule one mismatch sample at
 * fast_hot failed to converge on the filter's inner node at the 31 to 32
 * step (design notes, section 2)
-.option method=gear
+* cshunt puts 10 fF from every node to ground. A capacitor moves no
+* settled value, and the walk reads only settled currents; it keeps
+* Newton on the nodes that hold almost no charge at a code edge, so the
+* walk can take a looser truncation error (trtol 40) and 50 ns steps in
+* half the iterations (design note 2.10).
+.option method=gear trtol=40 cshunt=10f
 
 VDD   VDD 0 {vdd}
 XDUT  VDD 0 PIN_IREF PIN_RANGE PIN_D0 PIN_D1 PIN_D2 PIN_D3 PIN_D4 PIN_D5 IOUT komid_top
@@ -50,7 +55,7 @@ shell rm -f sweep.txt
 
 * low range first, RANGE raised after each walk
 foreach range low high
-  tran 1n 19.2u 0 20n
+  tran 1n 19.2u 0 50n
   let code = 0
   while code < 64
     let sample = (code + 1) * 300n - 5n

@@ -392,6 +392,66 @@ slice's source device and its cascode, and only once the time step is
 allowed to grow. Shorter holds were not kept either, because at 100 ns
 a code the INL at tt rose from 0.0014 LSB to 0.0080 LSB.
 
+2.10 Linearity walk stall: charge on every node
+-----------------------------------------------
+
+The stall of note 2.9 was reproduced on a copy of the deck of slow_cold
+sample 6 from the CI run of commit 9b33ae0 (its run.sp and cells.spice,
+rerun by ngspice alone, low range only). With trtol 40 and 50 ns steps
+it stops at 11.1 us in 20 s. The cases below were each run once on that
+copy, against the default walk, which takes 11,596 iterations there.
+
+- With trtol 1e6, so that the truncation error rejects no step, the
+  walk stops at the same point. The stop is a Newton failure, not the
+  step control.
+- With the D0 edge 0.5 ns later, the stop moves with it, to 11.1005 us.
+  It is at the first time point after the edge, and it stays at every
+  smaller step down to 6e-20 s.
+- None of these moved it: gmin 1e-15, abstol 1e-13, vntol 1e-7, reltol
+  2e-3 or 5e-4, chgtol 1e-16, itl4 of 5 or 200, pivtol 1e-13, a 1 TOhm
+  shunt on every node (rshunt; it then stops at 9.3 us), and 2 fF on
+  the filter's inner node or on the master node F0.
+- Code edges with no corner (a tanh of 1 ns, so no breakpoints) stop the
+  default walk too, in samples 6 and 17, at the 15 to 16 and 31 to 32
+  carries. With 10 fF added on one group of nets at a time (the top
+  level's nets, the master's inner nodes, the drivers' inner nodes, the
+  filters' inner nodes, the array's inner nets) it still stops. With
+  10 fF from every node to ground (ngspice's cshunt) it runs, in 7,389
+  iterations; with 1 fF it stops.
+
+No one net is the cause. The message names xdut.xbias.f0 because the
+convergence test reads the nodes in order and reports the first one that
+has not settled, and F0 comes straight after VDD. Once a step fails,
+every smaller step from that point fails too. A little charge on every
+node keeps the first Newton step at an edge from failing.
+
+A capacitor changes no settled value, and the walk reads only the
+current 295 ns after each edge, so the walk now puts 10 fF from every
+node to ground and takes trtol 40 and 50 ns steps. The low range of
+sample 6 then runs in 5,584 iterations, and its codes are within
+0.0006 LSB of the default walk (2 fF: 4,909 iterations and 0.0005 LSB;
+10 fF and 100 ns steps: 5,318 iterations and 0.0010 LSB). The dynamic
+benches (settle, supply step, range step) do not take the shunt. The
+model bench walks the transistors with this deck and so takes it too.
+
+All 90 samples were then run with it, one corner at a time
+(``signoff sim signoff/komid.toml linearity --corner C -j 8`` for
+slow_cold, fast_hot and tt). All 90 ran to the end. Against the same
+samples in the CI run of commit 9b33ae0, no code moved by more than
+0.0008 LSB (slow_cold sample 1, low-range code 32). A run took 57 s to
+102 s with eight at once, against 132 s to 190 s in that CI run. The worst DNL
+went from 0.1521 to 0.1516 LSB (slow_cold sample 6, low range).
+
+Two other routes were run and not taken. The trapezoidal rule with 50 ns
+steps ran four samples (6 and 17 at slow_cold, 16 at fast_hot, 1 at tt)
+in 14,065 to 14,711 iterations for both ranges, against 22,655 to
+23,823 for the default walk, but it stopped at 14.4 us in fast_hot
+sample 16 once the dummies were dropped, as below. A copy of the
+extracted array without the 108 dummies whose four terminals are all on
+VDD ran 21 % faster. Dropping them changes every mismatch draw, because
+each device draws in netlist order, so the samples would no longer be
+those of the records. It is not done.
+
 3. Layout
 =========
 
