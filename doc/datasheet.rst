@@ -158,6 +158,14 @@ magnitudes over the codes, against the endpoint line, and the LSB is
 0.1 or 0.4 times the current measured out of the IREF pin. The figures
 are given in the following table.
 
+Run A walked the codes with ngspice's default time step. Since commit
+eeba282 the walk puts 10 fF from every node to ground and takes a
+looser step (KOMID Design Notes, section 2.10). All 90 samples were run
+again with it (``signoff sim signoff/komid.toml linearity --corner C
+-j 8`` at each corner). No code moved by more than 0.0008 LSB, and the
+table keeps the figures of run A. In that rerun the worst high-range
+DNL reads 0.087 LSB, against the 0.088 LSB of the table.
+
 .. list-table::
    :header-rows: 1
    :widths: 24 26 8 8 8 10 7 9

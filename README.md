@@ -43,6 +43,11 @@ loads. The linearity rows and the array row ran 30 mismatch samples
 with fixed seeds at each corner, and every other row ran once a
 corner, without mismatch. The table gives the worst figure with its
 corner, and the least and greatest over the corners and samples.
+Since commit eeba282 the linearity walk puts 10 fF from every node to
+ground and takes a looser time step, which halves its run time (KOMID
+Design Notes, section 2.10). The 90 samples run again with it moved no
+code by more than 0.0008 LSB. The worst high-range DNL then reads
+0.087 LSB, against the 0.088 LSB below.
 
 | row | limit | worst (where) | least to greatest | source |
 |---|---|---|---|---|
