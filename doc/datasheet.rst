@@ -515,7 +515,7 @@ are placed.
 ========================
 
 The following items are not built, not met or not run, or are met with
-a thin margin. The first two are listed in signoff/pending, which CI
+a thin margin. The first three are listed in signoff/pending, which CI
 prints.
 
 - The range change misses its 2 us stretch row at fast_hot (section
@@ -524,11 +524,11 @@ prints.
 - The linearity figures come from a transient walk that holds each code
   for 300 ns, not from a DC code sweep, after three recorded attempts
   at a DC sweep (KOMID Design Notes, sections 2.1, 2.7 and 2.8).
-- The bias master, the filters and the drivers are simulated from
-  their schematics with estimated wire loads, not drawn.
 - A tie-off of the cascode gate line is not caught by any row
   (KOMID Design Notes, sections 1.5 and 4.2). The planted fault of the
   output-resistance row ties off the mirror gate line instead.
+- The bias master, the filters and the drivers are simulated from
+  their schematics with estimated wire loads, not drawn.
 - The on-switch drop of the switches is 0.287 V at fast_hot against
   the 0.3 V of their block row, which leaves 13 mV.
 - The weakest master cascode keeps 11 mV of drain margin at ff, 125 C

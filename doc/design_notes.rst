@@ -441,6 +441,10 @@ samples in the CI run of commit 9b33ae0, no code moved by more than
 0.0008 LSB (slow_cold sample 1, low-range code 32). A run took 57 s to
 102 s with eight at once, against 132 s to 190 s in that CI run. The worst DNL
 went from 0.1521 to 0.1516 LSB (slow_cold sample 6, low range).
+The whole of CI (``.ci/run`` on a fresh clone of commit 211971a, with an
+empty HOME, 8 cores) then took 10 min 48 s, of which the 15 rows of
+signoff/komid.toml took 482 s, and all three configurations gave
+SIGNOFF PASS.
 
 Two other routes were run and not taken. The trapezoidal rule with 50 ns
 steps ran four samples (6 and 17 at slow_cold, 16 at fast_hot, 1 at tt)
