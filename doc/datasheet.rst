@@ -524,8 +524,9 @@ prints.
 - The linearity figures come from a transient walk that holds each code
   for 300 ns, not from a DC code sweep, after three recorded attempts
   at a DC sweep (KOMID Design Notes, sections 2.1, 2.7 and 2.8).
-- A tie-off of the cascode gate line is not caught by any row
-  (KOMID Design Notes, sections 1.5 and 4.2). The planted fault of the
+- A tie-off of the cascode gate line is caught by neither the
+  compliance row nor the model's output-resistance row, the two rows
+  it was run on (KOMID Design Notes, sections 1.5 and 4.2). The planted fault of the
   output-resistance row ties off the mirror gate line instead.
 - The bias master, the filters and the drivers are simulated from
   their schematics with estimated wire loads, not drawn.
