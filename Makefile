@@ -12,13 +12,31 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC      ?= magic
 OPENVAF    ?= openvaf
 PYTHON_EXE ?= python3
-PYTHON     ?= python3
+HOST_PYTHON ?= python3
+
+# The scripts and tests run from a venv under build/, made from
+# requirements.txt on first use. CI passes its own PYTHON, kept out of
+# the project, because sign-off copies the project for each fault.
+VENV       := build/venv
+PYTHON     ?= $(VENV)/bin/python
+PYTHON_DEP := $(filter $(VENV)/bin/python,$(PYTHON))
 
 DATASHEET  := build/datasheet
 CORNERS    := tt,slow_cold,fast_hot
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all array layout layout-png kit-rules sim transfer test check model yield crossings datasheet
+.PHONY: all array layout layout-png kit-rules sim transfer test check model yield crossings datasheet venv
+
+# ------------------------------------------------------------------
+# Python venv
+# ------------------------------------------------------------------
+
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python: requirements.txt
+	rm -rf $(VENV)
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 
 # ------------------------------------------------------------------
 # Build
@@ -57,8 +75,8 @@ build/layout/komid_steer.gds: layout/komid_steer.tcl layout/draw.tcl
 	@test -s $@ || { tail -20 build/layout/komid_steer.log >&2; exit 1; }
 
 # LU.b and the wide-metal spacing rules, measured by the project's own script
-kit-rules: build/layout/komid_array.gds build/layout/komid_steer.gds
-	for gds in $^; do $(PYTHON) tools/kit_rules.py $$gds || exit 1; done
+kit-rules: build/layout/komid_array.gds build/layout/komid_steer.gds | $(PYTHON_DEP)
+	for gds in $(filter %.gds,$^); do $(PYTHON) tools/kit_rules.py $$gds || exit 1; done
 
 layout-png: doc/komid_array_layout.png doc/komid_steer_layout.png
 
@@ -96,7 +114,7 @@ define datasheet_run
 	echo "$(SIGNOFF) sim $(CONFIG) $(2) -j 2 --out $(DATASHEET)/$(1)" > $(DATASHEET)/$(1)/command.txt
 endef
 
-transfer: all
+transfer: all | $(PYTHON_DEP)
 	$(call datasheet_run,transfer,linearity --corner tt --samples 0)
 	$(PYTHON) tools/datasheet_plots.py transfer $(DATASHEET) doc
 
@@ -114,7 +132,7 @@ datasheet: transfer
 # Tests and sign-off
 # ------------------------------------------------------------------
 
-test:
+test: | $(PYTHON_DEP)
 	$(TCLSH) tests/run_tests.tcl
 	$(PYTHON) tests/kit_rules_tests.py
 	$(PYTHON) tests/test_yield.py
@@ -135,7 +153,7 @@ crossings: all
 
 YIELD_CORNERS := tt slow_cold fast_hot
 
-yield: all
+yield: all | $(PYTHON_DEP)
 	for corner in $(YIELD_CORNERS); do \
 	    $(SIGNOFF) sim signoff/komid_array.toml array --corner $$corner --samples 30 -j 2 \
 	        --out build/yield/$$corner/array || exit 1; \

@@ -92,37 +92,35 @@ doc/datasheet.rst.
 
 ## 2. Set-up
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under
-`$PDK_ROOT`, Magic 8.3, OpenVAF, tclsh and make, and the sign-off command
-`signoff`, which judges every row of the specification. Only a last line
-of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
-all that failed is on the pending list. The Python scripts and tests
-import numpy, matplotlib and klayout, which are installed from PyPI with
+The machine must have ngspice 45 with OSDI, the IHP SG13G2 kit under
+`$PDK_ROOT`, Magic 8.3, OpenVAF, tclsh, make and Python 3 with its venv
+module, and the sign-off command `signoff`, which judges every row of
+the specification. Only a last line of SIGNOFF PASS from `signoff run`
+is signed off. SIGNOFF OPEN means that all that failed is on the
+pending list. On a fresh clone two commands need no other step:
 
-    python3 -m pip install -r requirements.txt
+    make transfer
+    make test
 
-CI installs them the same way into a venv of its own. The layout plots
-use `$PYTHON_EXE`, which must hold the klayout module.
+`make transfer` builds the array netlist, the two layouts and the
+model, runs the typical linearity walk of both ranges (about 30 s),
+prints the 64-code transfer table and plots it in
+doc/datasheet_transfer.png. `make test` runs the tests of the
+project's own measurement code and prints one line `N passed, N failed`
+for each of its three test scripts. Both make a venv under build/venv
+from requirements.txt (numpy, matplotlib and klayout from PyPI) the
+first time they need it. A Python given as `make PYTHON=...` is used as
+it is, which is how CI runs with a venv of its own. The layout plots use
+`$PYTHON_EXE`, which must hold the klayout module.
 
 `make all` types out the array netlist, draws the array and the
 switches in Magic (build/layout/) and compiles the Verilog-A model with
-OpenVAF (build/model/komid.osdi). The tests of the project's own
-measurement code run with
-
-    make test
-
-which prints one line `N passed, N failed` for each of its three test
-scripts. `make kit-rules` measures the latch-up rule LU.b and the
-wide-metal spacing rules on both drawn blocks with the project's own
-script. `make sim BENCH=settle CORNER=slow_cold` runs one bench at one
-corner, and `make check` runs the tests and then `signoff run` on every
-configuration in signoff/. `make layout-png` redraws the layout plots
-from the GDS files.
-
-The typical transfer curve of both ranges is printed as a 64-code table
-and plotted in doc/datasheet_transfer.png by
-
-    make transfer
+OpenVAF (build/model/komid.osdi). `make kit-rules` measures the
+latch-up rule LU.b and the wide-metal spacing rules on both drawn
+blocks with the project's own script. `make sim BENCH=settle
+CORNER=slow_cold` runs one bench at one corner, and `make check` runs
+the tests and then `signoff run` on every configuration in signoff/.
+`make layout-png` redraws the layout plots from the GDS files.
 
 `make datasheet` reruns the benches behind the datasheet's plots and
 redraws them (doc/datasheet_*.png), in about 40 minutes on 2 cores.
