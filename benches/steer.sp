@@ -1,7 +1,7 @@
-* KOMID steering switches: drop of the on switches at full scale
+* KOMID steering switches: share of the compliance voltage
 
 * ------------------------------------------------------------------
-* steer.sp    switch block bench, whole DAC, output held at 1.5 V
+* steer.sp    switch block bench, output at the compliance limit
 * ------------------------------------------------------------------
 
 .include spice/komid_top.spice
@@ -20,8 +20,8 @@ XDUT  VDD 0 PIN_IREF PIN_RANGE PIN_D0 PIN_D1 PIN_D2 PIN_D3 PIN_D4 PIN_D5 IOUT ko
 VIREF PIN_IREF REF 0
 XREF  REF 0 komid_reference
 
-* output held at the top of the compliance range
-VOUT  IOUT 0 1.5
+* output held 0.65 V below VDD, the compliance limit
+VOUT  IOUT 0 {vdd - 0.65}
 
 * high range, code 63, pins through 1 kOhm
 VHIGH SRC_HIGH 0 {vdd}
@@ -39,10 +39,11 @@ save i(vout) i(viref) v(iout) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut
 tran 1n 300n 0 10n
 
 * source to drain of each on switch over the last 50 ns
-meas tran out_ua avg i(vout) from = 250n to = 300n
-meas tran ref_ua avg i(viref) from = 250n to = 300n
-let iout_ua = out_ua * 1e6
-let iref_ua = ref_ua * 1e6
+meas tran out_amps avg i(vout) from = 250n to = 300n
+meas tran ref_amps avg i(viref) from = 250n to = 300n
+meas tran out_v avg v(iout) from = 250n to = 300n
+let iout_ua = out_amps * 1e6
+let iref_ua = ref_amps * 1e6
 echo "iout_ua = $&iout_ua"
 echo "iref_ua = $&iref_ua"
 
@@ -50,7 +51,7 @@ set worst = 0
 let bit = 0
 while bit < 6
   meas tran drop avg v(xdut.c$&bit) from = 250n to = 300n
-  let drop = drop - 1.5
+  let drop = drop - out_v
   echo "drop{$&bit}_v = $&drop"
   let previous = $worst
   if drop > previous
@@ -59,7 +60,7 @@ while bit < 6
   let bit = bit + 1
 end
 
-echo "switch_drop_v = $worst"
+echo "switch_share_v = $worst"
 .endc
 
 .end
