@@ -26,19 +26,15 @@ XREF   REF 0 komid_reference
 IPROBE REF 0 0
 
 * output held by a source in place of the load
-VOUT   IOUT 0 PWL(0 1.0 2.4u 1.0 2.401u 0 2.7u 0 2.701u 1.5)
+VOUT   IOUT 0 1.0
 
-* ------------------------------------------------------------------
-* Codes 0, 1, 2, 4, 8, 16, 32, then 63 at 1.0 V, 0 V and 1.5 V
-* ------------------------------------------------------------------
-
-* 300 ns a state, bit b alone from (b + 1) x 300 ns, all bits from 2.1 us
-VD0    SRC_D0 0 PWL(0 0 0.3u 0 0.301u {vdd} 0.6u {vdd} 0.601u 0 2.1u 0 2.101u {vdd})
-VD1    SRC_D1 0 PWL(0 0 0.6u 0 0.601u {vdd} 0.9u {vdd} 0.901u 0 2.1u 0 2.101u {vdd})
-VD2    SRC_D2 0 PWL(0 0 0.9u 0 0.901u {vdd} 1.2u {vdd} 1.201u 0 2.1u 0 2.101u {vdd})
-VD3    SRC_D3 0 PWL(0 0 1.2u 0 1.201u {vdd} 1.5u {vdd} 1.501u 0 2.1u 0 2.101u {vdd})
-VD4    SRC_D4 0 PWL(0 0 1.5u 0 1.501u {vdd} 1.8u {vdd} 1.801u 0 2.1u 0 2.101u {vdd})
-VD5    SRC_D5 0 PWL(0 0 1.8u 0 1.801u {vdd} 2.1u {vdd} 2.101u {vdd})
+* code and range pins, set by alter between operating points
+VD0    SRC_D0 0 0
+VD1    SRC_D1 0 0
+VD2    SRC_D2 0 0
+VD3    SRC_D3 0 0
+VD4    SRC_D4 0 0
+VD5    SRC_D5 0 0
 VRANGE SRC_RANGE 0 0
 RRANGE SRC_RANGE PIN_RANGE 1k
 RD0    SRC_D0 PIN_D0 1k
@@ -48,34 +44,95 @@ RD3    SRC_D3 PIN_D3 1k
 RD4    SRC_D4 PIN_D4 1k
 RD5    SRC_D5 PIN_D5 1k
 
+* ------------------------------------------------------------------
+* Operating points of each range
+* ------------------------------------------------------------------
+
+* Every figure comes from operating points. The filtered gate lines
+* recover from a code or output step with a time constant of 0.35 to
+* 0.5 us, and a transient read 250 ns after each step put the output
+* resistance 33 to 56 times low and the bits up to 0.0013 LSB off.
+
 .control
 set num_threads=1
 save i(vout) i(viref) v(iref)
 let supply = @vdd[dc]
 
+* With optran off, an operating point that Newton, gmin and source
+* stepping all miss stops with an error. Otherwise ngspice would settle
+* it by a hidden transient and return that as the DC solution.
+optran 1 1 1 0 1u 0
+
 * worst bit kept in a shell variable, which outlives each analysis plot
 set worst = 0
 
-* low range first, RANGE raised after the first walk
+* low range first, RANGE raised after the first range
 foreach range low high
-  tran 1n 3u 0 10n
 
-  * current out of IOUT over the last 50 ns of each state
-  meas tran zero avg i(vout) from = 0.25u to = 0.3u
-  meas tran full avg i(vout) from = 2.35u to = 2.4u
-  meas tran full_out_low avg i(vout) from = 2.65u to = 2.7u
-  meas tran full_out_high avg i(vout) from = 2.95u to = 3u
-  meas tran reference avg i(viref) from = 2.35u to = 2.4u
-  let unit = (full - zero) / 63
+  * A failed operating point leaves its plot's vectors empty, so each
+  * point appends its vector length to solved, one digit a point.
+  set solved = ""
+
+  * code 0 and code 63, output at 1.0 V
+  op
+  set zero = "$curplot"
+  let count = length(i(vout))
+  set solved = "$solved$&count"
+  foreach bit 0 1 2 3 4 5
+    alter vd$bit dc = $&const.supply
+  end
+  op
+  set full = "$curplot"
+  let count = length(i(vout))
+  set solved = "$solved$&count"
+
+  * code 63, output at 0 V and 1.5 V
+  alter vout dc = 0
+  op
+  set full_out_low = "$curplot"
+  let count = length(i(vout))
+  set solved = "$solved$&count"
+  alter vout dc = 1.5
+  op
+  set full_out_high = "$curplot"
+  let count = length(i(vout))
+  set solved = "$solved$&count"
+  alter vout dc = 1.0
+  foreach bit 0 1 2 3 4 5
+    alter vd$bit dc = 0
+  end
+
+  * each bit alone
+  set alone = ( )
+  foreach bit 0 1 2 3 4 5
+    alter vd$bit dc = $&const.supply
+    op
+    set alone = ( $alone $curplot )
+    let count = length(i(vout))
+    set solved = "$solved$&count"
+    alter vd$bit dc = 0
+  end
+
+  * code 0 with 1 uA more drawn out of the IREF pin
+  alter iprobe dc = 1u
+  op
+  set probe = "$curplot"
+  let count = length(i(vout))
+  set solved = "$solved$&count"
+  alter iprobe dc = 0
+
+  strcmp unsolved "$solved" 11111111111
+  if $unsolved <> 0
+    echo "error: $range range, operating points solved $solved of 11111111111"
+    quit 1
+  end
 
   * each bit against 2^b units of code 63
+  let unit = ({$full}.i(vout) - {$zero}.i(vout)) / 63
   let weight = 1
   let bit = 0
-  while bit < 6
-    let start = (bit + 1) * 300n + 250n
-    let stop = start + 50n
-    meas tran alone avg i(vout) from = $&start to = $&stop
-    let signed = (alone - zero) / unit - weight
+  foreach point $alone
+    let signed = ({$point}.i(vout) - {$zero}.i(vout)) / unit - weight
     let error = abs(signed)
     echo "bit{$&bit}_{$range}_lsb = $&signed"
     let previous = $worst
@@ -86,26 +143,22 @@ foreach range low high
     let bit = bit + 1
   end
 
+  * unit current, and output resistance over 0 V to 1.5 V
   let unit_ua = unit * 1e6
-  let unit_iref = unit / reference
-  let rout_mohm = 1.5 / (full_out_low - full_out_high) * 1e-6
+  let unit_iref = unit / {$full}.i(viref)
+  let rout_mohm = 1.5 / ({$full_out_low}.i(vout) - {$full_out_high}.i(vout)) * 1e-6
   echo "unit_ua_$range = $&unit_ua"
   echo "unit_iref_$range = $&unit_iref"
   echo "rout_mohm_$range = $&rout_mohm"
 
-  * IREF pin at code 0, then with 1 uA more drawn out of it
-  op
-  set pin_volts = "$&v(iref)"
-  set pin_amps = "$&i(viref)"
-  alter iprobe dc = 1u
-  op
-  let pin_ohms = ($pin_volts - v(iref)) / (i(viref) - $pin_amps)
-  let pin_ua = $pin_amps * 1e6
-  let drop = const.supply - $pin_volts
+  * IREF pin as a voltage below VDD behind a resistance
+  let pin_ohms = ({$zero}.v(iref) - {$probe}.v(iref)) / ({$probe}.i(viref) - {$zero}.i(viref))
+  let pin_ua = {$zero}.i(viref) * 1e6
+  let drop = const.supply - {$zero}.v(iref)
   echo "pin_drop_v_$range = $&drop"
   echo "pin_ua_$range = $&pin_ua"
   echo "pin_ohms_$range = $&pin_ohms"
-  alter iprobe dc = 0
+
   alter vrange dc = $&const.supply
 end
 
