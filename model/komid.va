@@ -17,10 +17,10 @@ electrical VDD, VSS, IREF, RANGE, D0, D1, D2, D3, D4, D5, IOUT;
 parameter real unit_iref_low  = 0.1     from (0:inf);
 parameter real unit_iref_high = 0.4     from (0:inf);
 
-// output resistance at code 63 (Ohm), and the output voltage (V) at
-// which the unit current was taken
-parameter real rout_low       = 60e6    from (0:inf);
-parameter real rout_high      = 15e6    from (0:inf);
+// output resistance at code 63 (Ohm) from operating points at 0 V and
+// 1.5 V, and the output voltage (V) at which the unit current was taken
+parameter real rout_low       = 3.8e9   from (0:inf);
+parameter real rout_high      = 780e6   from (0:inf);
 parameter real vout_unit      = 1.0;
 
 // IREF pin as a voltage (V) below VDD behind an input resistance (Ohm)
