@@ -80,15 +80,12 @@ corner with 95 % confidence (doc/yield.rst).
 
 The drawn array and switches pass DRC with zero errors and LVS, and the
 planted faults fault_vbp_cap_to_vss (supply step),
-fault_array_vbp_to_vss (output resistance of the model row) and
-fault_bit_track (LVS) are caught. The range-change row is a stretch
-goal and is missed at fast_hot after four recorded attempts. The
-linearity rows come from a transient walk rather than a DC sweep, and
-the cascode tie-off fault is caught by neither the compliance row nor
-the model's output-resistance row. The range change,
-the walk and the cascode tie-off fault are listed in signoff/pending,
-which CI prints. The datasheet is
-doc/datasheet.rst.
+fault_array_vbp_to_vss and fault_cascode_gate (output resistance of the
+model row) and fault_bit_track (LVS) are caught. The range-change row is
+a stretch goal and is missed at fast_hot after four recorded attempts.
+The linearity rows come from a transient walk rather than a DC sweep.
+The range change and the walk are listed in signoff/pending, which CI
+prints. The datasheet is doc/datasheet.rst.
 
 ## 2. Set-up
 
