@@ -51,8 +51,9 @@ XS19 S19 VBPM VDD VDD sg13_hv_pmos w=4u l=4u ng=1
 XC19 SW IREF S19 VDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 * range switch, on while RANGE is low
-* 2u/0.4u: a few mV at 7.5 uA, passes 1.9 V at slow_cold
-XRS  SW RSEL VBPM VDD sg13_hv_pmos w=2u l=0.4u ng=1
+* 3u/0.4u: passes 1.9 V at slow_cold, and its drop, taken from the
+* switched cascodes' drain margin, keeps that margin at 3 sigma
+XRS  SW RSEL VBPM VDD sg13_hv_pmos w=3u l=0.4u ng=1
 
 * self-bias resistor over a VDD n-well
 * 0.5u x 91u of rppd: 47 kOhm, IREF x R_b near 0.47 V. The length is

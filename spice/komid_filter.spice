@@ -5,8 +5,9 @@
 .subckt komid_filter VDD VSS IN OUT BYPASSB cw=58u cl=58u rl=20u
 
 * series PMOS in its own n-well tied to IN
-* 2u/1u: a few kOhm, and no body effect on the VCP line at slow_cold
-XMS MID VSS IN IN sg13_hv_pmos w=2u l=1u ng=1
+* 1u/0.5u: a few kOhm, no body effect on the VCP line at slow_cold,
+* and a small gate, whose capacitance to VSS the supply step feels
+XMS MID VSS IN IN sg13_hv_pmos w=1u l=0.5u ng=1
 
 * series resistor over a VDD n-well
 XRF MID OUT VDD rppd w=0.5u l={rl} b=0

@@ -5,10 +5,11 @@
 .subckt komid_top VDD VSS IREF RANGE D0 D1 D2 D3 D4 D5 IOUT
 
 * bias master and gate filters
-* The VBP capacitor keeps 58 um square for the supply step's margin.
-* At 52 um the range change meets 2 us but the supply step loses 0.05 LSB.
+* The VBP filter trades capacitor for resistor: 46 um square with 22 um
+* of rppd keeps the low-range time constant that the supply step needs,
+* and the smaller capacitor lets the high range settle within 2 us.
 XBIAS  VDD VSS IREF RANGE VBPM RANGEB komid_bias
-XFBP   VDD VSS VBPM VBP RANGEB komid_filter cw=58u cl=58u rl=10u
+XFBP   VDD VSS VBPM VBP RANGEB komid_filter cw=46u cl=46u rl=22u
 XFCP   VDD VSS IREF VCP RANGEB komid_filter cw=40u cl=40u rl=10u
 
 * unit array and switches, dump node at VSS
