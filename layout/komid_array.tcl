@@ -30,32 +30,44 @@ set drain_y      -0.35
 set node_y       0.25
 
 # metal-4 tracks over a slice column
-set vcp_track    {0.6 1.6}
-set vdd_left     {2.0 2.4}
-set bit_left     2.9
-set bit_pitch    0.7
-set bit_width    0.25
-set vdd_right    {7.15 7.55}
+set vcp_track    {0.5 1.5}
+set guard_left   {2.4 2.7}
+set bit_left     3.05
+set bit_pitch    0.55
+set bit_width    0.2
+set guard_right  {6.35 6.6}
+set vdd_left     {6.95 7.45}
 set vbp_track    {9.6 11.4}
+set vdd_right    {11.8 12.3}
 
-# Bits by track, left to right. The two short bits take the places
-# beside the VDD lines, which keeps the long bits' coupling to VDD low.
+# Bits by track, left to right. The two short bits take the outer
+# places, next to the VSS guards.
 set bit_order    {0 2 4 5 3 1}
 
-# Metal-3 shield under the bit tracks. It stops short of the source
-# gate, which would otherwise couple VBP to VSS.
-set shield       {2.7 6.85}
+# Metal-3 shield under the bit tracks, VSS. It stops short of the
+# source gate, which the VDD plate covers instead.
+set shield       {2.35 6.7}
+
+# metal-3 VDD plate under VBP, between the two VDD lines
+set vdd_plate    {6.95 12.3}
 
 # n-well, substrate ring and the metal-5 buses
 set well_margin  0.5
 set ring_gap     1.5
 set ring_width   0.3
-set bit_bus_y    55.0
+set bit_bus_y    55.6
 set bus_pitch    0.8
 set bus_width    0.4
 set vbp_bus      {1.0 2.0}
-set vdd_bus      {2.5 2.9}
 set vcp_bus      {3.4 4.4}
+
+# VDD on top metal 1, a bus along the bottom edge and a strap over
+# each column's VBP line, with a metal-5 strap under each
+set vdd_bus      {-1.5 5.5}
+set strap        {7.3 11.95}
+set strap_bottom 4.9
+set strap_top    51.0
+set line_top     54.5
 
 # centre of a bit's metal-4 track in a column
 proc bit_x {bit} {
@@ -177,23 +189,68 @@ for {set grid_row 0} {$grid_row < $grid_rows} {incr grid_row} {
 
 set core_top [expr {($rows + 1) * $pitch_y}]
 
+# metal-3 VDD under the gate buses, across the bottom ring row
+set bus_left  [expr {$pitch_x - 0.5}]
+set bus_right [expr {$width - $pitch_x + 0.5}]
+rect m3 [expr {$bus_left - 0.3}] 0.05 [expr {$bus_right + 0.3}] [expr {[lindex $vcp_bus 1] + 0.4}]
+
 for {set grid_column 1} {$grid_column <= $columns} {incr grid_column} {
     set x0 [expr {$grid_column * $pitch_x}]
 
-    # VDD guard lines, tied to every tap strip below the bit buses. Each
-    # has a metal-3 copy, which takes the VBP line's fringe field: without
-    # it Magic puts 30 fF of VBP on the shield (VSS), three times the
-    # path-2 budget.
+    # Plates first: erasing a hole takes the pads of the vias in it,
+    # so every via of the column is drawn after its plate.
+    lassign $vdd_plate left right
+    rect m3 [expr {$x0 + $left}] 0.05 [expr {$x0 + $right}] $line_top
+    lassign $shield left right
+    rect m3 [expr {$x0 + $left}] [expr {$pitch_y + 1.0}] [expr {$x0 + $right}] $bit_bus_y
+
+    # VBP stacks through holes in the VDD plate
+    set xp [expr {$x0 + ([lindex $vbp_track 0] + [lindex $vbp_track 1]) / 2.0}]
+    for {set grid_row 1} {$grid_row <= $rows} {incr grid_row} {
+        if {![info exists drain_bit($grid_row,$grid_column)]} continue
+        set yp [expr {$grid_row * $pitch_y + $gate_y + 2.22}]
+        box values [expr {$xp - 0.45}]um [expr {$yp - 0.45}]um [expr {$xp + 0.45}]um [expr {$yp + 0.45}]um
+        erase m3
+        stack $xp $yp 2 4
+    }
+
+    # drain vias through holes in the shield
+    for {set grid_row 1} {$grid_row <= $rows} {incr grid_row} {
+        if {![info exists drain_bit($grid_row,$grid_column)]} continue
+        set bit $drain_bit($grid_row,$grid_column)
+        set xb [expr {$x0 + [bit_x $bit]}]
+        set yd [expr {$grid_row * $pitch_y + $gate_y + $drain_y}]
+        box values [expr {$xb - 0.45}]um [expr {$yd - 0.45}]um [expr {$xb + 0.45}]um [expr {$yd + 0.45}]um
+        erase m3
+        stack $xb $yd 2 4
+    }
+
+    # VDD lines on both sides of VBP, joined over its end. Each is tied
+    # to the plate below and the strap above along its whole length.
     foreach line [list $vdd_left $vdd_right] {
         lassign $line left right
-        rect m4 [expr {$x0 + $left}] 0.05 [expr {$x0 + $right}] $core_top
-        rect m3 [expr {$x0 + $left}] 0.05 [expr {$x0 + $right}] $core_top
-        set xv [expr {$x0 + ($left + $right) / 2.0}]
-        for {set grid_row 0} {$grid_row <= $rows} {incr grid_row} {
-            stack $xv [expr {$grid_row * $pitch_y + 0.3}] 1 4
-        }
-        via via4 $xv [expr {[lindex $vdd_bus 0] + 0.2}]
+        rect m4 [expr {$x0 + $left}] 0.05 [expr {$x0 + $right}] $line_top
+        rect via3 [expr {$x0 + $left + 0.1}] 0.15 [expr {$x0 + $right - 0.1}] [expr {$line_top - 0.1}]
+        rect via4 [expr {$x0 + $left + 0.1}] [expr {$strap_bottom + 0.1}] \
+            [expr {$x0 + $right - 0.1}] [expr {$strap_top - 0.1}]
     }
+    rect m4 [expr {$x0 + [lindex $vdd_left 0]}] [expr {$core_top + 0.05}] \
+        [expr {$x0 + [lindex $vdd_right 1]}] $line_top
+
+    # plate to every tap strip below the bit buses
+    for {set grid_row 0} {$grid_row <= $rows} {incr grid_row} {
+        for {set x [expr {$x0 + 7.2}]} {$x < $x0 + 12.1} {set x [expr {$x + 0.8}]} {
+            stack $x [expr {$grid_row * $pitch_y + 0.3}] 1 3
+        }
+    }
+
+    # metal-5 and top-metal straps over VBP
+    lassign $vdd_plate left right
+    rect m5 [expr {$x0 + $left}] $strap_bottom [expr {$x0 + $right}] $strap_top
+    lassign $strap left right
+    rect m6 [expr {$x0 + $left}] [lindex $vdd_bus 0] [expr {$x0 + $right}] $strap_top
+    rect via5 [expr {$x0 + $left + 0.35}] [expr {$strap_bottom + 0.35}] \
+        [expr {$x0 + $right - 0.35}] [expr {$strap_top - 0.35}]
 
     # gate lines from their buses in the bottom ring row
     lassign $vcp_track left right
@@ -203,18 +260,13 @@ for {set grid_column 1} {$grid_column <= $columns} {incr grid_column} {
     rect m4 [expr {$x0 + $left}] [lindex $vbp_bus 0] [expr {$x0 + $right}] [expr {$core_top - 0.2}]
     via via4 [expr {$x0 + ($left + $right) / 2.0}] [expr {([lindex $vbp_bus 0] + [lindex $vbp_bus 1]) / 2.0}]
 
-    # Shield, with a hole round each drain via. Erasing the hole also
-    # takes the via's pads, so the via is drawn after it.
-    lassign $shield left right
-    rect m3 [expr {$x0 + $left}] [expr {$pitch_y + 1.0}] [expr {$x0 + $right}] $bit_bus_y
-    for {set grid_row 1} {$grid_row <= $rows} {incr grid_row} {
-        if {![info exists drain_bit($grid_row,$grid_column)]} continue
-        set bit $drain_bit($grid_row,$grid_column)
-        set xb [expr {$x0 + [bit_x $bit]}]
-        set yd [expr {$grid_row * $pitch_y + $gate_y + $drain_y}]
-        box values [expr {$xb - 0.5}]um [expr {$yd - 0.5}]um [expr {$xb + 0.5}]um [expr {$yd + 0.5}]um
-        erase m3
-        stack $xb $yd 2 4
+    # VSS guards beside the outer bit tracks, tied to the shield
+    foreach line [list $guard_left $guard_right] {
+        lassign $line left right
+        rect m4 [expr {$x0 + $left}] [expr {$pitch_y + 1.0}] [expr {$x0 + $right}] [expr {$bit_bus_y - 0.2}]
+        for {set grid_row 1} {$grid_row <= $rows} {incr grid_row} {
+            via via3 [expr {$x0 + ($left + $right) / 2.0}] [expr {$grid_row * $pitch_y + 5.2}]
+        }
     }
 
     # bit tracks from the lowest drain up to their buses
@@ -232,9 +284,6 @@ for {set grid_column 1} {$grid_column <= $columns} {incr grid_column} {
 # Buses and ports
 # ------------------------------------------------------------------
 
-set bus_left  [expr {$pitch_x - 0.5}]
-set bus_right [expr {$width - $pitch_x + 0.5}]
-
 for {set bit 0} {$bit < 6} {incr bit} {
     set yb [expr {$bit_bus_y + $bit * $bus_pitch}]
     rect m5 $bus_left $yb $bus_right [expr {$yb + $bus_width}]
@@ -242,7 +291,7 @@ for {set bit 0} {$bit < 6} {incr bit} {
     label C$bit FreeSans 0.2um 0 0 0 c m5
 }
 
-foreach {name span} [list VBP $vbp_bus VDD $vdd_bus VCP $vcp_bus] {
+foreach {name span} [list VBP $vbp_bus VCP $vcp_bus] {
     lassign $span bottom top
     rect m5 $bus_left $bottom $bus_right $top
     box values ${bus_left}um ${bottom}um [expr {$bus_left + 0.4}]um ${top}um
@@ -274,13 +323,26 @@ foreach {x1 y1 x2 y2} $ring_sides {
 
 # plate under the bit buses, down to the ring's top side
 set ring_mid [expr {$ring_high_y + $ring_width / 2.0}]
-rect m3 $bus_left [expr {$bit_bus_y - 0.6}] $bus_right [expr {$ring_mid + 0.2}]
+rect m3 $bus_left [expr {$bit_bus_y - 0.25}] $bus_right [expr {$ring_mid + 0.2}]
 for {set x [expr {$pitch_x + 1.0}]} {$x < $bus_right} {set x [expr {$x + $pitch_x}]} {
     stack $x $ring_mid 1 3
 }
 
 box values ${ring_low_x}um ${ring_low_y}um [expr {$ring_low_x + 0.3}]um [expr {$ring_low_y + 0.3}]um
 label VSS FreeSans 0.2um 0 0 0 c m1
+
+# ------------------------------------------------------------------
+# VDD bus on top metal 1, a pin at each end
+# ------------------------------------------------------------------
+
+set bus_low_x  [expr {$ring_low_x - 0.05}]
+set bus_high_x [expr {$ring_high_x + $ring_width + 0.05}]
+lassign $vdd_bus bottom top
+rect m6 $bus_low_x $bottom $bus_high_x $top
+foreach x [list $bus_low_x [expr {$bus_high_x - 1.0}]] {
+    box values ${x}um ${bottom}um [expr {$x + 1.0}]um ${top}um
+    label VDD FreeSans 0.2um 0 0 0 c m6
+}
 
 # ------------------------------------------------------------------
 # Output
