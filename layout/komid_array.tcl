@@ -31,6 +31,7 @@ set node_y       0.25
 
 # metal-4 tracks over a slice column
 set vcp_track    {0.5 1.5}
+set vdd_cascode  {1.75 2.05}
 set guard_left   {2.4 2.7}
 set bit_left     3.05
 set bit_pitch    0.55
@@ -55,7 +56,7 @@ set vdd_plate    {6.95 12.3}
 set well_margin  0.5
 set ring_gap     1.5
 set ring_width   0.3
-set bit_bus_y    55.6
+set bit_bus_y    56.0
 set bus_pitch    0.8
 set bus_width    0.4
 set vbp_bus      {1.0 2.0}
@@ -189,10 +190,11 @@ for {set grid_row 0} {$grid_row < $grid_rows} {incr grid_row} {
 
 set core_top [expr {($rows + 1) * $pitch_y}]
 
-# metal-3 VDD under the gate buses, across the bottom ring row
+# Metal-3 VDD under the gate buses, out over the well's edge, which
+# keeps the buses' fringe field off the substrate (VSS).
 set bus_left  [expr {$pitch_x - 0.5}]
 set bus_right [expr {$width - $pitch_x + 0.5}]
-rect m3 [expr {$bus_left - 0.3}] 0.05 [expr {$bus_right + 0.3}] [expr {[lindex $vcp_bus 1] + 0.4}]
+rect m3 1.0 -1.8 [expr {$width - 1.0}] [expr {[lindex $vcp_bus 1] + 0.4}]
 
 for {set grid_column 1} {$grid_column <= $columns} {incr grid_column} {
     set x0 [expr {$grid_column * $pitch_x}]
@@ -251,6 +253,14 @@ for {set grid_column 1} {$grid_column <= $columns} {incr grid_column} {
     rect m6 [expr {$x0 + $left}] [lindex $vdd_bus 0] [expr {$x0 + $right}] $strap_top
     rect via5 [expr {$x0 + $left + 0.35}] [expr {$strap_bottom + 0.35}] \
         [expr {$x0 + $right - 0.35}] [expr {$strap_top - 0.35}]
+
+    # VDD line between VCP and the left guard, tied to every tap strip
+    lassign $vdd_cascode left right
+    rect m4 [expr {$x0 + $left}] 0.05 [expr {$x0 + $right}] $core_top
+    rect m3 [expr {$x0 + $left}] 0.05 [expr {$x0 + $right}] $core_top
+    for {set grid_row 0} {$grid_row <= $rows} {incr grid_row} {
+        stack [expr {$x0 + ($left + $right) / 2.0}] [expr {$grid_row * $pitch_y + 0.3}] 1 4
+    }
 
     # gate lines from their buses in the bottom ring row
     lassign $vcp_track left right
