@@ -30,7 +30,7 @@ set drain_y      -0.35
 set node_y       0.25
 
 # metal-4 tracks over a slice column
-set vcp_track    {0.5 1.5}
+set vcp_track    {0.5 1.4}
 set vdd_cascode  {1.75 2.05}
 set guard_left   {2.4 2.7}
 set bit_left     3.05
