@@ -59,8 +59,8 @@ set ring_width   0.3
 set bit_bus_y    56.0
 set bus_pitch    0.8
 set bus_width    0.4
-set vbp_bus      {1.0 2.0}
-set vcp_bus      {3.4 4.4}
+set vcp_bus      {1.0 2.0}
+set vbp_bus      {3.4 4.4}
 
 # VDD on top metal 1, a bus along the bottom edge and a strap over
 # each column's VBP line, with a metal-5 strap under each
@@ -190,11 +190,12 @@ for {set grid_row 0} {$grid_row < $grid_rows} {incr grid_row} {
 
 set core_top [expr {($rows + 1) * $pitch_y}]
 
-# Metal-3 VDD under the gate buses, out over the well's edge, which
-# keeps the buses' fringe field off the substrate (VSS).
+# Metal-3 VDD under the gate buses, out to the substrate ring, which
+# keeps the buses' fringe field off the substrate (VSS). VCP takes the
+# outer place because VBP is the more sensitive line.
 set bus_left  [expr {$pitch_x - 0.5}]
 set bus_right [expr {$width - $pitch_x + 0.5}]
-rect m3 1.0 -1.8 [expr {$width - 1.0}] [expr {[lindex $vcp_bus 1] + 0.4}]
+rect m3 1.0 -2.3 [expr {$width - 1.0}] [expr {[lindex $vbp_bus 1] + 0.4}]
 
 for {set grid_column 1} {$grid_column <= $columns} {incr grid_column} {
     set x0 [expr {$grid_column * $pitch_x}]
@@ -349,6 +350,10 @@ set bus_low_x  [expr {$ring_low_x - 0.05}]
 set bus_high_x [expr {$ring_high_x + $ring_width + 0.05}]
 lassign $vdd_bus bottom top
 rect m6 $bus_low_x $bottom $bus_high_x $top
+
+# metal-5 VDD between the VCP bus and the array's edge
+rect m5   1.0  -1.2  [expr {$width - 1.0}]  0.5
+rect via5 1.35 -0.85 [expr {$width - 1.35}] 0.15
 foreach x [list $bus_low_x [expr {$bus_high_x - 1.0}]] {
     box values ${x}um ${bottom}um [expr {$x + 1.0}]um ${top}um
     label VDD FreeSans 0.2um 0 0 0 c m6
