@@ -12,14 +12,20 @@ set crossings [join {slow_cold fast_hot_3v0 ss_bcs_hot ff_wcs_hot fast_hot_wcs_r
 
 # Each run: folder, benches, options
 set runs [list \
-    [list benches        {function settle supply_step} [list --corner $crossings]] \
+    [list benches        {function settle supply_step headroom startup} [list --corner $crossings]] \
     [list linearity      {linearity}   [list --corner $crossings --samples 0]] \
     [list compliance     {compliance}  [list --corner $crossings --at temp=-40,125]] \
     [list weak_reference {supply_step} {--corner slow_cold_ref_2meg,fast_hot_ref_2meg}] \
     [list master         {master}      [list --corner tt,fast_hot,$crossings --schematic]] \
+    [list master_cold    {master}      {--corner ss_bcs_hot,ff_wcs_hot --at temp=-40 --schematic}] \
+    [list master_spread  {master}      {--corner ss_bcs_hot,ff_wcs_hot --schematic --samples 30}] \
 ]
 
-set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+set number_pattern "^$number\$"
+
+# a mismatch run prints each figure as least..greatest(sigma s)
+set spread_pattern "^($number)\\.\\.($number)\\(sigma ($number)\\)\$"
 
 proc fail {message} {
     puts stderr "crossings: $message"
@@ -62,9 +68,13 @@ proc parse_figures {lines} {
             dict set figures $bench $where {}
         }
         foreach item [split $list ,] {
-            if {[regexp {^\s*(\w+)=(\S+)\s*$} $item -> name value]
-                    && [regexp $::number_pattern $value]} {
+            if {![regexp {^\s*(\w+)=(\S+(?: \S+)?)\s*$} $item -> name value]} {
+                continue
+            }
+            if {[regexp $::number_pattern $value]} {
                 dict set figures $bench $where $name $value
+            } elseif {[regexp $::spread_pattern $value -> least greatest sigma]} {
+                dict set figures $bench $where $name "$least to $greatest, sigma $sigma"
             }
         }
     }
