@@ -63,7 +63,8 @@ set vcp_bus      {1.0 2.0}
 set vbp_bus      {3.4 4.4}
 
 # VDD on top metal 1, a bus along the bottom edge and a strap over
-# each column's VBP line, with a metal-5 strap under each
+# each column's VBP line, with a metal-5 strap under each. The straps
+# stop 5 um short of the bit buses, which keeps bit 0's bus off VDD.
 set vdd_bus      {-1.5 5.5}
 set strap        {7.3 11.95}
 set strap_bottom 4.9
