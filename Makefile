@@ -125,6 +125,8 @@ datasheet: transfer
 	$(call datasheet_run,settle,settle --corner $(CORNERS))
 	$(call datasheet_run,supply_step,supply_step --corner $(CORNERS))
 	$(call datasheet_run,compliance,compliance --corner $(CORNERS))
+	$(call datasheet_run,headroom,headroom --corner $(CORNERS))
+	$(call datasheet_run,startup,startup --corner $(CORNERS))
 	$(call datasheet_run,range_step,range_step --corner $(CORNERS))
 	$(PYTHON) tools/datasheet_plots.py all $(DATASHEET) doc
 

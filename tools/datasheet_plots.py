@@ -27,6 +27,8 @@ SETTLE_IREF     = (0.8e-6, 1e-6)
 SUPPLY_SPAN     = (0, 12e-6)
 SUPPLY_BEFORE   = (1.8e-6, 2e-6)
 COMPLIANCE_SPAN = (0, 1.5)
+STARTUP_SPAN    = (0, 32e-6)
+STARTUP_RAMP    = 10e-6
 RANGE_SPAN      = (0, 21e-6)
 RANGE_UP_EDGE   = 1e-6
 RANGE_DOWN_EDGE = 11e-6
@@ -119,7 +121,7 @@ def corner_label(corner, folder):
     return f"{corner} ({process}, {supply}, {temperature})"
 
 
-def read_table(path, columns, span):
+def read_table(path, columns, span, slack=1e-6):
     """wrdata output with vector names, which must cover the bench's whole span."""
     lines = read_text(path).splitlines()
     if not lines:
@@ -133,7 +135,7 @@ def read_table(path, columns, span):
         raise DatasheetError(f"{path}: {error}")
     if data.shape[0] < 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
         raise DatasheetError(f"{path}: {data.shape[0]} rows of {len(header)} finite numbers expected")
-    tolerance = 1e-6 * (span[1] - span[0])
+    tolerance = slack * (span[1] - span[0])
     if abs(data[0, 0] - span[0]) > tolerance or abs(data[-1, 0] - span[1]) > tolerance:
         raise DatasheetError(f"{path}: runs from {data[0, 0]:g} to {data[-1, 0]:g}, expected {span[0]:g} to {span[1]:g}")
     return data
@@ -360,6 +362,69 @@ def compliance(root, doc):
     save(figure, run, doc / "datasheet_compliance.png")
 
 
+def headroom(root, doc):
+    run = Run(root, "headroom", "headroom")
+    figure, axes = new_figure(2, 1, height=6.0)
+    for corner in run.corners:
+        folder = run.corner_folder(corner)
+        path = folder / "headroom.txt"
+        supply = float(conditions(folder)[1].split()[0])
+        data = read_table(path, ["iout", "iref"], (0, supply), slack=2e-3)
+        voltage, current, reference = data[:, 0], data[:, 1], data[:, 2]
+        lsb = LSB_RATIO["high"] * reference[0]
+        label = corner_label(corner, folder)
+        axes[0][0].plot(voltage, current * MICRO, color=CORNER_COLORS.get(corner), linewidth=1, label=label)
+        axes[1][0].plot(supply - voltage, (current - current[0]) / lsb, color=CORNER_COLORS.get(corner),
+                        linewidth=1, label=label)
+    axes[0][0].set_xlabel("Output voltage (V)")
+    axes[0][0].set_ylabel("Output current (uA)")
+    axes[0][0].set_xlim(0, 3.7)
+    axes[0][0].set_ylim(0, 300)
+    axes[0][0].legend(loc="lower left", fontsize=8)
+    band(axes[1][0], 0.5, "+-0.5 LSB")
+    axes[1][0].axvline(0.65, color="0.3", linestyle="--", linewidth=0.8, label="VDD - 0.65 V")
+    axes[1][0].set_xlim(1.0, 0)
+    axes[1][0].set_ylim(-2, 0.5)
+    axes[1][0].set_xlabel("VDD less output voltage (V)")
+    axes[1][0].set_ylabel("Change from VOUT = 0 V (LSB)")
+    axes[1][0].legend(loc="lower right", fontsize=8)
+    for axis in axes[:, 0]:
+        axis.grid(True, alpha=0.3)
+    figure.suptitle("Output current up to the supply, high range, code 63", fontsize=11)
+    save(figure, run, doc / "datasheet_headroom.png")
+
+
+def startup(root, doc):
+    run = Run(root, "startup", "startup")
+    figure, axes = new_figure(3, 1, height=7.5)
+    columns = ["v(vdd)", "i(vload)", "i(viref)", "v(pin_iref)", "v(xdut.vbpm)", "v(xdut.vbp)", "v(xdut.vcp)"]
+    for corner in run.corners:
+        folder = run.corner_folder(corner)
+        label = corner_label(corner, folder)
+        color = CORNER_COLORS.get(corner)
+        for row, name in ((1, "high"), (2, "low")):
+            path = folder / f"startup_{name}"
+            data = read_table(path, columns, STARTUP_SPAN, slack=1e-3)
+            time, supply, current, pin = data[:, 0], data[:, 1], data[:, 2], data[:, 4]
+            if name == "high":
+                axes[0][0].plot(time * MICRO, supply, color=color, linewidth=1, label=label)
+                axes[0][0].plot(time * MICRO, pin, color=color, linewidth=1, linestyle="--")
+            axes[row][0].plot(time * MICRO, current * MICRO, color=color, linewidth=1, label=label)
+    axes[0][0].set_ylabel("VDD, IREF pin dashed (V)", fontsize=9)
+    axes[1][0].set_ylabel("Load current, high (uA)", fontsize=9)
+    axes[2][0].set_ylabel("Load current, low (uA)", fontsize=9)
+    axes[1][0].set_ylim(0, 280)
+    axes[2][0].set_ylim(0, 70)
+    for axis in axes[:, 0]:
+        axis.axvline(STARTUP_RAMP * MICRO, color="0.5", linewidth=0.8)
+        axis.set_xlim(0, 20)
+        axis.set_xlabel("Time from the start of the VDD ramp (us)")
+        axis.grid(True, alpha=0.3)
+        axis.legend(loc="lower right", fontsize=7)
+    figure.suptitle("Power-up at code 63 into a transistor reference sink, VDD ramped in 10 us", fontsize=10)
+    save(figure, run, doc / "datasheet_startup.png")
+
+
 def range_step(root, doc):
     run = Run(root, "range_step", "range_step")
     figure, axes = new_figure(2, 2, height=6.0)
@@ -417,6 +482,8 @@ def main():
             settle(arguments.root, arguments.doc)
             supply_step(arguments.root, arguments.doc)
             compliance(arguments.root, arguments.doc)
+            headroom(arguments.root, arguments.doc)
+            startup(arguments.root, arguments.doc)
             range_step(arguments.root, arguments.doc)
     except DatasheetError as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
