@@ -81,7 +81,7 @@ kit-rules: build/layout/komid_array.gds build/layout/komid_steer.gds | $(PYTHON_
 layout-png: doc/komid_array_layout.png doc/komid_steer_layout.png
 
 doc/komid_array_layout.png: build/layout/komid_array.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@
+	$(PYTHON_EXE) layout/plot.py $< $@ 1200 380
 
 # the switch block is small, so a smaller image keeps the file under 100 kB
 doc/komid_steer_layout.png: build/layout/komid_steer.gds layout/plot.py
