@@ -26,40 +26,127 @@ signoff/komid.toml range_step``, schematic, no mismatch). Low to high is
 the slow direction. The VBP line's time constant is set for the supply
 step, which is the binding row, and the supply step is met with about
 0.45 LSB to spare (0.54 LSB at tt). This was the first recorded
-attempt on the row. The second and third follow in notes 1.6 and 1.7.
+attempt on the row. The second, third and fourth follow in notes 1.6,
+1.7 and 1.10, and the fifth, which meets the row, in note 1.13.
 
 1.3 Supply step, dominant path
 ------------------------------
 
-The supply-step run at slow_cold (``signoff sim signoff/komid.toml
-supply_step --corner slow_cold``, schematic array, 2026-12-24) was rerun
-in a copy of its run folder with the pin, master and gate-line voltages
-saved. The IREF pin follows VDD by 291 mV of the 300 mV step, so the
-reference's 50 fF draws C dV/dt of 147 nA during the edge, and the
-current out of the pin rises by 162 nA in all. That current is taken
-from the master, whose VSG moves by 1.5 mV. After the filter VBP's VSG
-moves by 0.8 mV, and the output peaks 0.56 LSB above its value before the
-step (0.558 LSB figure). Of that, the 20 MOhm of the reference gives
-0.094 LSB that stays after the edge (15 nA into the pin). Path 1 of the
-budget is therefore the dominant one.
+The supply step was read on the extracted array and switches by
+rerunning the slow_cold deck of ``signoff sim signoff/komid.toml
+supply_step --corner slow_cold`` in a copy of its run folder with the
+IREF pin, VBPM, VBP, VCP and the bit nets saved. The array's
+transconductance is taken from the settled state after the step,
+0.676 uA of output for each millivolt more of VDD - VBP. The settled
+shift is the reference's 20 MOhm: the IREF pin follows VDD by 0.299 V,
+so 15 nA more is drawn out of it, which the DAC copies as 0.094 uA. The
+following table splits the rising-edge peak at three states of the
+design. The first is commit e22802b, the second the new array layout
+alone (commit f7900ba, note 1.4) and the third the filter changes of
+notes 1.11 and 1.13 on that layout (commit 1dffb3b).
 
-1.4 Supply step, path 3 from the extracted array
-------------------------------------------------
+===============================  ===========  ===========  ===========
+Part                             e22802b      f7900ba      1dffb3b
+===============================  ===========  ===========  ===========
+Peak, LSB of the low range       0.801        0.508        0.465
+Time of the peak                 2.100 us     2.145 us     2.155 us
+VDD - VBPM at the edge's end     1.627 mV     1.48 mV      1.47 mV
+VDD - VBP at the peak            1.038 mV     0.767 mV     0.701 mV
+Gate path at the peak            0.702 uA     0.519 uA     0.474 uA
+Of it, through the 20 MOhm       0.094 uA     0.094 uA     0.095 uA
+Bit nets and cascodes            +0.106 uA    -0.006 uA    -0.005 uA
+===============================  ===========  ===========  ===========
 
-The drawn array's bit nets hold 143.5 fF to nodes that follow VDD (the
-VDD lines, VBP, VCP and the cascode source nodes), from 8.2 fF on C0 to
-54.3 fF on C5 (``signoff extract signoff/komid_array.toml
-komid_array``). At 3 V/us that is 0.43 uA into the output during the
-edge, or 0.43 LSB of the low range, against the 0.3 LSB budgeted for
-100 fF. The first layout gave 1.41 LSB because the VSS shield ran over
-the source gates and C5's track ran beside VDD. Stopping the shield short
-of the gates, widening the column pitch from 9 to 12.5 um and placing a
+The output follows 0.676 uA/mV times VDD - VBP to within 0.04 uA over
+the whole run, so the gate drive of the array sets the disturbance.
+During the 100 ns edge the current out of the IREF pin rises by the
+charge of the pin's 60 fF and of the other capacitance from the master's
+nodes to VSS, and the master's VSG rises with it. The filter passes part
+of that to VBP, which goes on falling behind VDD for 45 to 55 ns after
+the edge, where the output peaks. The excess over the settled level
+then halves in about 0.43 us, the recovery of the filtered line. The
+falling edge is the mirror image (0.463 LSB below the settled level at
+1dffb3b). The bit nets rise 67 mV with the 0.3 V step and now take more
+charge to VSS than they receive from VDD, so their share has changed
+sign. Path 1 of the budget is the dominant one, and path 3 is now
+negligible.
+
+1.4 Supply step, capacitance of the extracted array
+---------------------------------------------------
+
+The first drawn array gave 1.41 LSB because the VSS shield ran over the
+source gates and C5's track ran beside VDD. Stopping the shield short of
+the gates, widening the column pitch from 9 to 12.5 um and placing a
 metal-3 VSS strip under each VDD line brought the row to 0.77 LSB at tt,
-0.79 LSB at slow_cold and 0.72 LSB at fast_hot on the extracted array
-(``signoff sim signoff/komid.toml supply_step --corner
-tt,slow_cold,fast_hot``), with the top level's estimates for the array's
-own lines removed. C5's metal-2 drain straps and the metal-4 bit tracks
-carry the rest.
+0.80 LSB at slow_cold and 0.73 LSB at fast_hot (commit e22802b). Single
+capacitances removed from that extraction one at a time showed where
+the rest came from. The 18 fF from VBP to VSS (13 fF inside the array,
+near the metal-3 VSS plate at the VBP track ends and at the shield's
+edge by the source gates, and 5 fF of the top level's estimate) cost
+0.012 LSB a femtofarad, and the bit nets' 108 fF to VDD wiring about
+0.11 LSB, while the bit nets' 230 fF to the VSS shield held the peak
+down.
+
+The column was drawn again (layout/komid_array.tcl, commits 29eb2d4 to
+f7900ba). VBP runs between two VDD lines over a metal-3 VDD plate, with
+VDD straps in metal 5 and top metal 1 above it, so every side of the
+line faces VDD. The six bit tracks sit over the VSS shield between two
+metal-4 VSS guards, and a VDD line separates VCP from the left guard,
+because VCP next to VSS also costs, about 0.0026 LSB a femtofarad at
+slow_cold, a fifth of VBP's figure. At the bottom edge the VBP bus sits
+inside the VCP bus with metal-3 VDD under both. The following table
+gives the gate lines' capacitance before and after, in fF
+(``signoff extract signoff/komid_array.toml komid_array``).
+
+=====================  ========  ========
+Pair                   e22802b   f7900ba
+=====================  ========  ========
+VBP to VSS             12.97     2.01
+VCP to VSS             6.76      3.49
+VBP to VDD             440.1     896.3
+VCP to VDD             188.0     313.9
+VBP to the bit nets    3.83      2.45
+=====================  ========  ========
+
+The bit nets' capacitance to nodes that follow VDD (VDD, VBP, VCP and
+the cascode source nodes) is given in the next table, in fF.
+
+=====  ==============  ==============  ==============
+Bit    Follows VDD     To VDD alone    To VSS
+=====  ==============  ==============  ==============
+C0     8.24 / 4.37     6.73 / 3.67     11.1 / 17.8
+C1     13.26 / 3.68    11.87 / 2.56    10.8 / 26.4
+C2     12.97 / 5.24    10.99 / 3.37    21.1 / 32.4
+C3     25.29 / 12.82   20.38 / 8.57    40.5 / 57.7
+C4     29.33 / 21.49   21.09 / 13.78   54.3 / 65.2
+C5     54.35 / 45.24   36.83 / 29.04   92.0 / 103.7
+Sum    143.4 / 92.8    107.9 / 61.0    229.7 / 303.1
+=====  ==============  ==============  ==============
+
+Two items stay above the budget of section 7.1 of the architecture,
+which asks for at most 5 fF from VBP to VSS in all and at most 50 fF
+from the bit nets to VDD-following wiring. VBP keeps 2.0 fF to VSS
+inside the array, 7.0 fF with the top level's 5 fF estimate, and did
+not move when the bus ends were shielded in scratch copies, so it is
+taken to be the gate poly of the devices, which was not checked
+further. The bit nets keep 92.8 fF, most of it the cascode drains'
+metal 1 and the metal-2 drain straps over the n-well, which Magic
+counts as VDD. Moving them would need another floor plan. The row
+moved as follows (``signoff sim signoff/komid.toml supply_step --corner
+tt,slow_cold,fast_hot -j 2``).
+
+==========  ========  ========
+Corner      e22802b   f7900ba
+==========  ========  ========
+tt          0.776     0.493
+slow_cold   0.801     0.508
+fast_hot    0.727     0.464
+==========  ========  ========
+
+The new layout puts 456 fF more on VBP and 126 fF more on VCP, all of it
+to VDD, which slowed the range change at fast_hot from 2.027 us to
+2.102 us (``signoff sim signoff/komid.toml range_step --corner
+tt,slow_cold,fast_hot -j 2``). Note 1.13 takes that back.
 
 1.5 Cascode tie-off fault not caught by the compliance row
 ----------------------------------------------------------
@@ -71,8 +158,9 @@ row then reads 0.019, 0.015 and 0.023 LSB at tt, slow_cold and fast_hot
 inside 0.5 LSB. Tying them to IOUT reads 0.34 LSB at slow_cold. No tie-off
 that keeps the DAC sourcing its current fails the row, because the long
 source device already holds the output within it. The design is not
-weakened to make such a fault visible. The fault that stands for it is
-on the model's output-resistance row (note 4.2).
+weakened to make such a fault visible. The planted fault
+fault_cascode_gate is held by the model's output-resistance row instead
+(note 4.2).
 
 1.6 Range change, second attempt: filter bypass in the high range
 -----------------------------------------------------------------
@@ -209,6 +297,208 @@ at slow_cold), but the supply step, the binding row with the least
 margin, loses 0.05 LSB of its 0.2 LSB. As in note 1.9, the binding
 row's margin is kept and the change was not kept. The datasheet gives
 the trade for a user who needs the faster range change.
+
+1.11 Supply step, gate capacitance of the filters' series PMOS
+--------------------------------------------------------------
+
+With the VBP line clear of VSS (note 1.4) the new layout left the supply
+step at 0.508 LSB at slow_cold, above the project row supply_step_half
+(0.5 LSB, half the specification's limit). What remains is path 1, the
+current drawn from the master by capacitance from its nodes to VSS.
+Moving single wire-load estimates of spice/komid_top.spice from VSS to
+VDD in scratch copies of commit a4f88d5 (the old layout, 0.801 LSB at
+slow_cold) measured their weight. The 20 fF of the route from the
+master to the filters (XWBPM) is worth 0.097 LSB, the 5 fF from the
+filter to the array (XWBP) 0.065 LSB and the 10 fF of the IREF route
+(XWREF) 0.021 LSB (``signoff sim signoff/komid.toml supply_step --corner
+slow_cold`` on each copy). The drawn top level must therefore run VBPM
+as well as VBP and VCP over VDD. The estimates were left as they are.
+
+The series PMOS of each filter has its gate at VSS, so its gate
+capacitance hangs between the master's node and VSS. At 2u/1u it was
+2 um2 of gate. A 1u/0.5u device has the same W/L, so the same
+resistance, and a quarter of the gate. With it in the VBP filter alone
+the supply step read 0.465 LSB at slow_cold and 0.438 LSB at fast_hot,
+and in both filters, with the range switch of note 1.12, 0.458 LSB and
+0.426 LSB (scratch copies of commit 6c59b38, ``signoff sim
+signoff/komid.toml supply_step range_step --corner slow_cold,fast_hot``).
+The range change moved by less than 3 ns. Both filters now take
+1u/0.5u.
+
+1.12 Master cascode margin at three sigma
+-----------------------------------------
+
+The switched master cascodes kept 11 mV of drain margin at ff, 125 C
+and 3.0 V with wcs resistors (note 1.8), about two sigma of the 5 mV
+spread that mismatch gives them. The range switch's drop is taken from
+that margin, and note 1.9 widened the switch from 2u to 6u for 20 mV at
+a cost of 0.04 LSB of supply step, because the switch's gate is at VSS
+in the low range. Narrower steps were run on the master's margin deck
+(``signoff sim crossings/komid_crossings.toml master --corner
+ss_bcs_hot,ff_wcs_hot,fast_hot_wcs_res --schematic``) and on the supply
+step at slow_cold, in scratch copies of commit 02d0587 (old layout).
+The following table gives the least switched-cascode margin, the least
+source-device margin (its target is 0.1 V) and the supply step.
+
+=======================  ===============  ===============  ==========
+Range switch and R_b     Switched         Source devices   Supply step
+                         cascodes         (ss_bcs_hot)     slow_cold
+                         (ff_wcs_hot)
+=======================  ===============  ===============  ==========
+2u/0.4u, 91 um           11.5 mV          0.108 V          0.801 LSB
+2u/0.4u, 89 um           19.5 mV          0.101 V
+3u/0.4u, 91 um           19.5 mV          0.108 V          0.809 LSB
+4u/0.4u, 92 um           19.6 mV          0.111 V          0.817 LSB
+6u/0.4u, 93 um           19.8 mV          0.115 V          0.833 LSB
+=======================  ===============  ===============  ==========
+
+A shorter R_b alone moves the window towards the cascodes but takes the
+source devices to 1.5 mV over their target. The range switch is now
+3u/0.4u with R_b kept at 91 um, which widens the window by 8 mV for
+0.008 LSB of supply step. Thirty mismatch samples of that design at
+ss_bcs_hot and ff_wcs_hot (``signoff sim crossings/komid_crossings.toml
+master --corner ss_bcs_hot,ff_wcs_hot --schematic --samples 30 -j 2``)
+spread the switched cascodes' margin with a sigma of 5.1 mV, so 19.5 mV
+is 3.8 sigma, and the least of the 30 samples keeps 9.2 mV. The
+crossings record gives the margins of the final design.
+
+1.13 Range change, fifth attempt: capacitor traded for resistor
+---------------------------------------------------------------
+
+The range change is slow from low to high, where the bypass puts the VBP
+filter's capacitor on VBPM and the master's own 1/gm sets the time
+constant, and slower from high to low the longer the filter's low-range
+time constant. The supply step, judged in the low range, depends on the
+low-range time constant and on the capacitance from VBP to VSS against
+the capacitor. Once the new layout had taken VBP's capacitance to VSS
+away (note 1.4), a smaller capacitor with more rppd kept the low-range
+time constant and the supply step, while the high range settled sooner.
+Note 1.10 had cut the capacitor alone and paid 0.05 LSB. The following
+table gives the trade with the series PMOS and range switch of notes
+1.11 and 1.12, in scratch copies of commit 6c59b38 (``signoff sim
+signoff/komid.toml supply_step range_step --corner
+tt,slow_cold,fast_hot``).
+
+===================  =========  =========  =========  =========  =========  =========
+VBP capacitor and    Supply     Supply     Supply     Range      Range      Range
+rppd length          tt         slow_cold  fast_hot   tt         slow_cold  fast_hot
+===================  =========  =========  =========  =========  =========  =========
+58 um, 10 um         0.448      0.458      0.426      1.886      1.796      2.099
+52 um, 16 um         0.448      0.459      0.426      1.788      1.839      1.993
+48 um, 20 um         0.450      0.463      0.428      1.771      1.866      1.928
+46 um, 22 um         0.451      0.465      0.428      1.782      1.877      1.898
+===================  =========  =========  =========  =========  =========  =========
+
+The supply step is in LSB and the range change in us. The VBP filter
+now takes 46 um square with 22 um of rppd, which leaves the slowest
+direction of each corner 0.10 us inside the stretch row, and the low
+to high and the high to low directions of fast_hot and slow_cold close
+to each other. The whole set of rows but the linearity then read as
+follows at commit 1dffb3b (``signoff sim signoff/komid.toml function
+compliance headroom settle supply_step startup supply range_step model
+--corner tt,slow_cold,fast_hot -j 6``): supply step 0.451, 0.465 and
+0.428 LSB at tt, slow_cold and fast_hot, range change 1.782, 1.877 and
+1.898 us, settle 11.7, 13.2 and 10.8 ns, function 0.0029, 0.0017 and
+0.0068 LSB, and every other row met. The stretch row is met at every
+corner, and its pending row is removed. The 46 um capacitor takes
+1,250 um2 less area than 58 um.
+
+1.14 Output compliance voltage
+------------------------------
+
+The compliance row of the specification holds the high-range full scale
+over 0 V to 1.5 V of output, which says little about how close to VDD
+the output may go. Sensor front ends print the compliance voltage
+instead, which is VDD less the highest output voltage at which the
+full-scale current holds. The bench benches/headroom.sp sweeps the
+forced output from 0 V to VDD in 5 mV steps at code 63 of the high
+range and finds the first point where the current leaves a band of
+0.5 LSB (0.5 x 0.4 x IREF, IREF measured out of the pin) about its value
+at 0 V. The edge is interpolated linearly between that point and the one
+before. If the current never leaves the band, the deck stops with an
+error and prints no figure, because the figure would then mean nothing.
+
+The row compliance_voltage holds the figure to 0.65 V. The best
+excitation current sources read for comparison give AVDD - 0.65 V at
+210 uA, and others 0.9 V and 1.1 V, so KOMID is held to the best of them
+at its own 252 uA. The following table gives the figures at commit
+1dffb3b (the run of note 1.13). The slices column is VDD less the bit-5
+net C5 at the edge, and the switch column is the drop of the bit-5
+switch there.
+
+==========  ========  ==========  ==========  ==========  ==========  ==========
+Corner      VDD       Edge        Current     Slices      Switch      Compliance
+==========  ========  ==========  ==========  ==========  ==========  ==========
+tt          3.3 V     2.886 V     252.26 uA   0.346 V     0.068 V     0.414 V
+slow_cold   3.0 V     2.617 V     251.72 uA   0.302 V     0.081 V     0.383 V
+fast_hot    3.6 V     3.117 V     252.84 uA   0.419 V     0.063 V     0.483 V
+==========  ========  ==========  ==========  ==========  ==========  ==========
+
+At slow_cold and 3.0 V the current moves by -0.0004 LSB at 1.5 V,
+-0.039 LSB at 2.4 V and -0.37 LSB at 2.6 V, and then falls by about
+0.1 LSB for each further 5 mV. One corner runs in 7 s to 9 s. The
+switches' block row (note 3.2) holds their share of this figure.
+
+1.15 Start-up into a transistor sink
+------------------------------------
+
+The power-up of benches/function.sp uses the ideal 10 uA sink of the
+bench reference, which forces its current whatever the pin voltage. It
+pulls the IREF pin to -1.27 V while VDD is low, and with it the n-well
+of the VCP filter's series PMOS, which is tied to IREF. A real sink
+cannot do that, so the start-up bench benches/startup.sp powers the DAC
+up into a transistor sink (komid_sink in benches/komid_fixture.spice).
+
+The sink is a wide-swing NMOS cascode mirror of sg13_hv devices (8u/4u
+mirror, 4u/1u cascode) in which 0.5u x 120u of rppd sets the cascode
+gate above the mirror gate. Its 10 uA input is a behavioural source from
+VDD whose current falls to zero as VDD falls to the mirror's input node
+(10 uA x tanh of the headroom over 0.1 V), which stands for a reference
+cell's PMOS output. Nothing flows while VDD is at 0 V. The n-wells that
+are not tied to VDD are those of the two filters' series and bypass
+PMOS, tied to IN, which is VBPM for the VBP filter and the IREF pin for
+the VCP filter. Every other PMOS body and every rppd well is on VDD.
+
+The bench first checks a copy of the sink on a steady supply from 1.1 V
+to 2.5 V at the pin. Its output resistance is at least 209, 211 and
+160 MOhm at tt, slow_cold and fast_hot and its capacitance 4.7 fF, inside
+the datasheet's conditions of use for the reference (at least 20 MOhm
+and at most 50 fF). VDD then ramps from 0 V to the corner's supply in
+10 us with code 63 on the pins and the bench load, once with RANGE high
+and once low, for 32 us each with a 50 ns maximum step. The start-up
+time runs from VDD at 3.0 V to the last exit from 0.5 LSB of the final
+current, and is zero when the output has settled before. The rows
+startup_high and startup_low hold it to 20 us, twice the ramp, and the
+rows startup_iref_well and startup_vbpm_well hold the lowest voltage of
+the IREF pin and of VBPM over both power-ups to -0.3 V, since a well
+more than about 0.3 V below VSS forward-biases to the substrate at
+125 C, which the models do not show.
+
+At commit 1dffb3b (the run of note 1.13) the output is within 0.5 LSB
+of its final current before VDD reaches 3.0 V at every corner, at VDD
+of 2.38 V, 2.59 V and 2.19 V (tt, slow_cold, fast_hot) in the high
+range and within 0.02 V of that in the low range, so both start-up
+rows read 0 us. With a 10 us ramp they guard only against a start-up
+that fails or hangs. The lowest IREF pin and VBPM voltages are 21 uV to
+35 uV above VSS. VCP rises at most 0.29, 0.38 and 0.15 V above the IREF
+pin during the ramp, the forward bias of the VCP filter's drain
+junctions on their well, which passes no current of note. A run takes
+15 s to 20 s.
+
+The waveforms of VDD, the IREF pin, VBPM, VBP, VCP and IOUT were read
+at slow_cold and fast_hot. The pin, VBPM, VBP and VCP first follow VDD
+up together. The sink's input passes 0.5 uA once VDD reaches 0.79 V at
+slow_cold and 0.54 V at fast_hot, and then draws more than the master
+can pass at that supply, so the pin falls while VDD rises, by up to
+0.53 V at slow_cold in the high range. VBP and VCP fall less, because
+the filter capacitors hold them. Once the master carries the full
+10 uA the nodes climb with VDD at a fixed distance below it. While VDD
+still rises at 0.3 V/us the output reads 0.25 to 0.33 LSB high, the
+charge through the capacitance from the gate lines and bit nets to VDD,
+and that excess decays within about 1 us after the ramp ends. With the
+ideal sink put back in a copy of the slow_cold run folder, the same
+bench reads -1.29 V at the IREF pin and -0.86 V on VBPM, so both well
+rows would fail with it. No circuit change was needed.
 
 2. Benches
 ==========
@@ -456,6 +746,56 @@ VDD ran 21 % faster. Dropping them changes every mismatch draw, because
 each device draws in netlist order, so the samples would no longer be
 those of the records. It is not done.
 
+2.11 Array bench from operating points
+--------------------------------------
+
+The array's block bench read every figure from a transient, 250 ns
+after a code or output step. The filtered gate lines recover from such
+a step with a time constant of about 0.35 to 0.5 us, so each figure
+carried part of that recovery. The output resistance at code 63 read
+14.9, 17.5 and 11.9 MOhm at tt, slow_cold and fast_hot in the high
+range (``signoff sim signoff/komid.toml model --corner
+tt,slow_cold,fast_hot -j 2``, commit e22802b). The same fast_hot deck
+without mismatch read 58 MOhm after 1 us, 375 MOhm after 3 us and
+395 MOhm after 6 us, and the compliance row implied 540 to 940 MOhm.
+The bit errors without mismatch grew with the weight of the bit, to
+0.0011 LSB for bit 5, because code 63 was read while the lines still
+recovered from the step from code 32.
+
+The bench now takes every figure from operating points. Each range
+solves eleven of them: code 0 and code 63 with the output held at
+1.0 V, code 63 again at 0 V and at 1.5 V, each bit alone at 1.0 V, and
+code 0 with 1 uA more drawn out of the IREF pin. The output resistance
+is the chord from 0 V to 1.5 V at code 63, the compliance range. It is
+not linear over that range: in the high range at tt it is 2385 MOhm
+from 0 V to 1.0 V and 334 MOhm from 1.0 V to 1.5 V. An operating point
+that Newton, gmin stepping and source stepping all miss is otherwise
+solved by a hidden transient and returned as DC, so the deck turns that
+fallback off (``optran 1 1 1 0 1u 0``). A failed operating point still
+opens a new plot with empty vectors, so the run stops unless all eleven
+points hold one value, and every figure reads the plot of its own point.
+
+The following table gives the figures without mismatch (``signoff sim
+signoff/komid_array.toml array --corner tt,slow_cold,fast_hot
+--samples 0 -j 2``, commit 81980c4, 37 s on two cores).
+
+==============================  ==========  ==========  ==========
+Figure                          tt          slow_cold   fast_hot
+==============================  ==========  ==========  ==========
+rout_mohm_high                  782.19      985.32      389.45
+rout_mohm_low                   3795.9      4781.3      2166.9
+unit_ua_high                    4.0362      4.0276      4.0455
+unit_ua_low                     1.0101      1.0078      1.0126
+bit_error_lsb                   0.0000083   0.0000069   0.0000145
+==============================  ==========  ==========  ==========
+
+With 30 mismatch samples at each corner rout_mohm_high spans 766.6 to
+794.1 MOhm at tt, 969.5 to 1000.1 MOhm at slow_cold and 376.6 to
+396.0 MOhm at fast_hot, and the worst bit error is 0.0760 LSB at
+slow_cold, against 0.077 LSB from the transient bench (``signoff sim
+signoff/komid_array.toml array --corner tt,slow_cold,fast_hot -j 2``,
+commit 81980c4).
+
 3. Layout
 =========
 
@@ -478,6 +818,67 @@ were these:
   came 0.15 um from the drain's metal 2 (M2.b). The stack was moved
   0.25 um up.
 - The first extracted supply step read 1.41 LSB (note 1.4).
+- The first metal-4 VSS guards beside the bit tracks put 55 fF on VCP,
+  which cost 0.12 LSB of supply step, so a VDD line now separates them.
+- The narrowed VCP track first came too close to the VDD line's via
+  stacks (M4.b) and was made 0.1 um narrower.
+
+The column of the second drawing is described in note 1.4. Its metal-4
+tracks are listed in the following table, in um from the column's left
+edge.
+
+================  ==============  =========================================
+Track             Span            Net and purpose
+================  ==============  =========================================
+VCP               0.50 to 1.40    cascode gate line
+VDD               1.75 to 2.05    keeps VCP off the VSS guard (metal 3 too)
+VSS guard         2.40 to 2.70    tied to the shield at every row
+bits              3.05 to 6.00    six 0.2 um tracks at 0.55 um pitch
+VSS guard         6.35 to 6.60    tied to the shield at every row
+VDD               6.95 to 7.45    via arrays to the plate and the strap
+VBP               9.60 to 11.40   mirror gate line
+VDD               11.80 to 12.30  via arrays to the plate and the strap
+================  ==============  =========================================
+
+3.3 VDD drop in the array
+-------------------------
+
+VDD entered the first array at one end of a 0.4 um metal-5 bus, and
+capacitance-only extraction never sees its resistance. VDD now enters on
+a top-metal-1 bus 7 um wide along the bottom edge, labelled VDD at both
+ends. A 4.65 um top-metal-1 strap over each column's VBP line feeds the
+metal-5 strap below it, via arrays along the column's two VDD lines tie
+the metal-5 strap, the metal-4 lines and the metal-3 plate together, and
+the plate reaches every tap strip through seven stacks a row. No VDD
+metal runs over the bit tracks, where it would add capacitance from the
+bit nets to VDD.
+
+The drop was checked once with wire resistance, outside CI, by
+
+    signoff sim crossings/komid_array_rc.toml vdd_drop --corner tt
+
+which extracts the array with parasitics = "rc" and runs
+crossings/vdd_drop.sp. The deck drives VBP for 63 uA and for 252 uA in
+the array (every bit on, the bit nets held at 1.0 V, VCP at VDD -
+1.8 V), and crossings/vdd_drop.tcl reads the lowest piece of the VDD
+net against the pin. Magic makes the label at the right end the port
+and the left end an inner node, so the figure is for a feed from one end
+and is an upper bound. The same configuration was run on a scratch copy
+of commit e22802b. The figures are given in the following table.
+
+==========================  ===================  ==================
+Figure (tt, 3.3 V)          e22802b              f7900ba
+==========================  ===================  ==================
+Worst drop, high range      1.072 mV             0.049 mV
+Worst drop, low range       0.268 mV             0.012 mV
+More gate drive for 252 uA  1.074 mV             0.051 mV
+==========================  ===================  ==================
+
+The last row compares the VBP that the resistive and the
+capacitance-only netlists need for 252 uA in the same deck. At the
+array's 1.275 uA/mV the old drop cost -0.54 % of the high range's full
+scale, and moved the range ratio by about as much, and the new one
+-0.03 %.
 
 3.2 Steering switches
 ---------------------
@@ -528,20 +929,28 @@ C0 to C4        1.62 fF   0.25 to 0.43 fF
 C5              2.82 fF   0.07 fF
 ==============  ========  ============
 
-The block's row holds the largest source-to-drain drop of an on switch
-to 0.3 V in the high range at code 63 with IOUT held at 1.5 V. The
+The block's row first held the drop of an on switch at 1.5 V of output
+to 0.3 V, which read 0.278 to 0.287 V. That figure is set by the
+switch's gate-source voltage less 1.5 V, largest at fast_hot and 3.6 V,
+and it stood for a budget rather than a limit. The row switch_share now
+holds the switches' own share of the compliance voltage (note 1.14).
+With code 63 of the high range and the output held at VDD - 0.65 V, the
+limit of compliance_voltage, the largest source-to-drain drop of an on
+switch must stay within 0.15 V. At the compliance edge the array's
+slices take up to 0.42 V at fast_hot, which leaves 0.23 V for the
+switches, and the limit keeps 0.08 V of that for the slices. The
 following table gives the figures of ``signoff sim
-signoff/komid_steer.toml steer --corner tt,slow_cold,fast_hot -j 2``.
-Bits 4 and 5 drop the same, because bit 5 is two fingers of bit 4's
-device at twice its current.
+signoff/komid_steer.toml steer --corner tt,slow_cold,fast_hot -j 2`` at
+commit 1c4f0d0. Bits 4 and 5 drop the same, because bit 5 is two fingers
+of bit 4's device at twice its current.
 
-==========  =========  ==========  =========
-Corner      Bit 0      Bits 4, 5   Output
-==========  =========  ==========  =========
-tt          0.248 V    0.283 V     254.2 uA
-slow_cold   0.242 V    0.278 V     253.6 uA
-fast_hot    0.259 V    0.287 V     254.8 uA
-==========  =========  ==========  =========
+==========  ==========  =========  ==========  =========
+Corner      Output      Bit 0      Bits 4, 5   Current
+==========  ==========  =========  ==========  =========
+tt          2.65 V      0.063 V    0.077 V     254.2 uA
+slow_cold   2.35 V      0.073 V    0.093 V     253.7 uA
+fast_hot    2.95 V      0.060 V    0.069 V     254.6 uA
+==========  ==========  =========  ==========  =========
 
 Every bench of signoff/komid.toml now simulates the extracted switches.
 The following table gives the worst figure over tt, slow_cold and
@@ -577,38 +986,46 @@ a voltage below VDD behind the input resistance, and the bench takes
 both from two operating points 1 uA apart at code 0. The same run then
 read 0.013 LSB at tt, 0.0097 LSB at slow_cold and 0.019 LSB at fast_hot
 (``signoff sim signoff/komid.toml model --corner
-tt,slow_cold,fast_hot``, extracted array, commit 58b8e10). What is left
-is the low range's output resistance, which the model takes from a 0 V
-to 1.5 V span while the low range's full scale sits at 0.32 V.
+tt,slow_cold,fast_hot``, extracted array, commit 58b8e10). What was left
+was the output resistance, which the model took from the transient
+array bench at 11.9 to 17.5 MOhm in the high range. With the resistance
+from operating points (note 2.11) the model row reads 0.0015, 0.0025
+and 0.0015 LSB at tt, slow_cold and fast_hot (same command, commit
+81980c4).
 
-4.2 Output-resistance fault
----------------------------
+4.2 Output-resistance faults
+----------------------------
 
 The model takes the high range's output resistance at code 63 from the
-array's block run, and the row model_rout_high holds it to 0.75 MOhm
-(0.5 LSB of 4 uA over 1.5 V). A planted fault on the cascode gate line
-was tried first in four forms, each on the block run of
-signoff/komid_array.toml (``signoff sim signoff/komid_array.toml array
---samples 0``, extracted array). The following table gives rout_mohm_high
-and the unit current of the high range.
+array's block bench, and the row model_rout_high holds it to 150 MOhm,
+the minimum that the datasheet guarantees. The least figure from
+operating points is 377 MOhm, in the 30 mismatch samples at fast_hot
+(389 MOhm without mismatch), so 150 MOhm leaves a factor of 2.5. The
+compliance row alone would ask for 0.75 MOhm (0.5 LSB of 4 uA over
+1.5 V).
 
-========================================  =========  ==========  ========
-Slip at the top level                     Corner     Rout        Unit
-========================================  =========  ==========  ========
-none                                      tt         15.3 MOhm   4.03 uA
-VCP filter fed from VBPM, not IREF        tt         4.37 MOhm   3.28 uA
-VBP and VCP swapped at the array          tt         1.67 MOhm   6.24 uA
-VBP and VCP swapped at the array          slow_cold  1.58 MOhm   6.25 uA
-VBP and VCP swapped at the array          fast_hot   1.69 MOhm   5.97 uA
-array's VBP port tied to VSS              tt         0.042 MOhm  30.6 uA
-========================================  =========  ==========  ========
+Two planted faults are held by the row. fault_cascode_gate ties the
+array's cascode gate port to VSS at the top level. The cascodes are then
+driven fully on, the DAC still sources its current (unit_iref_high
+0.4016 to 0.4026), and the 4 um source device alone sets each slice's
+output resistance. fault_array_vbp_to_vss ties the mirror gate port to
+VSS, and the 0.5 um cascodes alone then set the current. The following
+table gives their figures (``signoff sim signoff/komid.toml model
+--corner tt,slow_cold,fast_hot -j 2`` on a patched copy of commit
+81980c4).
 
-With the cascode gate line tied to VSS (note 1.5) or to the mirror
-line, one of the two devices of each slice stays in saturation, and the
-4 um source device alone gives more than 1.5 MOhm at full scale. No
-tie-off of the cascode gate line fails the row, so the planted fault
-fault_array_vbp_to_vss ties off the mirror gate port of the array
-instead. The source devices are then driven fully on, and the 0.5 um
-cascodes alone set the current. It reads 0.042 MOhm, and the model row
-reads 732 LSB with it (``signoff sim signoff/komid.toml model --corner
-tt`` on a patched copy).
+=======================  ================  ==========  ==========  ==========
+Fault                    Figure            tt          slow_cold   fast_hot
+=======================  ================  ==========  ==========  ==========
+none                     rout_high_mohm    782.19      985.32      389.45
+fault_cascode_gate       rout_high_mohm    26.871      24.861      25.374
+fault_cascode_gate       max_error_lsb     0.0060      0.0061      0.0073
+fault_array_vbp_to_vss   rout_high_mohm    0.0788      0.0185      0.2205
+fault_array_vbp_to_vss   max_error_lsb     558.8       773.2       247.5
+=======================  ================  ==========  ==========  ==========
+
+The transient bench had read the cascode tie-off above 1.5 MOhm against
+a bound of 0.75 MOhm, so no tie-off of the cascode gate line failed the
+row then. From operating points it reads 25 to 27 MOhm and fails the
+150 MOhm bound at every corner. The compliance row still does not see
+it (note 1.5).
