@@ -165,3 +165,92 @@ simulation. The two findings are listed below.
        low settles in 1.68 us at tt, 1.75 us at slow_cold and 1.73 us
        at fast_hot on the extracted array, inside 2 us.
      - Stretch row range_settle, in the CI run of commit ee19bf8.
+
+4. Review of the drawn core
+===========================
+
+The drawn array and switches were reviewed once their extractions were
+in every bench. The review read the netlists, the benches, the model
+and the waveforms of the supply-step, compliance and array runs at
+slow_cold and fast_hot, and reran decks with more nodes saved and with
+single capacitances removed. Its five findings are listed below with
+the fix and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Supply step at slow_cold on the extracted blocks: 0.80 LSB
+       against 0.56 on the schematic, because 18 fF from VBP to VSS
+       cost 0.012 LSB a femtofarad and the bit nets held 108 fF to VDD
+       wiring. The thinnest binding row had 1.25 times margin.
+     - serious (margin)
+     - VBP drawn between VDD lines over a VDD plate, bit tracks between
+       VSS guards, a VDD line between VCP and the guards (KOMID Design
+       Notes, section 1.4); filters' series PMOS 1u/0.5u (section
+       1.11). Project row supply_step_half holds 0.5 LSB at every
+       corner.
+     - Rows supply_step and supply_step_half at every corner; 0.465 LSB
+       at slow_cold at commit 1dffb3b (section 1.13). Crossings with a
+       2 MOhm reference in the KOMID Crossings Record.
+   * - R15
+     - Output resistance read 250 ns after an output step, while the
+       gate lines still recovered: 11.9 to 17.5 MOhm against about
+       390 to 990 MOhm settled, so the model's output conductance was
+       about 35 times too large and a fault was judged on a settling
+       artefact.
+     - moderate
+     - The array bench takes every figure from operating points
+       (section 2.11). model_rout_high holds the datasheet's guaranteed
+       150 MOhm. fault_cascode_gate is planted on that row.
+     - Row model_rout_high at every corner; faults fault_cascode_gate
+       and fault_array_vbp_to_vss (section 4.2); doc/yield.rst rerun.
+   * - R16
+     - The switch-drop row (0.287 V against 0.3 V at fast_hot) guarded
+       a budget, not a limit. At slow_cold the full scale holds within
+       0.04 LSB up to 2.4 V out, so the compliance was understated by
+       about 0.6 V.
+     - minor
+     - Project row compliance_voltage, VDD less the highest output
+       within 0.5 LSB, at most 0.65 V (section 1.14). The switches'
+       block row now holds their share of it at VDD - 0.65 V (section
+       3.2).
+     - Rows compliance_voltage (bench headroom) and switch_share
+       (signoff/komid_steer.toml) at every corner.
+   * - R17
+     - Power-up only into the ideal 10 uA sink, which pulls the IREF pin
+       to -1.27 V while VDD is low, forward-biasing the VCP filter's
+       n-well in a way the models do not show.
+     - moderate
+     - Start-up bench into an sg13_hv NMOS cascode sink whose input
+       comes up with VDD (section 1.15). No circuit change was needed.
+     - Rows startup_high, startup_low (at most 20 us),
+       startup_iref_well and startup_vbpm_well (at least -0.3 V) at
+       every corner.
+   * - R18
+     - VDD entered the array at one end of a 0.4 um metal-5 bus. About
+       1 mV of drop in the high range, -0.5 % of full scale, which
+       capacitance-only extraction never sees, with the range ratio
+       already at 3.968 against 3.92.
+     - moderate
+     - Top-metal-1 VDD bus fed from both ends and a strap over every
+       column (section 3.3). Worst slice 0.049 mV from the pin at
+       252 uA.
+     - One extraction with resistance outside CI,
+       ``signoff sim crossings/komid_array_rc.toml vdd_drop --corner
+       tt``.
+
+Two lesser items were fixed in the same change. The switched master
+cascodes kept 11 mV of drain margin at ff, 125 C with wcs resistors,
+about two sigma of their threshold mismatch. A 3u/0.4u range switch
+raises that to 19.5 mV, 3.8 sigma, with the source devices' margin
+unchanged (section 1.12, covered by the master runs of ``make
+crossings``). Three runs of the crossings record had been made outside
+make. They are now part of ``make crossings``, which also simulates the
+extracted array and switches.
