@@ -136,9 +136,13 @@ four targets runs in CI.
 The unit array is drawn common-centroid in Magic from the kit's
 sg13_hv_pmos generator (230.28 um by 64.78 um, 14,918 um2). The 8 by 16
 core is surrounded by a ring of dummy slices, with the cascodes beside
-their source devices, the bit tracks on metal 4 over a VSS shield, and
-VBP and VCP kept from the bit tracks by VDD lines. The plot below is
-made by `make layout-png`.
+their source devices. In each column the bit tracks run on metal 4 over
+a VSS shield between two VSS guards, and VBP runs between two VDD lines
+over a VDD plate, so that neither gate line sees VSS. VDD enters on a
+top-metal-1 bus along the bottom edge, fed from both ends, with a strap
+over every column. The worst slice sits 0.049 mV from the pin at
+252 uA (KOMID Design Notes, section 3.3). The plot below is made by
+`make layout-png`.
 
 ![komid_array layout](doc/komid_array_layout.png)
 
@@ -163,9 +167,9 @@ The repository is organised as follows.
 | spice/ | one hand-written subcircuit a block, the placement map komid_map.tcl, and komid_array.tcl, which types out komid_array.spice |
 | layout/ | the Magic scripts that draw the array (from the same map) and the switches, their shared drawing procedures, and the plot script |
 | model/ | the Verilog-A model of the DAC |
-| benches/ | one ngspice deck a row of the specification, the block benches of the array and the switches, the model bench, and the bench reference and load |
+| benches/ | one ngspice deck a row of the specification, the compliance-voltage and start-up decks, the block benches of the array and the switches, the model bench, and the bench reference, transistor sink and load |
 | tools/ | DNL, INL, full-scale, range-ratio, function and model-error extraction (dnl_inl.tcl), the kit-rule script, the yield draw and driver, and the datasheet plots |
 | tests/ | tests of the extraction on synthetic staircases in tests/cases/, of the kit-rule script on drawn test layouts, of the yield statistics, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (whole DAC, array and switches), the locked limits and the pending list |
-| crossings/ | the crossings configuration, its driver and the master-margin deck |
+| crossings/ | the crossings configuration, its driver, the master-margin deck, and the configuration and deck of the array's VDD drop with wire resistance |
 | doc/ | the datasheet, the design review record, the design notes, the crossings record, the yield record and the plots |
