@@ -200,7 +200,7 @@ directions. With R_b of 0.5 um by 105 um (54 kOhm), IREF x R_b reached
 0.605 V at ff, 125 C and 3.0 V with wcs resistors, and slice 0's cascode
 sat 19 mV into triode in the low range, while at ss, 125 C with bcs
 resistors the source devices kept 0.154 V in the high range (KOMID
-Crossings Record, run E). The operating point at ff, 125 C with wcs
+Crossings Record, section 3.1). The operating point at ff, 125 C with wcs
 resistors showed a second case that the master bench did not read. The
 15 switched slices' cascodes drain into SW, which sits 20 to 39 mV above
 VBPM behind the range switch, so their margin at that corner was 25 mV
@@ -215,7 +215,7 @@ leaves the switched cascodes 0.011 V and the high-range source devices
 0.108 V at their worst crossings. Thirty mismatch samples of slice 0
 and slice 5 spread each margin with a sigma of 5 mV, and the least
 sample is given in the following table with the nominal figures (KOMID
-Crossings Record, runs E and H).
+Crossings Record, section 3.1). Note 1.12 widens the window further.
 
 =============================================  ===========  ===========
 Margin (worst crossing)                        R_b 105 um   R_b 91 um
