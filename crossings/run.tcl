@@ -101,7 +101,11 @@ foreach run $runs {
     set command [concat [list $signoff sim $config] $benches $options \
         [list -j 2 --out $output/$folder]]
     lassign [run_command $command] status lines
-    if {$status != 0} {
+
+    # signoff sim also ends with status 1 when a row is missed, which
+    # the table records; any other non-zero end is a failed run
+    set missed_here [lsearch -all -inline $lines "row *, missed*"]
+    if {$status != 0 && !($status == 1 && [llength $missed_here] > 0)} {
         lappend failures "$folder: signoff sim ended with status $status"
     }
 
