@@ -19,7 +19,7 @@ HOST_PYTHON ?= python3
 # the project, because sign-off copies the project for each fault.
 VENV       := build/venv
 PYTHON     ?= $(VENV)/bin/python
-PYTHON_DEP := $(filter $(VENV)/bin/python,$(PYTHON))
+PYTHON_DEP := $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
 DATASHEET  := build/datasheet
 CORNERS    := tt,slow_cold,fast_hot
@@ -31,12 +31,15 @@ MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # Python venv
 # ------------------------------------------------------------------
 
-venv: $(VENV)/bin/python
+venv: $(VENV)/installed
 
-$(VENV)/bin/python: requirements.txt
+# The venv's python is a link to the host's, whose date make would read,
+# so a file written after the install stands for the venv.
+$(VENV)/installed: requirements.txt
 	rm -rf $(VENV)
 	$(HOST_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------
 # Build
