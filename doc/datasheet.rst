@@ -104,9 +104,11 @@ fast_hot    ff     3.6       125           bcs
 
 The crossings of these ranges (fast and hot at 3.0 V, each MOS corner
 against the opposite resistor and capacitor corner) were run once on
-the schematic array with the function, linearity, compliance, settle
-and supply-step benches, and every one of those rows was met there
-(KOMID Crossings Record, section 2).
+the extracted array and switches with the function, linearity,
+compliance, settle, supply-step, compliance-voltage and start-up
+benches, and every one of those rows was met there (KOMID Crossings
+Record, section 2). The compliance voltage is largest at ss with bcs
+passives, 125 C and 3.0 V, where it reads 0.553 V.
 
 3.2 Reference
 -------------
@@ -117,9 +119,13 @@ pin, because every characterisation run uses that sink. The pin sits
 below VDD by the drop of the following table, taken at 10 uA from the
 array's block bench that the model bench runs without mismatch
 (``signoff sim signoff/komid.toml model --corner CORNER``, run by
-``make yield`` at commit 3fb802f). The sink must stay in saturation
+``make yield`` at commit 1c4f0d0). The sink must stay in saturation
 down to the lowest pin voltage, 1.376 V at slow_cold in the high
-range.
+range, and must never pull the pin below VSS, because the pin is the
+n-well of a PMOS in the cascode gate filter. A transistor sink cannot
+do so, and with the cascoded NMOS sink of the power-up
+characterisation (section 6.4) the pin stays above VSS at every
+corner.
 
 ==========  ==========  ===============  ===============
 Corner      VDD (V)     Drop, low (V)    Drop, high (V)
@@ -132,17 +138,24 @@ fast_hot    3.6         1.110            1.355
 At fast_hot with VDD at 3.0 V the pin sits at 1.647 V in the high
 range, and at ss with bcs passives at 3.0 V and 125 C at 1.531 V
 (KOMID Crossings Record, section 2.6). With a 2 MOhm sink the supply
-step read 0.854 LSB at slow_cold on the schematic array, against
-0.568 LSB with 20 MOhm, so a weaker sink uses most of that row's
-margin. It has not been run on the extracted array.
+step reads 0.854 LSB at slow_cold on the extracted array, against
+0.465 LSB with 20 MOhm (KOMID Crossings Record, section 3.2). Nearly
+all of it is the sink's own change of current as the pin follows VDD,
+which the DAC copies, so a weaker sink uses most of that row's
+margin.
 
 3.3 Output
 ----------
 
-The output must stay from 0 V to 1.5 V, the compliance range of the
-full-scale current. The characterisation load is 5 kOhm of rppd with
-2 pF of cap_cmim to VSS, which holds the full-scale output of both
-ranges at 0.32 V and 1.27 V.
+The output may range from 0 V to VDD - 0.65 V. The specification's
+compliance range is 0 V to 1.5 V at 3.0 V and -40 C, and the
+full-scale current holds within 0.5 LSB up to VDD - 0.48 V at every
+corner (compliance voltage, section 4). Over 0 V to 1.5 V the output
+resistance at full scale is at least 150 MOhm in the high range, which
+moves the full-scale current by less than 0.0025 LSB. The
+characterisation load is 5 kOhm of rppd with 2 pF of cap_cmim to VSS,
+which holds the full-scale output of both ranges at 0.32 V and
+1.27 V.
 
 4. Electrical Characteristics
 =============================
@@ -155,16 +168,10 @@ max are the least and greatest over those runs. Typ is the tt run
 without mismatch, which for the DNL, INL, full-scale error and ratio
 comes from ``make transfer``. The DNL and INL are the largest
 magnitudes over the codes, against the endpoint line, and the LSB is
-0.1 or 0.4 times the current measured out of the IREF pin. The figures
-are given in the following table.
-
-Run A walked the codes with ngspice's default time step. Since commit
-eeba282 the walk puts 10 fF from every node to ground and takes a
-looser step (KOMID Design Notes, section 2.10). All 90 samples were run
-again with it (``signoff sim signoff/komid.toml linearity --corner C
--j 8`` at each corner). No code moved by more than 0.0008 LSB, and the
-table keeps the figures of run A. In that rerun the worst high-range
-DNL reads 0.087 LSB, against the 0.088 LSB of the table.
+0.1 or 0.4 times the current measured out of the IREF pin. The supply
+step is also held to 0.5 LSB by a project row, so that a weaker
+reference or the drawn top level still meets the specification's
+1 LSB. The figures are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -191,21 +198,21 @@ DNL reads 0.087 LSB, against the 0.088 LSB of the table.
      - 63.49
      - 63.63
      - 63.79
-     -
+     - 
      - uA
-     - E (B)
+     - E (A)
    * - Full-scale current, high range
      - code 63, no mismatch
      - 253.73
      - 254.27
      - 254.86
-     -
+     - 
      - uA
-     - E (B)
+     - E (A)
    * - DNL, low range
      - 30 samples a corner
      - 0.014
-     - 0.0003
+     - 0.0002
      - 0.152
      - 0.5
      - LSB
@@ -213,15 +220,15 @@ DNL reads 0.087 LSB, against the 0.088 LSB of the table.
    * - DNL, high range
      - 30 samples a corner
      - 0.009
-     - 0.0010
-     - 0.088
+     - 0.0003
+     - 0.087
      - 0.5
      - LSB
      - E (A)
    * - INL, low range
      - 30 samples a corner
      - 0.011
-     - 0.0003
+     - 0.0002
      - 0.087
      - 0.75
      - LSB
@@ -229,7 +236,7 @@ DNL reads 0.087 LSB, against the 0.088 LSB of the table.
    * - INL, high range
      - 30 samples a corner
      - 0.008
-     - 0.0014
+     - 0.0010
      - 0.051
      - 0.75
      - LSB
@@ -245,7 +252,7 @@ DNL reads 0.087 LSB, against the 0.088 LSB of the table.
    * - Full-scale error, high range
      - against 25.2 x IREF, 30 samples a corner
      - -0.57
-     - 0.002
+     - 0.003
      - 0.56
      - -3 to 3
      - %
@@ -256,16 +263,16 @@ DNL reads 0.087 LSB, against the 0.088 LSB of the table.
      - 3.996
      - 4.013
      - 3.92 to 4.08
-     -
+     - 
      - E (A)
    * - Static error, every code
      - both ranges, off the endpoint line, walked from power-up
-     - 0.0019
-     - 0.0030
-     - 0.0074
+     - 0.0017
+     - 0.0029
+     - 0.0068
      - 0.5
      - LSB
-     - E (B)
+     - E (A)
    * - Full-scale change over compliance
      - high range, IOUT 0 V to 1.5 V, VDD 3.0 V, -40 C
      - 0.0004
@@ -273,23 +280,39 @@ DNL reads 0.087 LSB, against the 0.088 LSB of the table.
      - 0.0007
      - 0.5
      - LSB
-     - E (C)
+     - E (A)
+   * - Output compliance voltage
+     - high range, code 63, VDD less the highest output within 0.5 LSB of its value at 0 V
+     - 0.383
+     - 0.414
+     - 0.483
+     - 0.65
+     - V
+     - E (A)
+   * - Output resistance, high range
+     - code 63, chord from 0 V to 1.5 V
+     - 389
+     - 782
+     - 985
+     - at least 150
+     - MOhm
+     - E (A)
    * - Settling time, code 31 to 32
      - high range, to 0.5 LSB, into the load
-     - 10.7
-     - 11.4
-     - 13.0
+     - 10.8
+     - 11.7
+     - 13.2
      - 100
      - ns
-     - E (C)
+     - E (A)
    * - Supply-step peak
      - low range, code 63, VDD 3.0 V to 3.3 V in 100 ns
-     - 0.73
-     - 0.78
-     - 0.80
-     - 1
+     - 0.428
+     - 0.451
+     - 0.465
+     - 1 (0.5 project)
      - LSB
-     - E (C)
+     - E (A)
    * - Supply current
      - high range, code 63, VDD 3.3 V, 27 C
      - 264.2
@@ -297,38 +320,45 @@ DNL reads 0.087 LSB, against the 0.088 LSB of the table.
      - 264.5
      - 600
      - uA
-     - E (B)
+     - E (A)
    * - Range-change settling time
      - code 63, either edge, to 0.5 LSB
-     - 1.74
-     - 1.82
-     - 2.03
-     - 2 (stretch, missed)
+     - 1.78
+     - 1.78
+     - 1.90
+     - 2 (stretch)
      - us
-     - E (C)
+     - E (A)
+   * - Start-up time
+     - code 63, either range, VDD from 0 V in 10 us, from VDD at 3.0 V
+     - 0
+     - 0
+     - 0
+     - 20
+     - us
+     - E (A)
+   * - Lowest IREF pin and VBPM at power-up
+     - both ranges, transistor sink
+     - 0.00002
+     - 0.00002
+     - 0.00003
+     - at least -0.3
+     - V
+     - E (A)
    * - Model agreement
      - every code of both ranges, no mismatch
-     - 0.010
-     - 0.014
-     - 0.019
+     - 0.0012
+     - 0.0012
+     - 0.0020
      - 0.1
      - LSB
-     - M (D)
-   * - Output resistance, high range
-     - code 63, array block
-     - 11.9
-     - 14.9
-     - 17.5
-     - at least 0.75
-     - MOhm
-     - E (D)
+     - M (A)
 
 The source column gives E where the array and the switches were
 simulated from their capacitance-only extraction and the bias master,
 the filters and the drivers from their schematics with estimated wire
 loads, and M for the Verilog-A model. The letter in parentheses names
-the run of the following table. Every run was made at commit 3fb802f
-on 2026-12-24.
+the run of the following table.
 
 .. list-table::
    :header-rows: 1
@@ -337,20 +367,12 @@ on 2026-12-24.
    * - Run
      - Command
    * - A
-     - ``signoff sim signoff/komid.toml linearity --corner tt,fast_hot
-       -j 6 --out build/datasheet/linearity``, the slow_cold run of
-       ``make datasheet`` (``signoff sim signoff/komid.toml linearity
-       --corner slow_cold --samples 30``) and, for typ, ``make
-       transfer``
-   * - B
-     - ``signoff sim signoff/komid.toml function supply --corner
-       tt,slow_cold,fast_hot -j 2 --out build/datasheet/function``
-   * - C
-     - ``make datasheet`` (settle, supply_step, compliance and
-       range_step at the three corners)
-   * - D
-     - ``signoff sim signoff/komid.toml model --corner CORNER``, run by
-       ``make yield``
+     - ``signoff sim signoff/komid.toml linearity function compliance
+       headroom settle supply_step startup supply range_step model
+       --corner tt,slow_cold,fast_hot -j 4 --out build/char`` at commit
+       72fee7b on 2026-12-25 (15 min 52 s on four cores), and, for typ
+       of the linearity rows, ``make transfer`` within ``make
+       datasheet`` at commit 4e10a98
 
 The full-scale current follows the reference. The bench's 20 MOhm
 sink draws 10.07 uA to 10.13 uA out of the IREF pin over the corners,
@@ -380,6 +402,13 @@ and -40 C is shown below for each MOS corner. It falls by less than
 
 .. image:: datasheet_compliance.png
 
+The same current up to the supply at each corner's own VDD and
+temperature is shown below, with its change in LSB against the distance
+from VDD. It leaves the 0.5 LSB band 0.38 V to 0.48 V below VDD, inside
+the 0.65 V of the compliance-voltage row.
+
+.. image:: datasheet_headroom.png
+
 6. Dynamic Behaviour
 ====================
 
@@ -398,12 +427,14 @@ within 13 ns.
 
 The low-range full-scale output during a VDD step from 3.0 V to 3.3 V
 and back, with 100 ns edges, is shown below at the three corners. The
-gate filters hold the gate-source voltage of the array, and what moves
-the output is the charge through the capacitance from the bit nets and
-IOUT to nodes that follow VDD. The peak stays within 1 LSB at every
-corner. During the 3.3 V plateau the output rests 0.09 LSB high,
-because the IREF pin follows VDD and the bench sink's 20 MOhm passes
-about 15 nA more, which the DAC copies.
+current out of the IREF pin rises with the charge of the pin's
+capacitance during the edge, the master's gate-source voltage rises
+with it, and the VBP filter passes part of that to the array, so the
+output peaks about 50 ns after the edge at 0.43 to 0.47 LSB, within half
+the 1 LSB limit at every corner. During the 3.3 V plateau the output
+rests 0.09 LSB high, because the IREF pin follows VDD and the bench
+sink's 20 MOhm passes about 15 nA more, which the DAC copies. The
+excess over that level halves in about 0.43 us.
 
 .. image:: datasheet_supply_step.png
 
@@ -411,16 +442,28 @@ about 15 nA more, which the DAC copies.
 ----------------
 
 The output at code 63 while RANGE rises and falls is shown below. A
-range change settles to 0.5 LSB within 2 us at tt and slow_cold but not at
-fast_hot, where the master node VBPM carries about 16 pF of gate
-lines through the master's own 1/gm. This row is a stretch goal of the
-specification and gates nothing. About 2.1 us must be allowed after a
-range change before the output is used. With the VBP filter capacitor
-cut from 58 um to 52 um square, the change settles within 1.92 us at
-every corner, and the supply step rises from 0.80 LSB to 0.85 LSB at
-slow_cold (KOMID Design Notes, section 1.10).
+range change settles to 0.5 LSB within 1.90 us at every corner, inside
+the 2 us stretch row. Low to high is the slower direction at fast_hot,
+where the master node VBPM carries the gate lines through the master's
+own 1/gm, and high to low at slow_cold, where the whole VBP filter is
+in the path.
 
 .. image:: datasheet_range_step.png
+
+6.4 Power-up
+------------
+
+The output at code 63 while VDD ramps from 0 V to the corner's supply
+in 10 us is shown below for both ranges, with a cascoded NMOS sink of
+10 uA at IREF whose own current comes up with VDD. The output is within
+0.5 LSB of its final current before VDD reaches 3.0 V, at 2.2 V to
+2.6 V over the corners, so the start-up time from VDD at 3.0 V is zero
+in both ranges. While VDD still rises at 0.3 V/us the output reads up
+to 0.33 LSB high, and that excess decays within about 1 us after the
+ramp ends. The IREF pin dips while the master cannot yet carry the
+sink's current, and never goes below VSS.
+
+.. image:: datasheet_startup.png
 
 7. Model
 ========
@@ -433,26 +476,30 @@ voltage. The IREF pin is a voltage below VDD behind an input
 resistance. The model bench takes the unit current, output resistance
 and pin of each range from the array's block bench and then compares
 the model with the transistor DAC at every code of both ranges, with
-mismatch off, on the same load. Its figures are given in the following
-table (``signoff sim signoff/komid.toml model --corner CORNER``,
-commit 3fb802f, run by ``make yield``). The agreement is the worst code
-of both ranges in its range's LSB, and the output resistances are those of
-the array's block bench at full scale.
+mismatch off, on the same load. The array's block bench takes each of
+them from operating points, and the output resistances as the chord
+from 0 V to 1.5 V at code 63 (KOMID Design Notes, section 2.11). Its
+figures are given in the following table (``signoff sim
+signoff/komid.toml model --corner CORNER``, commit 1c4f0d0, run by
+``make yield``). The agreement is the worst code of both ranges in its
+range's LSB.
 
 =================================  ===========  ==========  ==========  ==========
 Figure                             Limit        tt          slow_cold   fast_hot
 =================================  ===========  ==========  ==========  ==========
-Model agreement (LSB)              at most 0.1  0.0137      0.0101      0.0193
-Output resistance, high (MOhm)     at least     14.90       17.46       11.90
-                                   0.75
-Output resistance, low (MOhm)      none         40.10       50.22       29.89
-IREF pin resistance, high (kOhm)   none         65.44       67.43       65.16
+Model agreement (LSB)              at most 0.1  0.0012      0.0020      0.0012
+Output resistance, high (MOhm)     at least     782         985         389
+                                   150
+Output resistance, low (MOhm)      none         3794        4781        2167
+IREF pin resistance, high (kOhm)   none         65.45       67.43       65.16
 =================================  ===========  ==========  ==========  ==========
 
-The model's agreement is limited by the low range's output resistance,
-which the bench takes over 0 V to 1.5 V while the low range's full
-scale sits at 0.32 V on the load. The model compiles with
-``make model`` into build/model/komid.osdi for ngspice.
+The output resistance is not linear over the compliance range. In the
+high range at tt it is about 2400 MOhm from 0 V to 1.0 V and 330 MOhm
+from 1.0 V to 1.5 V. The model takes the one chord, so it meets the
+transistors at 0 V and 1.5 V, and its agreement row is taken on the
+bench load, where full scale sits at 0.32 V and 1.27 V. The model
+compiles with ``make model`` into build/model/komid.osdi for ngspice.
 
 8. Yield
 ========
@@ -461,7 +508,7 @@ The mismatch yield was estimated on the model from 500 drawn sets of
 unit errors at each corner, with the unit sigma taken from the 30
 samples of the array's block bench (KOMID Mismatch Yield, section 1).
 Its result is given in the following table, from one run of ``make
-yield`` at commit 3fb802f. The interval is the exact two-sided 95 %
+yield`` at commit 1c4f0d0. The interval is the exact two-sided 95 %
 interval of the share, and the worst DNL of the 500 sets is given for
 each range.
 
@@ -471,7 +518,7 @@ Corner      Unit sigma  Unit sigma  Sets met    95 % interval       Worst DNL   
 ==========  ==========  ==========  ==========  ==================  ==========  ==========
 tt          0.756       0.422       500 of 500  99.26 % to 100 %    0.203       0.115
 slow_cold   0.868       0.475       500 of 500  99.26 % to 100 %    0.233       0.129
-fast_hot    0.626       0.358       500 of 500  99.26 % to 100 %    0.168       0.097
+fast_hot    0.626       0.357       500 of 500  99.26 % to 100 %    0.168       0.097
 ==========  ==========  ==========  ==========  ==================  ==========  ==========
 
 The yield is therefore above 99.26 % at each corner with 95 %
@@ -496,8 +543,10 @@ komid_steer   27.28 x 10.80          294.62
 
 The array below holds an 8 by 16 core of slices inside a ring of
 dummies, with each cascode beside its source device. The bit tracks run
-on metal 4 over a VSS shield, and VBP and VCP are kept from them by VDD
-lines.
+on metal 4 over a VSS shield between two VSS guards, VBP runs between
+two VDD lines over a VDD plate, and VDD enters on a top-metal-1 bus fed
+from both ends, which keeps every slice within 0.05 mV of the pin at
+252 uA (KOMID Design Notes, sections 1.4 and 3.3).
 
 .. image:: komid_array_layout.png
 
@@ -507,33 +556,38 @@ tracks on metal 3 along the row.
 .. image:: komid_steer_layout.png
 
 The bias master, the filters and the drivers are not drawn. The two
-filter capacitors alone hold 4,964 um2 of cap_cmim (58 um and 40 um
-square), so the whole DAC will take more than 20,000 um2 once they
-are placed.
+filter capacitors alone hold 3,716 um2 of cap_cmim (46 um and 40 um
+square), so the whole DAC will take more than 20,000 um2 once they are
+placed. Their routes must run over VDD, because each femtofarad from
+VBP to VSS costs about 0.012 LSB of supply step and the 20 fF of the
+route from the master to the filters, now estimated to VSS, costs
+about 0.1 LSB (KOMID Design Notes, section 1.11).
 
 10. Not Built or Not Met
 ========================
 
 The following items are not built, not met or not run, or are met with
-a thin margin. The first three are listed in signoff/pending, which CI
-prints.
+a thin margin. The first is listed in signoff/pending, which CI prints.
 
-- The range change misses its 2 us stretch row at fast_hot (section
-  6.3) after four recorded attempts (KOMID Design Notes, sections
-  1.2, 1.6, 1.7 and 1.10).
 - The linearity figures come from a transient walk that holds each code
   for 300 ns, not from a DC code sweep, after three recorded attempts
   at a DC sweep (KOMID Design Notes, sections 2.1, 2.7 and 2.8).
-- A tie-off of the cascode gate line is caught by neither the
-  compliance row nor the model's output-resistance row, the two rows
-  it was run on (KOMID Design Notes, sections 1.5 and 4.2). The planted fault of the
-  output-resistance row ties off the mirror gate line instead.
 - The bias master, the filters and the drivers are simulated from
-  their schematics with estimated wire loads, not drawn.
-- The on-switch drop of the switches is 0.287 V at fast_hot against
-  the 0.3 V of their block row, which leaves 13 mV.
-- The weakest master cascode keeps 11 mV of drain margin at ff, 125 C
-  with wcs resistors (KOMID Crossings Record, section 2.6).
+  their schematics with estimated wire loads, not drawn. The filters'
+  n-wells tied to VBPM and IREF add capacitance to VSS on the master's
+  nodes that the estimates do not hold.
+- The array's capacitance budget of the drawn macro (at most 5 fF from
+  VBP to VSS and 50 fF from the bit nets to VDD-following wiring) is
+  missed at 7 fF, with the top level's estimate, and 93 fF (KOMID
+  Design Notes, section 1.4). The supply step meets its 0.5 LSB project
+  row all the same.
+- The high-range source devices of the master keep 0.108 V of drain
+  margin at ss, 125 C with bcs resistors against a 0.1 V target, and
+  the least of 30 mismatch samples 0.095 V (KOMID Crossings Record,
+  section 2.6).
+- The start-up rows read 0 us at every corner, because the output
+  settles before VDD reaches 3.0 V, so with a 10 us ramp they guard
+  only against a start-up that fails or hangs.
 - The supply step was run in the low range only, as the specification
   sets it. In the high range the filters are bypassed, and the supply
   step was not run there.

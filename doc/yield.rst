@@ -28,31 +28,38 @@ are read from that file.
 
 The nominal parameters of each corner are those of the model bench
 (``signoff sim signoff/komid.toml model``), which takes them from one
-run of benches/array.sp without mismatch on the extracted array. The
-deck that this bench ran for the model is reused for every set, with
-only the model line changed. The nominal bit errors of that run are
-left out of the sets. They are at most 0.0011 LSB at tt, and the six
-bits alone add up to 0.0026 LSB more than code 63, so they do not
-describe a set of unit errors.
+run of benches/array.sp without mismatch on the extracted array. That
+bench solves every figure from DC operating points (KOMID Design Notes,
+section 2.11). The deck that the model bench ran for the model is
+reused for every set, with only the model line changed.
+
+The nominal bit errors of that run are left out of the sets. In the run
+of section 1.5 they are at most 0.0000083 LSB at tt, 0.0000069 LSB at
+slow_cold and 0.0000145 LSB at fast_hot, each time for bit 5 of the
+high range, and the six bits of each range sum to zero within
+0.00000003 LSB. They are at most 0.4 % of the unit sigma of their range.
 
 1.3 Unit spread
 ---------------
 
 The unit spread is estimated from the 30 fixed-seed mismatch samples of
 the array's block bench (``signoff sim signoff/komid_array.toml
-array --samples 30``). That bench prints the error of each bit alone
-against 2^b units of code 63. With unit errors of standard deviation
-sigma, the variance of bit b is 2^b (1 - 2^b / 63) sigma^2, because the
-bit's own units also set the unit that it is compared with. The unit
-sigma of a range is the square root of the mean over bits 0 to 4 of
-each bit's sample variance (about its own mean) divided by that
-factor. Bit 5 is left out, since the six errors sum to zero. The
-correlation of the two ranges is pooled in the same way from the
-covariance of each bit's errors in the low and high range.
+array --samples 30``). That bench solves operating points with the
+output held at 1.0 V and prints the error of each bit alone against
+2^b units of code 63, the unit being the current of code 63 less that
+of code 0, over 63. With unit errors of standard deviation sigma, the
+variance of bit b is 2^b (1 - 2^b / 63) sigma^2, because the bit's own
+units also set the unit that it is compared with. The unit sigma of a
+range is the square root of the mean over bits 0 to 4 of each bit's
+sample variance (about its own mean) divided by that factor. Bit 5 is
+left out, since the six errors sum to zero. The correlation of the two
+ranges is pooled in the same way from the covariance of each bit's
+errors in the low and high range.
 
-The spread of unit_iref over the samples holds the master's mismatch
-and the mean error of the 63 units. The units' share (sigma^2 / 63 in
-each range, with the same correlation) is subtracted from the sample
+The spread of unit_iref (the unit current over the IREF pin current at
+the same operating point of code 63) holds the master's mismatch and
+the mean error of the 63 units. The units' share (sigma^2 / 63 in each
+range, with the same correlation) is subtracted from the sample
 covariance of the relative unit_iref of both ranges, and the rest is
 drawn as the master's shift of both ranges.
 
@@ -72,12 +79,11 @@ figures of each set to build/yield/CORNER/results.txt.
 -------
 
 Every figure of section 2 comes from one run of ``make yield`` at
-commit 3fb802f on 2026-12-24, which took 46 min on 2 cores while
-``make datasheet`` ran on 2 others. At each of
+commit 1c4f0d0, started at 04:34 UTC on 2026-12-25. It took 24 min
+53 s on a machine of eight cores, which ``make datasheet`` and ``make
+crossings`` shared for much of that time at two jobs each. At each of
 tt, slow_cold and fast_hot the target runs these two commands, then
-tools/yield_run.py on all three corners:
-
-.. code-block:: none
+tools/yield_run.py on all three corners::
 
    signoff sim signoff/komid_array.toml array --corner CORNER --samples 30 -j 2 --out build/yield/CORNER/array
    signoff sim signoff/komid.toml model --corner CORNER -j 2 --out build/yield/CORNER/model
@@ -86,9 +92,25 @@ tools/yield_run.py on all three corners:
 The driver writes its printout to build/yield/summary.txt. It fails
 when a sample log or the model bench's deck is missing or lacks a
 figure, when a set's ngspice run fails, and when tools/dnl_inl.tcl
-refuses a sweep. Each array run, extraction included, took 10 to 11
-min, each model bench 3 min, and the model runs of the 500 sets 100 s,
-109 s and 113 s at tt, slow_cold and fast_hot.
+refuses a sweep.
+
+The time of each step, taken from the file times of its run folder, is
+given in the following table. The array bench includes the extraction,
+which took about 3 s. The virtual environment took about 13 s before
+the first step, and tools/yield_run.py took 3 min 31 s in all.
+
+============================  ============  ============  ============
+Step                          tt            slow_cold     fast_hot
+============================  ============  ============  ============
+Array bench, 30 samples       4 min 51 s    7 min 7 s     6 min 21 s
+Model bench                   52 s          60 s          54 s
+Model runs of the 500 sets    69 s          73 s          68 s
+============================  ============  ============  ============
+
+The run at commit 3fb802f took 10 to 11 min for each array bench,
+3 min for each model bench and 100 s to 113 s for the sets. The array bench now solves
+operating points instead of a transient, and the linearity walk takes
+fewer steps with the settings of KOMID Design Notes, section 2.10.
 
 2. Results
 ==========
@@ -109,15 +131,21 @@ Corner      Unit sigma   Unit sigma   Correlation  Master       Master
 ==========  ===========  ===========  ===========  ===========  ===========
 tt          0.756        0.422        0.994        0.233        0.244
 slow_cold   0.868        0.475        0.995        0.267        0.275
-fast_hot    0.626        0.358        0.992        0.193        0.205
+fast_hot    0.626        0.357        0.992        0.193        0.205
 ==========  ===========  ===========  ===========  ===========  ===========
 
-The master's correlation between the ranges is 0.34 at tt, 0.34 at
-slow_cold and 0.33 at fast_hot. Taken bit by bit, the low-range unit
+The master's correlation between the ranges is 0.335 at tt, 0.342 at
+slow_cold and 0.325 at fast_hot. Taken bit by bit, the low-range unit
 sigma at tt lies from 0.63 % (bit 4) to 0.84 % (bit 0), and bit 5 alone
 gives 0.80 %. The high range is smaller because its units run at four
 times the current, and the two ranges move almost together, because
 the same slices carry both.
+
+These figures are those of the run at commit 3fb802f within the last
+digit. The samples' bit errors are set by the devices' mismatch, which
+the former transient read also carried, and the array bench's
+extraction holds capacitance only, which moves no operating point. The
+new array layout therefore enters them only through its devices.
 
 2.2 Nominal parameters
 ----------------------
@@ -130,16 +158,23 @@ with the transistors, mismatch off, is given in the last line.
 ====================  ==========  ==========  ==========
 Parameter             tt          slow_cold   fast_hot
 ====================  ==========  ==========  ==========
-unit_iref_low         0.0999998   0.0999981   0.100004
-unit_iref_high        0.399997    0.399986    0.400027
-rout_low (MOhm)       40.10       50.22       29.89
-rout_high (MOhm)      14.90       17.46       11.90
+unit_iref_low         0.100005    0.100003    0.100010
+unit_iref_high        0.400020    0.400005    0.400051
+rout_low (MOhm)       3794        4781        2167
+rout_high (MOhm)      782.1       985.2       389.5
 vpin_low (V)          0.7233      0.8430      0.5510
-vpin_high (V)         0.8415      0.9450      0.6957
+vpin_high (V)         0.8414      0.9450      0.6957
 rpin_low (kOhm)       56.80       59.63       55.17
-rpin_high (kOhm)      65.44       67.43       65.16
-max_error_lsb         0.0137      0.0101      0.0193
+rpin_high (kOhm)      65.45       67.43       65.16
+max_error_lsb         0.00124     0.00199     0.00124
 ====================  ==========  ==========  ==========
+
+The output resistance is the chord of the code-63 current from 0 V to
+1.5 V. The run at commit 3fb802f read it 250 ns after a step, while the
+gate lines still recovered, at 29.9 to 50.2 MOhm in the low range and
+11.9 to 17.5 MOhm in the high range. With the settled figures the
+model's agreement is 0.0012 to 0.0020 LSB, against 0.010 to 0.019 LSB
+in that run.
 
 2.3 Yield
 ---------
@@ -161,18 +196,20 @@ fast_hot    500 of 500  100 %       99.26 % to 100 %
 The worst value of each figure over the 500 sets, with its set number,
 is given in the following table. The worst is the value closest to its
 limit. Every corner uses the same seed, so the same sets are the worst
-ones at each corner.
+ones at each corner. The one exception is the high range's full-scale
+error at fast_hot, where set 240 (0.584 %) lies just ahead of set 361
+(-0.576 %).
 
 ==================  ===========  =================  =================  =================
 Figure              Limit        tt                 slow_cold          fast_hot
 ==================  ===========  =================  =================  =================
 DNL low (LSB)       0.5          0.203 (442)        0.233 (442)        0.168 (442)
 DNL high (LSB)      0.5          0.115 (442)        0.129 (442)        0.097 (442)
-INL low (LSB)       0.75         0.113 (442)        0.129 (442)        0.094 (442)
-INL high (LSB)      0.75         0.068 (442)        0.075 (442)        0.059 (442)
-FS low (%)          +-3          0.77 (142)         0.88 (142)         0.66 (142)
-FS high (%)         +-3          -0.71 (361)        -0.80 (361)        -0.59 (361)
-Range ratio         3.92 to      3.961 (402)        3.957 (402)        3.965 (402)
+INL low (LSB)       0.75         0.111 (442)        0.127 (442)        0.092 (442)
+INL high (LSB)      0.75         0.063 (442)        0.070 (442)        0.053 (442)
+FS low (%)          +-3          0.75 (142)         0.86 (142)         0.63 (142)
+FS high (%)         +-3          -0.69 (361)        -0.79 (361)        0.58 (240)
+Range ratio         3.92 to      3.962 (402)        3.959 (402)        3.966 (402)
                     4.08
 ==================  ===========  =================  =================  =================
 
@@ -181,13 +218,23 @@ bit 5 is 0.40 % high and bits 2 to 4 are 0.17 % to 0.53 % low at tt.
 The full-scale error and the range ratio follow the master's draw,
 which sets most of the full-scale spread.
 
+Against the run at commit 3fb802f the worst DNL is unchanged to the
+third digit, since the spread and the draw are the same. The worst INL
+fell by 0.002 to 0.006 LSB and the worst full-scale errors by 0.01 % to
+0.03 %, because the model's former output resistance bent the walk into
+the 5 kOhm load, where full scale sits at 0.32 V in the low range and
+1.27 V in the high range. The walk's new settings moved no code of the
+transistors by more than 0.0008 LSB (KOMID Design Notes, section 2.10).
+
 3. Limits of the draw
 =====================
 
 The draw leaves the following out.
 
-- The nominal bit errors of the extracted array (at most 0.0011 LSB at
-  tt), and any gradient that the 30 samples do not show.
+- The nominal bit errors of the extracted array (below 0.00002 LSB at
+  every corner), its wire resistance, which the capacitance-only
+  extraction does not hold (KOMID Design Notes, section 3.3), and any
+  gradient that the 30 samples do not show.
 - The switches' and drivers' mismatch as a separate term. It is in the
   bench's bit errors, and so in the unit sigma, only as far as it moves
   a bit's current at 1.0 V output.

@@ -34,58 +34,60 @@ IOUT or to the dump node, which is VSS.
 
 ## 1. Results
 
-Every figure below comes from the characterisation runs of the
-datasheet (doc/datasheet.rst, section 4), made with `signoff sim` at
-commit 3fb802f on 2026-12-24. The array and the switches are simulated
-from their capacitance-only extractions in every bench, and the bias
-master, filters and drivers from their schematics with estimated wire
-loads. The linearity rows and the array row ran 30 mismatch samples
-with fixed seeds at each corner, and every other row ran once a
-corner, without mismatch. The table gives the worst figure with its
-corner, and the least and greatest over the corners and samples.
-Since commit eeba282 the linearity walk puts 10 fF from every node to
-ground and takes a looser time step, which halves its run time (KOMID
-Design Notes, section 2.10). The 90 samples run again with it moved no
-code by more than 0.0008 LSB. The worst high-range DNL then reads
-0.087 LSB, against the 0.088 LSB below.
+The figures below come from four runs, named in the last column. The
+array and the switches are simulated from their capacitance-only
+extractions in every bench, and the bias master, filters and drivers
+from their schematics with estimated wire loads. The linearity rows
+ran 30 mismatch samples with fixed seeds at each corner, and every
+other row ran once a corner, without mismatch. The table gives the
+worst figure with its corner, and the least and greatest over the
+corners and samples.
 
-| row | limit | worst (where) | least to greatest | source |
-|---|---|---|---|---|
-| function_tt, function.worst_error_lsb | 0.5 LSB | 0.0030 (tt) | | extracted |
-| function, function.worst_error_lsb | 0.5 LSB | 0.0074 (fast_hot) | 0.0019 to 0.0074 | extracted |
-| linearity.dnl_low_lsb | 0.5 LSB | 0.152 (slow_cold) | 0.014 to 0.152 | extracted |
-| linearity.dnl_high_lsb | 0.5 LSB | 0.088 (slow_cold) | 0.009 to 0.088 | extracted |
-| linearity.inl_low_lsb | 0.75 LSB | 0.087 (slow_cold) | 0.011 to 0.087 | extracted |
-| linearity.inl_high_lsb | 0.75 LSB | 0.051 (slow_cold) | 0.008 to 0.051 | extracted |
-| linearity.fs_low_err_pct | +-3 % | 0.46 (slow_cold) | -0.39 to 0.46 | extracted |
-| linearity.fs_high_err_pct | +-3 % | -0.57 (slow_cold) | -0.57 to 0.56 | extracted |
-| linearity.range_ratio | 3.92 to 4.08 | 3.968 (slow_cold) | 3.968 to 4.013 | extracted |
-| compliance.fs_change_lsb (3.0 V, -40 C) | 0.5 LSB | 0.0007 (fast_hot) | 0.0004 to 0.0007 | extracted |
-| settle.t_settle_ns | 100 ns | 13.0 (slow_cold) | 10.7 to 13.0 | extracted |
-| supply_step.peak_lsb | 1 LSB | 0.80 (slow_cold) | 0.73 to 0.80 | extracted |
-| supply.idd_ua (3.3 V, 27 C) | 600 uA | 264.5 (fast_hot) | 264.2 to 264.5 | extracted |
-| range_step.t_settle_us (stretch) | 2 us | 2.03 (fast_hot), missed | 1.74 to 2.03 | extracted |
-| model.max_error_lsb | 0.1 LSB | 0.019 (fast_hot) | 0.010 to 0.019 | model against extracted |
-| model.rout_high_mohm | at least 0.75 MOhm | 11.9 (fast_hot) | 11.9 to 17.5 | extracted |
-| array.bit_error_lsb (komid_array.toml) | 0.25 LSB | 0.077 (slow_cold) | 0.006 to 0.077 | extracted |
-| steer.switch_drop_v (komid_steer.toml) | 0.3 V | 0.287 (fast_hot) | 0.278 to 0.287 | extracted |
+| run | command |
+|---|---|
+| A | `signoff sim signoff/komid.toml linearity function compliance headroom settle supply_step startup supply range_step model --corner tt,slow_cold,fast_hot -j 4 --out build/char` at commit 72fee7b, 2026-12-25 |
+| Y | `make yield` at commit 1c4f0d0 (the array bench with 30 samples a corner, the model bench, and 500 model sets a corner) |
+| S | `signoff sim signoff/komid_steer.toml steer --corner tt,slow_cold,fast_hot -j 2` at commit 1c4f0d0 |
+| X | `make crossings` at commit b34ff11 (KOMID Crossings Record) |
 
-The model rows come from the model bench that `make yield` ran at each
-corner, and the array row from the array bench of the same run. The
-switch row comes from the switches' block bench (KOMID Design Notes,
-section 3.2), whose circuit has not changed since. The yield run of the
-same commit met every linearity row in 500 of 500 model sets at each
-of tt, slow_cold and fast_hot, so the yield is above 99.26 % at each
-corner with 95 % confidence (doc/yield.rst).
+| row | limit | worst (where) | least to greatest | source | run |
+|---|---|---|---|---|---|
+| function_tt, function.worst_error_lsb | 0.5 LSB | 0.0029 (tt) | | extracted | A |
+| function, function.worst_error_lsb | 0.5 LSB | 0.0068 (fast_hot) | 0.0017 to 0.0068 | extracted | A |
+| linearity.dnl_low_lsb | 0.5 LSB | 0.152 (slow_cold) | 0.014 to 0.152 | extracted | A |
+| linearity.dnl_high_lsb | 0.5 LSB | 0.087 (slow_cold) | 0.009 to 0.087 | extracted | A |
+| linearity.inl_low_lsb | 0.75 LSB | 0.087 (slow_cold) | 0.011 to 0.087 | extracted | A |
+| linearity.inl_high_lsb | 0.75 LSB | 0.051 (slow_cold) | 0.008 to 0.051 | extracted | A |
+| linearity.fs_low_err_pct | +-3 % | 0.46 (slow_cold) | -0.39 to 0.46 | extracted | A |
+| linearity.fs_high_err_pct | +-3 % | -0.57 (slow_cold) | -0.57 to 0.56 | extracted | A |
+| linearity.range_ratio | 3.92 to 4.08 | 3.968 (slow_cold) | 3.968 to 4.013 | extracted | A |
+| compliance.fs_change_lsb (3.0 V, -40 C) | 0.5 LSB | 0.0007 (fast_hot) | 0.0004 to 0.0007 | extracted | A |
+| settle.t_settle_ns | 100 ns | 13.2 (slow_cold) | 10.8 to 13.2 | extracted | A |
+| supply_step.peak_lsb | 1 LSB | 0.465 (slow_cold) | 0.428 to 0.465 | extracted | A |
+| supply.idd_ua (3.3 V, 27 C) | 600 uA | 264.5 (fast_hot) | 264.2 to 264.5 | extracted | A |
+| range_step.t_settle_us (stretch) | 2 us | 1.90 (fast_hot) | 1.78 to 1.90 | extracted | A |
+| model.max_error_lsb | 0.1 LSB | 0.0020 (slow_cold) | 0.0012 to 0.0020 | model against extracted | A |
+| supply_step_half, supply_step.peak_lsb | 0.5 LSB | 0.465 (slow_cold) | 0.428 to 0.465 | extracted | A |
+| model_rout_high, model.rout_high_mohm | at least 150 MOhm | 389 (fast_hot) | 389 to 985 | extracted | A |
+| compliance_voltage, headroom.compliance_v | 0.65 V | 0.483 (fast_hot) | 0.383 to 0.483 | extracted | A |
+| startup_high and startup_low, startup.t_high_us and t_low_us | 20 us | 0 (every corner) | 0 to 0 | extracted | A |
+| startup_iref_well and startup_vbpm_well | at least -0.3 V | 0.00002 (slow_cold) | 0.00002 to 0.00003 | extracted | A |
+| array.bit_error_lsb (komid_array.toml) | 0.25 LSB | 0.076 (slow_cold) | 0.006 to 0.076 | extracted | Y |
+| steer.switch_share_v (komid_steer.toml) | 0.15 V | 0.093 (slow_cold) | 0.069 to 0.093 | extracted | S |
+
+The supply step, the thinnest binding row, has 2.15 times margin to the
+specification's limit. The yield run met every linearity row in 500 of
+500 model sets at each of tt, slow_cold and fast_hot, so the yield is
+above 99.26 % at each corner with 95 % confidence (doc/yield.rst). At
+the crossings every row was met (run X), and the compliance voltage is
+largest at ss with bcs passives, 125 C and 3.0 V, at 0.553 V.
 
 The drawn array and switches pass DRC with zero errors and LVS, and the
 planted faults fault_vbp_cap_to_vss (supply step),
 fault_array_vbp_to_vss and fault_cascode_gate (output resistance of the
-model row) and fault_bit_track (LVS) are caught. The range-change row is
-a stretch goal and is missed at fast_hot after four recorded attempts.
-The linearity rows come from a transient walk rather than a DC sweep.
-The range change and the walk are listed in signoff/pending, which CI
-prints. The datasheet is doc/datasheet.rst.
+model row) and fault_bit_track (LVS) are caught. The linearity rows come
+from a transient walk rather than a DC sweep, which is listed in
+signoff/pending, which CI prints. The datasheet is doc/datasheet.rst.
 
 ## 2. Set-up
 
