@@ -16,13 +16,23 @@ CI judges KOMID at tt, slow_cold and fast_hot. The crossings below stay
 within the specification's ranges (3.0 V to 3.6 V, -40 C to 125 C) and
 set the MOS corner against the supply, the temperature and the resistor
 and capacitor corners. Every bench is the project's own deck from
-benches/, run once at each crossing on the schematic with estimated wire
-loads and without mismatch. The configuration is
-crossings/komid_crossings.toml, which includes the locked limits and
-lies outside signoff/, so CI does not run it. The bias master's drain
-margins come from crossings/master.sp, an operating point of the whole
-DAC at code 63 into 1.5 V, which reads slice 0 in both ranges and a
-switched slice (slice 5) in the low range.
+benches/, run once at each crossing without mismatch. The array and the
+switches are simulated from their drawn layouts, extracted by Magic
+with device geometry and capacitance but no wiring resistance, as in
+signoff/komid.toml. The bias master, the filters and the drivers are
+simulated from their schematics, and the top-level routes are the
+estimated wire loads of the top-level netlist. The configuration is
+crossings/komid_crossings.toml, which includes signoff/komid.toml, and
+with it the locked limits and the project's rows, and adds the
+crossings and the master's margin deck. It lies outside signoff/, so CI
+does not run it.
+
+The bias master's drain margins come from crossings/master.sp, an
+operating point of the whole DAC at code 63 into 1.5 V, which reads
+slice 0 in both ranges and a switched slice (slice 5) in the low range.
+The deck reads devices by their schematic names, so runs E to G of
+section 1.3 simulate every block, the array and the switches included,
+from its schematic with estimated wire loads.
 
 1.2 Crossings
 -------------
@@ -74,8 +84,8 @@ The HBT corner follows the resistors, since KOMID contains no HBT.
      - wcs
      - wcs
      - High R_b and the low threshold of a hot cascode leave the master
-       cascodes the least drain margin (0.011 V for the switched slices
-       here, 0.225 V at the same corners and -40 C). The gate filters
+       cascodes the least drain margin (0.019 V for the switched slices
+       here, 0.232 V at the same corners and -40 C). The gate filters
        have their longest time constants.
    * - fast_hot_wcs_res
      - ff
@@ -101,28 +111,33 @@ The HBT corner follows the resistors, since KOMID contains no HBT.
      - bcs
      - fast_hot with a 2 MOhm reference. Only the supply step is run.
 
-The margins quoted for -40 C come from run F of section 1.3. The
-reference's output resistance is the parameter ref_ohms of
-benches/komid_fixture.spice (20 MOhm). The two weak-reference crossings
-set it to 2 MOhm as a corner parameter, and every other run keeps the
-default.
+The margins quoted for 125 C come from run E of section 1.3 and those
+for -40 C from run F. The reference's output resistance is the
+parameter ref_ohms of benches/komid_fixture.spice (20 MOhm). The two
+weak-reference crossings set it to 2 MOhm as a corner parameter, and
+every other run keeps the default.
 
 1.3 Run
 -------
 
 Every figure of section 2 comes from one run of ``make crossings`` at
-commit a84dfe5 on 2026-12-24, which took 469 s on 2 cores. That commit
-has R_b of 0.5 um by 91 um and the high-range filter bypass. The
-array is simulated from its schematic in this configuration. The target
-runs crossings/run.tcl, which issues commands A to E below, prints every
-figure, writes them to build/crossings/figures.txt and takes each
-verdict from the row lines that ``signoff sim`` prints. It exits
-non-zero when a run cannot complete or a bench prints no figure.
-Commands F to H were run by hand at the same commit. F gives the cold
-margins of section 1.2, G the rows of signoff/komid.toml on the
-extracted array and H the mismatch spread of the margins (section 3.1).
-Each table names its command by the letter given here. CROSSINGS stands
-for ``slow_cold,fast_hot_3v0,ss_bcs_hot,ff_wcs_hot,fast_hot_wcs_res``.
+commit 57755de on 2026-12-25, which took 637 s on 2 cores. That commit
+has R_b of 0.5 um by 91 um, a range switch of 3u/0.4u, a series PMOS of
+1u/0.5u in both filters, a VBP filter of 46 um square with 22 um of
+rppd, and the array layout in which VBP runs between VDD lines over a
+VDD plate and VDD enters on a top-metal bus (KOMID Design Notes,
+sections 1.4, 1.11 to 1.13 and 3.3). The run reported no uncommitted
+change under spice/, benches/, crossings/, tools/ or signoff/.
+
+The target runs crossings/run.tcl, which issues commands A to G below,
+prints every figure, writes them to build/crossings/figures.txt and
+takes each verdict from the row lines that ``signoff sim`` prints. It
+exits non-zero when a run cannot complete or a bench prints no figure.
+Every command below is issued by ``make crossings``. Run F gives the
+cold margins of section 1.2 and run G the mismatch spread of the margins
+(sections 2.6 and 3.1). Each table names its run by the letter given
+here. CROSSINGS stands for
+``slow_cold,fast_hot_3v0,ss_bcs_hot,ff_wcs_hot,fast_hot_wcs_res``.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +147,8 @@ for ``slow_cold,fast_hot_3v0,ss_bcs_hot,ff_wcs_hot,fast_hot_wcs_res``.
      - Command
    * - A
      - ``signoff sim crossings/komid_crossings.toml function settle
-       supply_step --corner CROSSINGS -j 2 --out build/crossings/benches``
+       supply_step headroom startup --corner CROSSINGS -j 2 --out
+       build/crossings/benches``
    * - B
      - ``signoff sim crossings/komid_crossings.toml linearity --corner
        CROSSINGS --samples 0 -j 2 --out build/crossings/linearity``
@@ -151,19 +167,29 @@ for ``slow_cold,fast_hot_3v0,ss_bcs_hot,ff_wcs_hot,fast_hot_wcs_res``.
        ss_bcs_hot,ff_wcs_hot --at temp=-40 --schematic -j 2 --out
        build/crossings/master_cold``
    * - G
-     - ``signoff sim signoff/komid.toml function supply_step settle
-       compliance range_step --corner tt,slow_cold,fast_hot -j 2 --out
-       build/ci_rb91``
-   * - H
      - ``signoff sim crossings/komid_crossings.toml master --corner
        ss_bcs_hot,ff_wcs_hot --schematic --samples 30 -j 2 --out
-       build/mc/L91``
+       build/crossings/master_spread``
+
+``signoff sim`` marks every verdict "met on the schematic" and every
+run "not a sign-off", because the bias master, the filters and the
+drivers have no layout.
 
 2. Results
 ==========
 
-Every row is met at every crossing, and every drain margin of the bias
-master is positive (section 2.6).
+Every row that ``signoff sim`` judged is met at every crossing with the
+20 MOhm reference of the conditions of use, the project's rows
+(supply_step_half, compliance_voltage and the four start-up rows)
+included. The one row missed is supply_step_half at the two crossings
+with a 2 MOhm reference (0.854 LSB and 0.843 LSB against 0.5 LSB), a
+reference that lies outside the conditions of use (section 3.2). The
+specification's supply-step row is met there. ``signoff sim`` gives no
+verdict on the linearity rows in run B, because ``--samples 0`` leaves
+out the rows that have samples, and their figures are compared with the
+limits in section 2.2. Every drain margin of the
+bias master is positive, at every crossing and in every mismatch sample
+(section 2.6).
 
 2.1 Function
 ------------
@@ -176,34 +202,29 @@ line is given in the following table (run A).
 Crossing            Worst error      Limit      Status
 ==================  ===============  =========  ======
 slow_cold           0.0017 LSB       0.5 LSB    met
-fast_hot_3v0        0.0052 LSB       0.5 LSB    met
-ss_bcs_hot          0.0042 LSB       0.5 LSB    met
-ff_wcs_hot          0.0050 LSB       0.5 LSB    met
-fast_hot_wcs_res    0.0064 LSB       0.5 LSB    met
+fast_hot_3v0        0.0050 LSB       0.5 LSB    met
+ss_bcs_hot          0.0041 LSB       0.5 LSB    met
+ff_wcs_hot          0.0048 LSB       0.5 LSB    met
+fast_hot_wcs_res    0.0062 LSB       0.5 LSB    met
 ==================  ===============  =========  ======
-
-In the run of commit 181d07b the largest error was code 45 of the high
-range at ff_wcs_hot. The gate lines were read there (VBP, VCP and VBPM
-saved in a copy of the run). After RANGE rises at 28 us, VBP settles to
-within 0.1 mV of its final value by 33 us, 5 us before the high-range
-walk starts.
 
 2.2 Static accuracy without mismatch
 ------------------------------------
 
 The linearity bench was run with mismatch off, one run a crossing. Its
-figures are given in the following table (run B). Every figure is met.
+figures are given in the following table (run B). Every figure is within
+the locked limit in the first line.
 
 ==================  ========  ========  ========  ========  ========  ========  ======
 Crossing            DNL low   DNL high  INL low   INL high  FS low    FS high   Ratio
                     (LSB)     (LSB)     (LSB)     (LSB)     (%)       (%)
 ==================  ========  ========  ========  ========  ========  ========  ======
 Limit               0.5       0.5       0.75      0.75      +-3       +-3       3.92 to 4.08
-slow_cold           0.0001    0.0004    0.0001    0.0014    0.0028    -0.0019   3.9962
-fast_hot_3v0        0.0001    0.0003    0.0001    0.0013    0.0082    0.0045    3.9950
-ss_bcs_hot          0.0001    0.0002    0.0001    0.0008    0.0066    0.0046    3.9949
-ff_wcs_hot          0.0001    0.0007    0.0001    0.0040    0.0079    -0.0049   3.9946
-fast_hot_wcs_res    0.0001    0.0005    0.0001    0.0025    0.0101    0.0024    3.9948
+slow_cold           0.0003    0.0006    0.0004    0.0014    0.0020    -0.0027   3.9962
+fast_hot_3v0        0.0001    0.0005    0.0001    0.0013    0.0079    0.0034    3.9950
+ss_bcs_hot          0.0001    0.0004    0.0001    0.0009    0.0063    0.0042    3.9949
+ff_wcs_hot          0.0003    0.0009    0.0004    0.0040    0.0068    -0.0065   3.9946
+fast_hot_wcs_res    0.0001    0.0008    0.0002    0.0024    0.0095    0.0012    3.9948
 ==================  ========  ========  ========  ========  ========  ========  ======
 
 2.3 Output compliance
@@ -221,7 +242,7 @@ Crossing            -40 C (LSB)      125 C (LSB)
 ==================  ===============  ===============
 slow_cold           0.00038          0.00098
 fast_hot_3v0        0.00068          0.00174
-ss_bcs_hot          0.00049          0.00186
+ss_bcs_hot          0.00049          0.00187
 ff_wcs_hot          0.00056          0.00108
 fast_hot_wcs_res    0.00056          0.00108
 ==================  ===============  ===============
@@ -236,11 +257,11 @@ time to the last exit from +-0.5 LSB is given in the following table
 ==================  ===============  ==========  ======  ===============
 Crossing            31 to 32 (ns)    Limit (ns)  Status  32 to 31 (ns)
 ==================  ===============  ==========  ======  ===============
-slow_cold           11.1             100         met     13.8
-fast_hot_3v0        9.3              100         met     11.1
-ss_bcs_hot          10.5             100         met     11.2
-ff_wcs_hot          12.4             100         met     13.8
-fast_hot_wcs_res    9.9              100         met     12.1
+slow_cold           13.2             100         met     11.9
+fast_hot_3v0        11.2             100         met     8.3
+ss_bcs_hot          12.2             100         met     8.6
+ff_wcs_hot          14.8             100         met     10.6
+fast_hot_wcs_res    12.6             100         met     8.5
 ==================  ===============  ==========  ======  ===============
 
 2.5 Supply step
@@ -248,19 +269,25 @@ fast_hot_wcs_res    9.9              100         met     12.1
 
 The supply-step bench holds code 63 in the low range while VDD steps
 from 3.0 V to 3.3 V and back, whatever the crossing's supply. The peak
-move of the output is given in the following table (runs A and D).
+move of the output is given in the following table (runs A and D),
+against the locked row supply_step (1 LSB).
 
 ==================  =============  ==========  =========  ======
 Crossing            Reference      Peak (LSB)  Limit      Status
 ==================  =============  ==========  =========  ======
-slow_cold           20 MOhm        0.568       1 LSB      met
-fast_hot_3v0        20 MOhm        0.527       1 LSB      met
-ss_bcs_hot          20 MOhm        0.517       1 LSB      met
-ff_wcs_hot          20 MOhm        0.475       1 LSB      met
-fast_hot_wcs_res    20 MOhm        0.498       1 LSB      met
+slow_cold           20 MOhm        0.465       1 LSB      met
+fast_hot_3v0        20 MOhm        0.428       1 LSB      met
+ss_bcs_hot          20 MOhm        0.407       1 LSB      met
+ff_wcs_hot          20 MOhm        0.392       1 LSB      met
+fast_hot_wcs_res    20 MOhm        0.397       1 LSB      met
 slow_cold_ref_2meg  2 MOhm         0.854       1 LSB      met
 fast_hot_ref_2meg   2 MOhm         0.843       1 LSB      met
 ==================  =============  ==========  =========  ======
+
+The project row supply_step_half holds the same figure to 0.5 LSB. Every
+crossing with the 20 MOhm reference is within it, with 0.035 LSB to
+spare at slow_cold. The two 2 MOhm crossings exceed it, but that
+reference lies outside the conditions of use (section 3.2).
 
 2.6 Bias master margins
 -----------------------
@@ -270,8 +297,9 @@ cascode's threshold (cascode room) and its source devices at least
 0.1 V above saturation (source margin). The cascode margin is the
 cascode's own drain voltage above its saturation voltage, as the model
 reports it, and must stay positive. Slice 0 of the master was read in
-each range. The figures are given in the following table (run E, in V).
-They have no row of the specification.
+each range. The figures are given in the following table (run E, and
+run F for the two lines at -40 C, in V). They have no row of the
+specification.
 
 ==================  =======  =======  =======  =======  =======  =======  =======  =======
 Crossing            IREF     IREF x   Casc.    Casc.    Casc.    Casc.    Source   Source
@@ -286,27 +314,116 @@ fast_hot_3v0        1.647    0.429    0.209    0.233    0.104    0.221    0.193 
 ss_bcs_hot          1.531    0.429    0.335    0.361    0.231    0.355    0.167    0.108
 ff_wcs_hot          1.553    0.524    0.139    0.163    0.037    0.153    0.259    0.204
 fast_hot_wcs_res    2.151    0.526    0.138    0.162    0.036    0.152    0.260    0.205
+ss_bcs_hot, -40 C   1.468    0.416    0.480    0.497    0.446    0.526    0.226    0.171
+ff_wcs_hot, -40 C   1.493    0.509    0.282    0.297    0.247    0.321    0.320    0.267
 ==================  =======  =======  =======  =======  =======  =======  =======  =======
 
 The 15 switched slices carry current in the low range only. Their
 cascodes drain into SW, which sits one range-switch drop above VBPM, so
 they keep less margin than slice 0. Slice 5 stands for them in the
-following table (run E, in V).
+following table (run E, and run F for the two lines at -40 C, in V).
 
 ==================  ============  ============  ============
 Crossing            Switch drop   Casc. margin  Source margin
 ==================  ============  ============  ============
 Target                            0             0.1
-tt                  0.025         0.245         0.249
-fast_hot            0.020         0.083         0.194
-slow_cold           0.034         0.347         0.291
-fast_hot_3v0        0.026         0.078         0.193
-ss_bcs_hot          0.039         0.193         0.166
-ff_wcs_hot          0.026         0.011         0.258
-fast_hot_wcs_res    0.020         0.016         0.260
+tt                  0.017         0.253         0.249
+fast_hot            0.014         0.089         0.194
+slow_cold           0.023         0.357         0.291
+fast_hot_3v0        0.018         0.086         0.193
+ss_bcs_hot          0.026         0.205         0.166
+ff_wcs_hot          0.018         0.019         0.259
+fast_hot_wcs_res    0.014         0.022         0.260
+ss_bcs_hot, -40 C   0.023         0.423         0.226
+ff_wcs_hot, -40 C   0.015         0.232         0.320
 ==================  ============  ============  ============
 
-Every entry meets its target.
+Every entry of the two tables meets its target. Thirty mismatch samples
+of the master at the two binding crossings spread each margin as given
+in the following table (run G, in V, nominal figures from run E).
+
+===================================  ============  ========  =======  ========  =======
+Margin                               Crossing      Nominal   Least    Greatest  Sigma
+===================================  ============  ========  =======  ========  =======
+Slice 0 cascode, low range           ff_wcs_hot    0.037     0.029    0.049     0.0051
+Slice 0 cascode, high range          ff_wcs_hot    0.153     0.144    0.165     0.0052
+Slice 5 cascode, low range           ff_wcs_hot    0.019     0.009    0.029     0.0051
+Slice 0 source devices, low range    ss_bcs_hot    0.167     0.154    0.175     0.0050
+Slice 0 source devices, high range   ss_bcs_hot    0.108     0.095    0.117     0.0052
+Slice 5 source devices, low range    ss_bcs_hot    0.166     0.156    0.178     0.0053
+===================================  ============  ========  =======  ========  =======
+
+Every sample keeps every cascode in saturation. The least sample of the
+high-range source margin, 0.095 V, falls 5 mV below its 0.1 V target,
+as it did at commit a84dfe5 (section 3.1). The nominal margin is 1.5
+sigma above the target.
+
+2.7 Compliance voltage
+----------------------
+
+The headroom bench sweeps the forced output from 0 V to VDD in 5 mV
+steps at code 63 of the high range and finds the edge where the current
+leaves a band of 0.5 LSB about its value at 0 V (KOMID Design Notes,
+section 1.14). The compliance voltage is VDD less the edge, and the row
+compliance_voltage of signoff/komid.toml holds it to 0.65 V. The slices
+column is VDD less the bit-5 net at the edge, and the switch column the
+drop of the bit-5 switch there. The figures are given in the following
+table (run A).
+
+==================  =====  ========  ==========  ======  ======  ==========  ======
+Crossing            VDD    Edge      Current     Slices  Switch  Compliance  Status
+                    (V)    (V)       (uA)        (V)     (V)     (V)
+==================  =====  ========  ==========  ======  ======  ==========  ======
+Limit                                                            0.65
+slow_cold           3.0    2.617     251.72      0.302   0.081   0.383       met
+fast_hot_3v0        3.0    2.504     252.08      0.418   0.078   0.496       met
+ss_bcs_hot          3.0    2.447     251.93      0.439   0.114   0.553       met
+ff_wcs_hot          3.0    2.516     251.95      0.407   0.077   0.484       met
+fast_hot_wcs_res    3.6    3.129     252.71      0.408   0.063   0.471       met
+==================  =====  ========  ==========  ======  ======  ==========  ======
+
+ss_bcs_hot needs the most, 0.553 V, which leaves 0.097 V to the limit,
+because the bit-5 switch drops 0.114 V there. That is 0.07 V more than
+the largest figure at the locked corners, 0.483 V at fast_hot at commit
+1dffb3b (KOMID Design Notes, section 1.14), so the locked corners do
+not bound this row.
+
+2.8 Start-up
+------------
+
+The start-up bench powers the DAC up into a transistor sink, with VDD
+ramped from 0 V to the crossing's supply in 10 us, once in each range
+(KOMID Design Notes, section 1.15). The start-up time runs from VDD at
+3.0 V to the last exit from 0.5 LSB of the final current, and is zero
+when the output has settled before. The rows startup_high and
+startup_low of signoff/komid.toml hold it to 20 us, and the rows
+startup_iref_well and startup_vbpm_well hold the lowest IREF pin and
+VBPM voltages to -0.3 V. The figures are given in the following table
+(run A). The settled columns give VDD at the point where the output
+enters its final band.
+
+==================  ========  ========  ========  ========  ========  ========  ========  ======
+Crossing            Sink      Settled   Settled   Start-up  Start-up  Lowest    Lowest    Status
+                    Rout      at VDD,   at VDD,   high      low       IREF      VBPM
+                    (MOhm)    high (V)  low (V)   (us)      (us)      (mV)      (mV)
+==================  ========  ========  ========  ========  ========  ========  ========  ======
+Limit                                             20        20        -300      -300
+slow_cold           211       2.586     2.590     0         0         0.021     0.029     met
+fast_hot_3v0        160       2.089     2.083     0         0         0.022     0.029     met
+ss_bcs_hot          146       2.290     2.291     0         0         0.022     0.029     met
+ff_wcs_hot          187       2.226     2.237     0         0         0.021     0.029     met
+fast_hot_wcs_res    187       2.266     2.294     0         0         0.026     0.035     met
+==================  ========  ========  ========  ========  ========  ========  ========  ======
+
+The output settles before VDD reaches 3.0 V at every crossing, so both
+start-up figures read 0 us, and the rows guard only against a start-up
+that fails or hangs. The IREF pin and VBPM never fall below VSS. The
+sink keeps at least 146 MOhm and at most 4.93 fF at every crossing,
+inside the reference's conditions of use (at least 20 MOhm and at most
+50 fF). The sink check gives the same figures at ff_wcs_hot and
+fast_hot_wcs_res, which share their MOS, temperature and resistor
+corners. VCP rises at most 0.385 V above the IREF pin during the ramp,
+at slow_cold, and 0.145 V to 0.232 V at the other crossings.
 
 3. Findings
 ===========
@@ -325,15 +442,18 @@ fast_hot_wcs_res at 3.6 V gives nearly the same margins as ff_wcs_hot at
 3.0 V. No row detected it, because the 4 um source devices hold their
 current within a few millivolts of drain movement.
 
-R_b is now 0.5 um by 91 um (commit a84dfe5). Each micrometre of length
-moves the switched cascodes' margin by about 4 mV and the high-range
-source margin by about 3.3 mV the other way, so the targets of section
-2.6 hold from 89 um to 93.7 um, and 91 um sits in the middle. The two
-designs are compared in the following table. The 105 um margins come
-from run E with R_b set back to 105 um in a working copy of commit
-a84dfe5, the 105 um row figures from runs A, D and G at commit 5fc12e4,
-and the mismatch figures from run H (at commit 5fc12e4 for 105 um,
-whose bench did not yet read slice 5).
+R_b became 0.5 um by 91 um at commit a84dfe5. With the 2u/0.4u range
+switch of that commit, each micrometre of length moved the switched
+cascodes' margin by about 4 mV and the high-range source margin by about
+3.3 mV the other way, so the targets of section 2.6 held from 89 um to
+93.7 um, and 91 um sat in the middle. The two designs are compared in
+the following table. The figures are of older commits, at which the
+array was simulated from its schematic. The margins come from the
+command of run E, at commit a84dfe5 for 91 um and in a working copy of
+it with R_b set back to 105 um. The row figures come from the commands
+of runs A and D at commit 5fc12e4 for 105 um and at commit a84dfe5 for
+91 um. The mismatch figures come from the command of run G at the same
+two commits (the bench of commit 5fc12e4 did not yet read slice 5).
 
 ============================================  ===========  ===========
 Figure                                        R_b 105 um   R_b 91 um
@@ -346,34 +466,48 @@ Source margin, high, fast_hot                 0.184 V      0.138 V
 Least of 30 samples, slice 0 cascode, low     -0.028 V     0.029 V
 Least of 30 samples, slice 5 cascode, low                  0.001 V
 Least of 30 samples, source, high             0.140 V      0.095 V
-Supply step, slow_cold (run A)                0.560 LSB    0.568 LSB
-Supply step, ff_wcs_hot (run A)               0.469 LSB    0.475 LSB
-Supply step, slow_cold_ref_2meg (run D)       0.854 LSB    0.854 LSB
-Settle 31 to 32, ff_wcs_hot (run A)           12.36 ns     12.36 ns
-Function, fast_hot_wcs_res (run A)            0.0078 LSB   0.0064 LSB
+Supply step, slow_cold                        0.560 LSB    0.568 LSB
+Supply step, ff_wcs_hot                       0.469 LSB    0.475 LSB
+Supply step, slow_cold_ref_2meg               0.854 LSB    0.854 LSB
+Settle 31 to 32, ff_wcs_hot                   12.36 ns     12.36 ns
+Function, fast_hot_wcs_res                    0.0078 LSB   0.0064 LSB
 ============================================  ===========  ===========
 
 The mismatch samples spread each margin with a sigma of 5 mV, taken at
 ff_wcs_hot for the cascodes and at ss_bcs_hot for the source devices.
-Every sample keeps every cascode in saturation, and the least source
-margin falls 5 mV below its 0.1 V target. The rows of signoff/komid.toml
-on the extracted array are compared in design note 1.8. The supply
-step rises by 0.009 LSB at most there.
+At 91 um every sample kept every cascode in saturation, and the least
+source margin fell 5 mV below its 0.1 V target. The rows of
+signoff/komid.toml on the extracted array are compared in KOMID Design
+Notes, section 1.8. The supply step rose by 0.009 LSB at most there.
+
+The switched cascodes' 11 mV at 91 um was about two sigma, and the range
+switch is now 3u/0.4u for a three-sigma margin (KOMID Design Notes,
+section 1.12). The switch drops 18 mV at ff_wcs_hot, against 26 mV with
+2u/0.4u at commit a84dfe5, and the switched cascodes keep 0.019 V there
+and 0.022 V at fast_hot_wcs_res (run E). Run G spreads that margin with
+a sigma of 5.1 mV, so the nominal margin is 3.8 sigma, and the least of
+its 30 samples keeps 9 mV. Slice 0 and the source devices are unchanged
+by the wider switch (0.037 V and 0.108 V, run E).
 
 3.2 Weak reference
 ------------------
 
-With a 2 MOhm reference the supply step reads 0.854 LSB at slow_cold,
-against 0.568 LSB with 20 MOhm, and meets its row with 0.15 LSB to
-spare. The output and the reference current were saved in a copy of the
-slow_cold_ref_2meg run at commit 181d07b. The IREF pin follows VDD from 1.435 V to
-1.725 V, the reference current rises from 10.717 uA to 10.863 uA, and
-the output settles from 67.52 uA to 68.44 uA, which is 6.3 times the
-rise. The DAC therefore copies its reference exactly, and nearly all of
-the figure is the reference's own change, measured in the LSB from
-before the step. A real sink that loses its cascode is not linear, so
-the stated condition of use (at least 20 MOhm at the pin, KOMID
-Datasheet, section 3.2) stands.
+With a 2 MOhm reference the supply step reads 0.854 LSB at
+slow_cold_ref_2meg and 0.843 LSB at fast_hot_ref_2meg (run D), against
+0.465 LSB at slow_cold and 0.428 LSB at fast_hot_3v0 with 20 MOhm
+(run A), and meets its row with 0.15 LSB to spare. The figure is the same
+on the extracted array as it was on the schematic array at commit
+a84dfe5 (0.854 LSB), while the 20 MOhm figure has fallen by 0.10 LSB.
+
+The bench of run D saves the output and the reference current. At
+slow_cold_ref_2meg the reference current rises from 10.758 uA to
+10.903 uA, so the IREF pin follows VDD across the 2 MOhm from 1.515 V
+to 1.807 V, and the output rises from 67.78 uA to 68.69 uA, which is
+6.3 times the rise. The DAC therefore copies its reference exactly, and
+nearly all of the figure is the reference's own change, measured in the
+LSB from before the step. A real sink that loses its cascode is not
+linear, so the stated condition of use (at least 20 MOhm at the pin,
+KOMID Datasheet, section 3.2) stands.
 
 4. Not run
 ==========
@@ -381,12 +515,18 @@ Datasheet, section 3.2) stands.
 The following were not run at the crossings:
 
 - the supply and range_step benches;
-- the linearity rows with mismatch (30 samples);
+- the linearity rows with mismatch (30 samples), and mismatch in any
+  bench other than the master's margins of run G;
 - the compliance row above 3.0 V, and any crossing between 3.0 V and
   3.6 V or between the temperature limits;
 - ff with wcs resistors and capacitors at -40 C, and ss with bcs at
   -40 C, except for the margins of run F;
 - the weak reference at tt, in the high range, or in any bench other
   than the supply step;
-- the extracted array, since this configuration simulates the array
-  from its schematic.
+- the master margins on the extracted array, since runs E to G simulate
+  every block from its schematic;
+- the wiring resistance of the array and the switches, since their
+  extractions hold capacitance only (the array's VDD drop was checked
+  once at tt, KOMID Design Notes, section 3.3);
+- a verdict by ``signoff sim`` on the linearity rows, whose figures
+  are compared with their limits in section 2.2.

@@ -142,7 +142,7 @@ step reads 0.854 LSB at slow_cold on the extracted array, against
 0.465 LSB with 20 MOhm (KOMID Crossings Record, section 3.2). Nearly
 all of it is the sink's own change of current as the pin follows VDD,
 which the DAC copies, so a weaker sink uses most of that row's
-margin.
+margin and misses the 0.5 LSB project row.
 
 3.3 Output
 ----------

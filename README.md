@@ -48,7 +48,7 @@ corners and samples.
 | A | `signoff sim signoff/komid.toml linearity function compliance headroom settle supply_step startup supply range_step model --corner tt,slow_cold,fast_hot -j 4 --out build/char` at commit 72fee7b, 2026-12-25 |
 | Y | `make yield` at commit 1c4f0d0 (the array bench with 30 samples a corner, the model bench, and 500 model sets a corner) |
 | S | `signoff sim signoff/komid_steer.toml steer --corner tt,slow_cold,fast_hot -j 2` at commit 1c4f0d0 |
-| X | `make crossings` at commit b34ff11 (KOMID Crossings Record) |
+| X | `make crossings` at commit 57755de (KOMID Crossings Record) |
 
 | row | limit | worst (where) | least to greatest | source | run |
 |---|---|---|---|---|---|
@@ -79,8 +79,12 @@ The supply step, the thinnest binding row, has 2.15 times margin to the
 specification's limit. The yield run met every linearity row in 500 of
 500 model sets at each of tt, slow_cold and fast_hot, so the yield is
 above 99.26 % at each corner with 95 % confidence (doc/yield.rst). At
-the crossings every row was met (run X), and the compliance voltage is
-largest at ss with bcs passives, 125 C and 3.0 V, at 0.553 V.
+the crossings every row was met with the 20 MOhm reference of the
+conditions of use (run X), and the compliance voltage is largest at ss
+with bcs passives, 125 C and 3.0 V, at 0.553 V. With a 2 MOhm
+reference, outside those conditions, the supply step reads 0.854 LSB,
+which meets the specification's row and misses the project's half
+row.
 
 The drawn array and switches pass DRC with zero errors and LVS, and the
 planted faults fault_vbp_cap_to_vss (supply step),
