@@ -126,16 +126,17 @@ the tests and then `signoff run` on every configuration in signoff/.
 `make layout-png` redraws the layout plots from the GDS files.
 
 `make datasheet` reruns the benches behind the datasheet's plots and
-redraws them (doc/datasheet_*.png), in about 40 minutes on 2 cores.
+redraws them (doc/datasheet_*.png), in about 13 minutes on 2 cores.
 `make yield` draws 500 sets of unit errors at each corner and runs
-them through the model (about 45 minutes on 2 cores), and doc/yield.rst
+them through the model (about 25 minutes on 2 cores), and doc/yield.rst
 records the result. `make crossings` runs the benches once at the
 crossings outside CI (slow and cold at 3.0 V, fast and hot at 3.0 V,
 each MOS extreme against the opposite resistor and capacitor corner,
 and the supply step with a 2 MOhm reference) through
-crossings/komid_crossings.toml, in about 8 minutes on 2 cores.
+crossings/komid_crossings.toml, in about 11 minutes on 2 cores.
 doc/crossings.rst records every figure with its command. None of these
-four targets runs in CI.
+four targets runs in CI. The times are those of the runs at commits
+4e10a98 to 57755de, made while other targets shared the machine.
 
 ## 3. Layout
 
