@@ -418,7 +418,7 @@ the 0.65 V of the compliance-voltage row.
 The high-range step from code 31 to 32 into the load is shown below at
 the three corners. The major carry switches every bit. The output
 dips by up to 0.3 LSB at the code edge and then settles to 0.5 LSB
-within 13 ns.
+within 13.2 ns.
 
 .. image:: datasheet_settle.png
 
