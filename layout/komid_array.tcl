@@ -71,6 +71,15 @@ set strap_bottom 4.9
 set strap_top    51.0
 set line_top     54.5
 
+# Via stack from metal 2 to metal 4 through a hole in a metal-3 plate.
+# Erasing the hole takes the pads of the vias in it, so the stack is
+# drawn after it.
+proc stack_in_hole {x y} {
+    box values [expr {$x - 0.45}]um [expr {$y - 0.45}]um [expr {$x + 0.45}]um [expr {$y + 0.45}]um
+    erase m3
+    stack $x $y 2 4
+}
+
 # centre of a bit's metal-4 track in a column
 proc bit_x {bit} {
     global bit_left bit_pitch bit_width bit_order
@@ -201,8 +210,7 @@ rect m3 1.0 -2.3 [expr {$width - 1.0}] [expr {[lindex $vbp_bus 1] + 0.4}]
 for {set grid_column 1} {$grid_column <= $columns} {incr grid_column} {
     set x0 [expr {$grid_column * $pitch_x}]
 
-    # Plates first: erasing a hole takes the pads of the vias in it,
-    # so every via of the column is drawn after its plate.
+    # plates first, every via of the column after them
     lassign $vdd_plate left right
     rect m3 [expr {$x0 + $left}] 0.05 [expr {$x0 + $right}] $line_top
     lassign $shield left right
@@ -212,10 +220,7 @@ for {set grid_column 1} {$grid_column <= $columns} {incr grid_column} {
     set xp [expr {$x0 + ([lindex $vbp_track 0] + [lindex $vbp_track 1]) / 2.0}]
     for {set grid_row 1} {$grid_row <= $rows} {incr grid_row} {
         if {![info exists drain_bit($grid_row,$grid_column)]} continue
-        set yp [expr {$grid_row * $pitch_y + $gate_y + 2.22}]
-        box values [expr {$xp - 0.45}]um [expr {$yp - 0.45}]um [expr {$xp + 0.45}]um [expr {$yp + 0.45}]um
-        erase m3
-        stack $xp $yp 2 4
+        stack_in_hole $xp [expr {$grid_row * $pitch_y + $gate_y + 2.22}]
     }
 
     # drain vias through holes in the shield
@@ -223,10 +228,7 @@ for {set grid_column 1} {$grid_column <= $columns} {incr grid_column} {
         if {![info exists drain_bit($grid_row,$grid_column)]} continue
         set bit $drain_bit($grid_row,$grid_column)
         set xb [expr {$x0 + [bit_x $bit]}]
-        set yd [expr {$grid_row * $pitch_y + $gate_y + $drain_y}]
-        box values [expr {$xb - 0.45}]um [expr {$yd - 0.45}]um [expr {$xb + 0.45}]um [expr {$yd + 0.45}]um
-        erase m3
-        stack $xb $yd 2 4
+        stack_in_hole $xb [expr {$grid_row * $pitch_y + $gate_y + $drain_y}]
     }
 
     # VDD lines on both sides of VBP, joined over its end. Each is tied
