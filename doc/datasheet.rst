@@ -412,6 +412,9 @@ the 0.65 V of the compliance-voltage row.
 6. Dynamic Behaviour
 ====================
 
+The plots of this section come from ``make datasheet`` at commit
+4e10a98, and each gives its command below it.
+
 6.1 Code step
 -------------
 

@@ -796,6 +796,28 @@ slow_cold, against 0.077 LSB from the transient bench (``signoff sim
 signoff/komid_array.toml array --corner tt,slow_cold,fast_hot -j 2``,
 commit 81980c4).
 
+2.12 Crossings run taken for failed by a missed row
+--------------------------------------------------
+
+Once the crossings configuration included signoff/komid.toml, the run
+of ``make crossings`` at commit b34ff11 stopped with "weak_reference:
+signoff sim ended with status 1". ``signoff sim`` also ends with
+status 1 when a row is missed, and supply_step_half is missed with the
+2 MOhm reference. crossings/run.tcl now records a run that ends with
+status 1 and prints a missed row as a miss in its table, and any other
+non-zero end as a failed run. The run of commit 57755de then completed
+with that one row missed.
+
+2.13 Python venv rebuilt on every make
+--------------------------------------
+
+The first Makefile rule for the venv under build/ had the venv's python
+as its target. That file is a link to the host's python, whose date make
+reads, so the target always looked older than requirements.txt and each
+make of transfer, test or yield deleted and rebuilt the venv, once while
+``make yield`` was using it. A file written after the install now stands
+for the venv, and a second ``make test`` on a fresh clone runs no install.
+
 3. Layout
 =========
 
