@@ -797,7 +797,7 @@ signoff/komid_array.toml array --corner tt,slow_cold,fast_hot -j 2``,
 commit 81980c4).
 
 2.12 Crossings run taken for failed by a missed row
---------------------------------------------------
+---------------------------------------------------
 
 Once the crossings configuration included signoff/komid.toml, the run
 of ``make crossings`` at commit b34ff11 stopped with "weak_reference:
