@@ -45,15 +45,22 @@ $(VENV)/installed: requirements.txt
 # Build
 # ------------------------------------------------------------------
 
-all: build/spice/komid_array.spice build/layout/komid_array.gds build/layout/komid_steer.gds build/model/komid.osdi
+
+all: build/spice/komid_array.spice build/spice/sizes.stamp build/layout/komid_array.gds build/layout/komid_steer.gds build/model/komid.osdi
 
 build/spice/komid_array.spice: spice/komid_array.tcl spice/komid_map.tcl
 	mkdir -p build/spice
 	$(TCLSH) spice/komid_array.tcl $@
 
-# rewrite the committed array netlist after editing its script
+build/spice/sizes.stamp: spice/komid_sizes.tcl spice/komid_filter.spice spice/komid_driver.spice
+	mkdir -p build/spice
+	$(TCLSH) spice/komid_sizes.tcl build/spice
+	touch $@
+
+# rewrite the committed netlists after editing their scripts or templates
 array:
 	$(TCLSH) spice/komid_array.tcl spice/komid_array.spice
+	$(TCLSH) spice/komid_sizes.tcl spice
 
 # ------------------------------------------------------------------
 # Layout

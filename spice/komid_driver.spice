@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* komid_driver.spice    switch gate driver, equal-depth outputs
+* komid_driver.spice    switch gate driver, template of each strength
 * ------------------------------------------------------------------
 
 .subckt komid_driver VDD VSS D GP GN k=1

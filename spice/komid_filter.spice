@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* komid_filter.spice    gate RC filter between master and array
+* komid_filter.spice    gate RC filter, template of each size
 * ------------------------------------------------------------------
 
 .subckt komid_filter VDD VSS IN OUT BYPASSB cw=58u cl=58u rl=20u

@@ -9,8 +9,8 @@
 * of rppd keeps the low-range time constant that the supply step needs,
 * and the smaller capacitor lets the high range settle within 2 us.
 XBIAS  VDD VSS IREF RANGE VBPM RANGEB komid_bias
-XFBP   VDD VSS VBPM VBP RANGEB komid_filter cw=46u cl=46u rl=22u
-XFCP   VDD VSS IREF VCP RANGEB komid_filter cw=40u cl=40u rl=10u
+XFBP   VDD VSS VBPM VBP RANGEB komid_filter_bp
+XFCP   VDD VSS IREF VCP RANGEB komid_filter_cp
 
 * unit array and switches, dump node at VSS
 XARRAY VDD VSS VBP VCP C0 C1 C2 C3 C4 C5 komid_array
@@ -18,12 +18,12 @@ XSTEER VDD C0 C1 C2 C3 C4 C5 GP0 GP1 GP2 GP3 GP4 GP5
 +      GN0 GN1 GN2 GN3 GN4 GN5 IOUT VSS komid_steer
 
 * switch drivers, strength with weight
-XDRV0  VDD VSS D0 GP0 GN0 komid_driver k=1
-XDRV1  VDD VSS D1 GP1 GN1 komid_driver k=1
-XDRV2  VDD VSS D2 GP2 GN2 komid_driver k=1
-XDRV3  VDD VSS D3 GP3 GN3 komid_driver k=1
-XDRV4  VDD VSS D4 GP4 GN4 komid_driver k=2
-XDRV5  VDD VSS D5 GP5 GN5 komid_driver k=4
+XDRV0  VDD VSS D0 GP0 GN0 komid_driver_1
+XDRV1  VDD VSS D1 GP1 GN1 komid_driver_1
+XDRV2  VDD VSS D2 GP2 GN2 komid_driver_1
+XDRV3  VDD VSS D3 GP3 GN3 komid_driver_1
+XDRV4  VDD VSS D4 GP4 GN4 komid_driver_2
+XDRV5  VDD VSS D5 GP5 GN5 komid_driver_4
 
 * estimated wire loads
 * The array's and the switches' own wiring come from their extractions.

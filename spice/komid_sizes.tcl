@@ -1,0 +1,84 @@
+# ------------------------------------------------------------------
+# komid_sizes.tcl    types out the filter and driver of each size
+# ------------------------------------------------------------------
+#
+# usage: tclsh spice/komid_sizes.tcl ?FOLDER?
+#
+# Each drawn cell needs fixed sizes for LVS, so the parameterised
+# komid_filter.spice and komid_driver.spice are the schematics that
+# carry the reasons, and this script copies them once for each size
+# in use with every {expression} worked out.
+
+set folder [expr {$argc > 0 ? [lindex $argv 0] : "spice"}]
+set source [file dirname [info script]]
+
+# cell, template, parameters, use
+set sizes {
+    komid_filter_bp komid_filter {cw 46u cl 46u rl 22u} "VBP filter"
+    komid_filter_cp komid_filter {cw 40u cl 40u rl 10u} "VCP filter"
+    komid_driver_1  komid_driver {k 1}                  "driver of bits 0 to 3"
+    komid_driver_2  komid_driver {k 2}                  "driver of bit 4"
+    komid_driver_4  komid_driver {k 4}                  "driver of bit 5"
+}
+
+# SPICE number to a Tcl double, and back with a micro suffix
+proc value {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[regexp {^([-+0-9.eE]+)([fpnum]?)$} $text -> number suffix]} {
+        return [expr {$suffix eq "" ? double($number) : $number * [dict get $scale $suffix]}]
+    }
+    error "not a number: $text"
+}
+
+proc micro {number} {
+    set text [format %.4f [expr {$number * 1e6}]]
+    return "[string trimright [string trimright $text 0] .]u"
+}
+
+proc evaluate {expression parameters} {
+    foreach {name number} $parameters {
+        regsub -all "\\m$name\\M" $expression "($number)" expression
+    }
+    regsub -all {([0-9.]+)u\M} $expression {(\1e-6)} expression
+    return [micro [expr $expression]]
+}
+
+foreach {cell template parameters use} $sizes {
+    set channel [open [file join $source $template.spice]]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+
+    set values {}
+    foreach {name text} $parameters {
+        lappend values $name [value $text]
+    }
+
+    set output [list \
+        "* ------------------------------------------------------------------" \
+        "* $cell.spice    $use, typed out by komid_sizes.tcl" \
+        "* ------------------------------------------------------------------" \
+        "* Generated file: edit spice/$template.spice or spice/komid_sizes.tcl" \
+        "* and rerun the script. Sizes: $parameters"]
+    set body false
+    foreach line $lines {
+        if {[regexp {^\.subckt\s+\S+\s+(.*)$} $line -> ports]} {
+            regsub -all {\s+\w+=\S+} $ports "" ports
+            lappend output "" ".subckt $cell $ports"
+            set body true
+            continue
+        }
+        if {!$body} continue
+        if {[regexp {^\.ends} $line]} {
+            lappend output ".ends $cell"
+            break
+        }
+        while {[regexp {\{([^\}]*)\}} $line -> expression]} {
+            set line [string map [list "{$expression}" [evaluate $expression $values]] $line]
+        }
+        lappend output $line
+    }
+
+    set channel [open [file join $folder $cell.spice] w]
+    puts $channel [join $output \n]
+    close $channel
+}
