@@ -26,14 +26,16 @@ proc stack {x y from to} {
 # Devices from the kit's generator
 # ------------------------------------------------------------------
 
-# One sg13_hv_pmos cell named NAME, and the offset from its origin to
-# the centre of its gate area, kept in centre(NAME). The parameters go
-# to the generator as separate key and value arguments.
-proc device {name parameters} {
+# One transistor cell named NAME from the kit's generator (sg13_hv_pmos
+# unless TYPE says otherwise), and the offset from its origin to the
+# centre of its gate area, kept in centre(NAME). The parameters go to
+# the generator as separate key and value arguments.
+proc device {name parameters {type sg13_hv_pmos}} {
     global centre
+    set gate [dict get {sg13_hv_pmos hvpfet sg13_hv_nmos hvnfet} $type]
     load komid_scratch_$name -force
     box values 0 0 0 0
-    magic::gencell sg13g2::sg13_hv_pmos $name nf 1 m 1 guard 0 doports 0 {*}$parameters
+    magic::gencell sg13g2::$type $name nf 1 m 1 guard 0 doports 0 {*}$parameters
     set generated [cellname list children komid_scratch_$name]
     cellname rename $generated $name
 
@@ -41,7 +43,7 @@ proc device {name parameters} {
     select top cell
     box values -20um -20um 20um 20um
     select clear
-    select area hvpfet
+    select area $gate
     lassign [select bbox] x1 y1 x2 y2
     set centre($name) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
