@@ -5,13 +5,6 @@
 * ------------------------------------------------------------------
 
 .include spice/komid_top.spice
-.include spice/komid_bias.spice
-.include spice/komid_filter_bp.spice
-.include spice/komid_filter_cp.spice
-.include spice/komid_steer.spice
-.include spice/komid_driver_1.spice
-.include spice/komid_driver_2.spice
-.include spice/komid_driver_4.spice
 .include benches/komid_fixture.spice
 
 .option num_threads=1 method=gear reltol=1e-4

@@ -7,8 +7,7 @@ set run_dir $env(SIGNOFF_DIR)
 set header  $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 
-set cells  {komid_bias komid_filter_bp komid_filter_cp komid_array komid_steer
-            komid_driver_1 komid_driver_2 komid_driver_4}
+set cells  {komid_top}
 set osdi   [file join $root build model komid.osdi]
 set kit    [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
 

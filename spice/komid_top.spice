@@ -2,6 +2,15 @@
 * komid_top.spice    KOMID 6-bit current-steering DAC, top level
 * ------------------------------------------------------------------
 
+.include spice/komid_bias.spice
+.include spice/komid_filter_bp.spice
+.include spice/komid_filter_cp.spice
+.include spice/komid_array.spice
+.include spice/komid_steer.spice
+.include spice/komid_driver_1.spice
+.include spice/komid_driver_2.spice
+.include spice/komid_driver_4.spice
+
 .subckt komid_top VDD VSS IREF RANGE D0 D1 D2 D3 D4 D5 IOUT
 
 * bias master and gate filters
@@ -24,42 +33,5 @@ XDRV2  VDD VSS D2 GP2 GN2 komid_driver_1
 XDRV3  VDD VSS D3 GP3 GN3 komid_driver_1
 XDRV4  VDD VSS D4 GP4 GN4 komid_driver_2
 XDRV5  VDD VSS D5 GP5 GN5 komid_driver_4
-
-* estimated wire loads
-* The array's and the switches' own wiring come from their extractions.
-* What is left here are the runs between blocks.
-
-* master to filters, and the IREF pin to the master
-XWBPM  VBPM VSS cparasitic c=20f
-XWREF  IREF VSS cparasitic c=10f
-
-* filters to the array's edge
-XWBP   VBP  VSS cparasitic c=5f
-XWCP   VCP  VSS cparasitic c=5f
-
-* array's edge to the switches
-XWC0   C0   VSS cparasitic c=5f
-XWC1   C1   VSS cparasitic c=5f
-XWC2   C2   VSS cparasitic c=5f
-XWC3   C3   VSS cparasitic c=5f
-XWC4   C4   VSS cparasitic c=5f
-XWC5   C5   VSS cparasitic c=5f
-
-* output route to the pin
-XWOUT  IOUT VSS cparasitic c=50f
-
-* drivers to switch gates
-XWGP0  GP0  VSS cparasitic c=5f
-XWGP1  GP1  VSS cparasitic c=5f
-XWGP2  GP2  VSS cparasitic c=5f
-XWGP3  GP3  VSS cparasitic c=5f
-XWGP4  GP4  VSS cparasitic c=5f
-XWGP5  GP5  VSS cparasitic c=5f
-XWGN0  GN0  VSS cparasitic c=5f
-XWGN1  GN1  VSS cparasitic c=5f
-XWGN2  GN2  VSS cparasitic c=5f
-XWGN3  GN3  VSS cparasitic c=5f
-XWGN4  GN4  VSS cparasitic c=5f
-XWGN5  GN5  VSS cparasitic c=5f
 
 .ends komid_top
