@@ -21,7 +21,7 @@ set strengths {
 # Six columns, a PMOS over an NMOS in each. The output branches sit
 # mirrored about the middle, so GP and GN see the same wiring:
 #   pass gate, GP stage, input, input, GN stage, inverter
-set pitch        1.5
+set pitch        1.34
 set margin       1.16
 set columns      {pass last_p first second last_n invert}
 
@@ -49,7 +49,7 @@ set tie_turn_y   1.2
 set nmos_stripe  {0.265 0.565}
 set pmos_stripe  {0.26 0.52}
 set strap        {0.395 0.565}
-set strap_via_x  0.5
+set strap_via_x  0.48
 
 set output_dir   build/layout
 
@@ -79,6 +79,13 @@ proc transistor {type width top bottom} {
 # within 0.18 um of the diffusion stripes.
 proc gate_via {x y} {
     rect m1   [expr {$x - 0.215}] [expr {$y - 0.105}] [expr {$x + 0.215}] [expr {$y + 0.105}]
+    rect m2   [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# via onto a drain strap or stripe, its metal 1 no wider than theirs
+proc strap_via {x y} {
+    rect m1   [expr {$x - 0.105}] [expr {$y - 0.145}] [expr {$x + 0.105}] [expr {$y + 0.145}]
     rect m2   [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
@@ -184,31 +191,31 @@ proc driver {cell k} {
 
     # DY: pass gate to the GP stage
     set left  [expr {$x(pass) + $strap_via_x}]
-    via via1 $left $track_high
+    strap_via $left $track_high
     rect m2 $left [expr {$track_high - 0.15}] $x(last_p) [expr {$track_high + 0.15}]
 
     # DB: first stage to second
     set left  [expr {$x(first) + $strap_via_x}]
-    via via1 $left $track_high
+    strap_via $left $track_high
     rect m2 $left [expr {$track_high - 0.15}] $x(second) [expr {$track_high + 0.15}]
 
     # DX: inverter to the GN stage
     set right [expr {$x(invert) - $strap_via_x}]
-    via via1 $right $track_high
+    strap_via $right $track_high
     rect m2 $x(last_n) [expr {$track_high - 0.15}] $right [expr {$track_high + 0.15}]
 
     # DI: second stage to the pass gate and the inverter
     set left  [expr {$x(pass) - $strap_via_x}]
     set drain [expr {$x(second) - $strap_via_x}]
-    via via1 $left $track_low
-    via via1 $drain $track_low
+    strap_via $left $track_low
+    strap_via $drain $track_low
     rect m2 $left [expr {$track_low - 0.15}] $x(invert) [expr {$track_low + 0.15}]
 
     # GP and GN from the NMOS drains down to the bottom edge
     foreach {name column side} {GP last_p 1 GN last_n -1} {
         set xd [expr {$x($column) + $side * 0.415}]
         set yd [expr {$nmos_top - $k / 2.0}]
-        via via1 $xd $yd
+        strap_via $xd $yd
         rect m2 [expr {$xd - 0.15}] 0 [expr {$xd + 0.15}] $yd
         pin $name m2 [expr {$xd - 0.15}] 0 [expr {$xd + 0.15}] 0.3
     }
@@ -237,9 +244,9 @@ proc driver {cell k} {
     rect nwell 0 $well_bottom $width $height
 
     # diffusion first, so that the contacts paint over it
-    rect hvpsd 0.3 0.2 [expr {$width - 0.3}] 0.6
+    rect hvpsd 0.3 0.27 [expr {$width - 0.3}] 0.67
     rect hvnsd 0.62 [expr {$height - 1.04}] [expr {$width - 0.62}] [expr {$height - 0.64}]
-    rect hvpsc 0.37 0.27 [expr {$width - 0.37}] 0.53
+    rect hvpsc 0.37 0.34 [expr {$width - 0.37}] 0.6
     rect hvnsc 0.69 [expr {$height - 0.97}] [expr {$width - 0.69}] [expr {$height - 0.71}]
 
     rect m1 0 0 $width $rail_width
