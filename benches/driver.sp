@@ -12,8 +12,8 @@
 
 VDD   VDD 0 {vdd}
 
-* Switch sources on a node held 0.3 V below VDD, as the bit nets sit
-* under a slice's drop, and both drains at 1 V.
+* Switch sources 0.3 V below VDD, about as high as a bit net can rise
+* before its slices leave saturation, and both drains at 1 V.
 VCS   CS 0 {vdd - 0.3}
 VOUT  OUT 0 1
 
