@@ -54,3 +54,65 @@ proc place {name x y} {
     lassign $centre($name) dx dy
     getcell $name child 0 0 parent [expr {$x - $dx}]um [expr {$y - $dy}]um
 }
+
+# ------------------------------------------------------------------
+# Unit slice, shared by the array and the bias master
+# ------------------------------------------------------------------
+
+# Gate centres from a slice's lower-left corner, cascode left of its
+# source, and the internal node's strap above the gates. The slice's
+# n-well tap strip runs along its foot, 0.1 um to 0.5 um up.
+set slice_cascode_x 1.1
+set slice_source_x  9.1
+set slice_gate_y    3.2
+set slice_node_y    0.25
+
+# A live device keeps its upper gate contact with its via. A tied
+# device has its lower gate contact and no vias, so every terminal
+# drops to the tap strip in metal 1. The tied source keeps its upper
+# contact too, which is long enough for the metal-1 area rule.
+proc slice_devices {} {
+    foreach {name parameters} {
+        komid_source       {w 4 l 4   topc 1 botc 0 viasrc 0 viadrn 0}
+        komid_cascode      {w 1 l 0.5 topc 1 botc 0 viasrc 0}
+        komid_source_tie   {w 4 l 4   topc 1 botc 1 viasrc 0 viadrn 0 viagate 0}
+        komid_cascode_tie  {w 1 l 0.5 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
+    } {
+        device $name $parameters
+    }
+}
+
+# internal node and source strap of a slice at x0, y0
+proc slice_straps {x0 y0} {
+    global slice_cascode_x slice_source_x slice_gate_y slice_node_y
+    set xc [expr {$x0 + $slice_cascode_x}]
+    set xs [expr {$x0 + $slice_source_x}]
+    set yn [expr {$y0 + $slice_gate_y + $slice_node_y}]
+    rect m1 [expr {$xc + 0.29}] [expr {$yn - 0.15}] [expr {$xs - 2.04}] [expr {$yn + 0.15}]
+    rect m1 [expr {$xs + 2.04}] [expr {$y0 + 0.3}] [expr {$xs + 2.34}] [expr {$y0 + 1.3}]
+}
+
+# live slice; its gates and the cascode drain are left to the caller
+proc slice {x0 y0} {
+    global slice_cascode_x slice_source_x slice_gate_y
+    slice_straps $x0 $y0
+    set yg [expr {$y0 + $slice_gate_y}]
+    place komid_source  [expr {$x0 + $slice_source_x}] $yg
+    place komid_cascode [expr {$x0 + $slice_cascode_x}] $yg
+}
+
+# dummy slice with every terminal on the tap strip
+proc dummy_slice {x0 y0} {
+    global slice_cascode_x slice_source_x slice_gate_y slice_node_y
+    slice_straps $x0 $y0
+    set xc [expr {$x0 + $slice_cascode_x}]
+    set xs [expr {$x0 + $slice_source_x}]
+    set yg [expr {$y0 + $slice_gate_y}]
+    set yn [expr {$yg + $slice_node_y}]
+    place komid_source_tie  $xs $yg
+    place komid_cascode_tie $xc $yg
+    rect m1 [expr {$xc - 0.59}] [expr {$y0 + 0.3}] [expr {$xc - 0.29}]  [expr {$yg - 0.35}]
+    rect m1 [expr {$xc - 0.59}] [expr {$y0 + 0.3}] [expr {$xc + 0.215}] [expr {$yg - 0.615}]
+    rect m1 [expr {$x0 + 2.6}]  [expr {$y0 + 0.3}] [expr {$x0 + 2.9}]   [expr {$yn - 0.15}]
+    rect m1 [expr {$xs - 1.94}] [expr {$y0 + 0.3}] [expr {$xs + 2.34}]  [expr {$yg - 2.115}]
+}

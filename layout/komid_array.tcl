@@ -20,14 +20,10 @@ set pitch_y      6.0
 set grid_columns [expr {$columns + 2}]
 set grid_rows    [expr {$rows + 2}]
 
-# gate centres in a slice, cascode left of its source, and the
-# heights of the drain strap (metal 2) and the internal node (metal 1)
-# about them, kept apart to keep each bit off its own slices' nodes
-set cascode_x    1.1
-set source_x     9.1
-set gate_y       3.2
+# Height of the drain strap (metal 2) about the gates, kept below the
+# internal node's metal 1 (draw.tcl) to keep each bit off its own
+# slices' nodes
 set drain_y      -0.35
-set node_y       0.25
 
 # metal-4 tracks over a slice column
 set vcp_track    {0.5 1.4}
@@ -91,20 +87,7 @@ proc bit_x {bit} {
 # Devices from the kit's generator
 # ------------------------------------------------------------------
 
-# A live device keeps its upper gate contact with its via. A tied
-# device has its lower gate contact and no vias, so every terminal
-# drops to the tap strip in metal 1. The tied source keeps its upper
-# contact too, which is long enough for the metal-1 area rule.
-set devices {
-    komid_source       {w 4 l 4   topc 1 botc 0 viasrc 0 viadrn 0}
-    komid_cascode      {w 1 l 0.5 topc 1 botc 0 viasrc 0}
-    komid_source_tie   {w 4 l 4   topc 1 botc 1 viasrc 0 viadrn 0 viagate 0}
-    komid_cascode_tie  {w 1 l 0.5 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
-}
-
-foreach {name parameters} $devices {
-    device $name $parameters
-}
+slice_devices
 
 load komid_array -force
 units microns
@@ -135,31 +118,15 @@ for {set grid_row 0} {$grid_row < $grid_rows} {incr grid_row} {
         set x0 [expr {$grid_column * $pitch_x}]
         set y0 [expr {$grid_row * $pitch_y}]
         set bit [site $grid_row $grid_column]
-        set yg [expr {$y0 + $gate_y}]
-        set xc [expr {$x0 + $cascode_x}]
-        set xs [expr {$x0 + $source_x}]
-
-        # drain of the source to source of the cascode
-        set yn [expr {$yg + $node_y}]
-        rect m1 [expr {$xc + 0.29}] [expr {$yn - 0.15}] [expr {$xs - 2.04}] [expr {$yn + 0.15}]
-
-        # source to the tap strip
-        rect m1 [expr {$xs + 2.04}] [expr {$y0 + 0.3}] [expr {$xs + 2.34}] [expr {$y0 + 1.3}]
 
         if {$bit eq "ring" || $bit eq "dummy"} {
-            place komid_source_tie  $xs $yg
-            place komid_cascode_tie $xc $yg
-
-            # every terminal to the tap strip
-            rect m1 [expr {$xc - 0.59}] [expr {$y0 + 0.3}] [expr {$xc - 0.29}] [expr {$yg - 0.35}]
-            rect m1 [expr {$xc - 0.59}] [expr {$y0 + 0.3}] [expr {$xc + 0.215}] [expr {$yg - 0.615}]
-            rect m1 [expr {$x0 + 2.6}]  [expr {$y0 + 0.3}] [expr {$x0 + 2.9}]  [expr {$yn - 0.15}]
-            rect m1 [expr {$xs - 1.94}] [expr {$y0 + 0.3}] [expr {$xs + 2.34}] [expr {$yg - 2.115}]
+            dummy_slice $x0 $y0
             continue
         }
 
-        place komid_source  $xs $yg
-        place komid_cascode $xc $yg
+        slice $x0 $y0
+        set yg [expr {$y0 + $slice_gate_y}]
+        set xc [expr {$x0 + $slice_cascode_x}]
 
         # cascode gate up to VCP, source gate up to VBP; the VCP stack
         # sits above the gate via to clear the drain's metal 2
@@ -220,7 +187,7 @@ for {set grid_column 1} {$grid_column <= $columns} {incr grid_column} {
     set xp [expr {$x0 + ([lindex $vbp_track 0] + [lindex $vbp_track 1]) / 2.0}]
     for {set grid_row 1} {$grid_row <= $rows} {incr grid_row} {
         if {![info exists drain_bit($grid_row,$grid_column)]} continue
-        stack_in_hole $xp [expr {$grid_row * $pitch_y + $gate_y + 2.22}]
+        stack_in_hole $xp [expr {$grid_row * $pitch_y + $slice_gate_y + 2.22}]
     }
 
     # drain vias through holes in the shield
@@ -228,7 +195,7 @@ for {set grid_column 1} {$grid_column <= $columns} {incr grid_column} {
         if {![info exists drain_bit($grid_row,$grid_column)]} continue
         set bit $drain_bit($grid_row,$grid_column)
         set xb [expr {$x0 + [bit_x $bit]}]
-        stack_in_hole $xb [expr {$grid_row * $pitch_y + $gate_y + $drain_y}]
+        stack_in_hole $xb [expr {$grid_row * $pitch_y + $slice_gate_y + $drain_y}]
     }
 
     # VDD lines on both sides of VBP, joined over its end. Each is tied
