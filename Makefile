@@ -46,7 +46,8 @@ $(VENV)/installed: requirements.txt
 # ------------------------------------------------------------------
 
 
-all: build/spice/komid_array.spice build/spice/sizes.stamp build/layout/komid_array.gds build/layout/komid_steer.gds build/model/komid.osdi
+all: build/spice/komid_array.spice build/spice/sizes.stamp build/layout/komid_array.gds build/layout/komid_steer.gds \
+     build/layout/komid_bias.gds build/model/komid.osdi
 
 build/spice/komid_array.spice: spice/komid_array.tcl spice/komid_map.tcl
 	mkdir -p build/spice
@@ -66,7 +67,7 @@ array:
 # Layout
 # ------------------------------------------------------------------
 
-layout: build/layout/komid_array.gds build/layout/komid_steer.gds
+layout: build/layout/komid_array.gds build/layout/komid_steer.gds build/layout/komid_bias.gds
 
 # Magic waits at its prompt after a script error, so its input is
 # closed and the GDS is checked for afterwards.
@@ -84,11 +85,18 @@ build/layout/komid_steer.gds: layout/komid_steer.tcl layout/draw.tcl
 	    < /dev/null > build/layout/komid_steer.log 2>&1
 	@test -s $@ || { tail -20 build/layout/komid_steer.log >&2; exit 1; }
 
+build/layout/komid_bias.gds: layout/komid_bias.tcl layout/draw.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/komid_bias.tcl \
+	    < /dev/null > build/layout/komid_bias.log 2>&1
+	@test -s $@ || { tail -20 build/layout/komid_bias.log >&2; exit 1; }
+
 # LU.b and the wide-metal spacing rules, measured by the project's own script
-kit-rules: build/layout/komid_array.gds build/layout/komid_steer.gds | $(PYTHON_DEP)
+kit-rules: build/layout/komid_array.gds build/layout/komid_steer.gds build/layout/komid_bias.gds | $(PYTHON_DEP)
 	for gds in $(filter %.gds,$^); do $(PYTHON) tools/kit_rules.py $$gds || exit 1; done
 
-layout-png: doc/komid_array_layout.png doc/komid_steer_layout.png
+layout-png: doc/komid_array_layout.png doc/komid_steer_layout.png doc/komid_bias_layout.png
 
 doc/komid_array_layout.png: build/layout/komid_array.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 1200 380
@@ -96,6 +104,9 @@ doc/komid_array_layout.png: build/layout/komid_array.gds layout/plot.py
 # the switch block is small, so a smaller image keeps the file under 100 kB
 doc/komid_steer_layout.png: build/layout/komid_steer.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 1000 420
+
+doc/komid_bias_layout.png: build/layout/komid_bias.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 1200 380
 
 # ------------------------------------------------------------------
 # Model
