@@ -178,6 +178,22 @@ rect m1    0 0 $width $rail_width
 rect hvpsd 0.35 0.28 [expr {$width - 0.35}] 0.72
 rect hvpsc 0.42 0.35 [expr {$width - 0.42}] 0.65
 
+# VDD shields on metals 2 and 3 over the bottom tap strip and above
+# the top row. Magic takes the outer fringe of an edge row's tracks,
+# within its 8 um side halo, to the substrate, which put 2.3 fF of the
+# VBPM and IREF tracks on VSS.
+set bottom_shield [expr {$grid_y + 0.3}]
+set top_shield    26.75
+rect m2 1.3 [expr {$bottom_shield - 0.15}] [lindex $strap_right 1] [expr {$bottom_shield + 0.15}]
+rect m3 1.3 [expr {$bottom_shield - 0.15}] [lindex $strap_right 1] [expr {$bottom_shield + 0.15}]
+rect m2 3.5 [expr {$top_shield - 0.15}] 93.6 [expr {$top_shield + 0.15}]
+rect m3 0.6 [expr {$top_shield - 0.2}]  93.6 [expr {$top_shield + 0.2}]
+stack [expr {([lindex $strap_left 0] + [lindex $strap_left 1]) / 2.0}] $top_shield 1 3
+for {set x 1.6} {$x < 88.0} {set x [expr {$x + 12.5}]} {
+    stack $x $bottom_shield 1 3
+    via via2 [expr {$x + 4.0}] $top_shield
+}
+
 # ------------------------------------------------------------------
 # Range switch and RANGE buffer
 # ------------------------------------------------------------------
