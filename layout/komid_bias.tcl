@@ -45,8 +45,7 @@ set sw_trunk     86.5
 set vbpm_trunk   88.0
 set iref_trunk   94.48
 
-# n-well, the array's from the bottom band, the right part's above
-# the NMOS
+# n-well edges, the right part starting above the NMOS
 set well_left    0.5
 set well_bottom  2.2
 set well_right   98.5
