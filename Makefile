@@ -47,8 +47,11 @@ $(VENV)/installed: requirements.txt
 
 
 DRIVERS := build/layout/komid_driver_1.gds build/layout/komid_driver_2.gds build/layout/komid_driver_4.gds
+LEAVES  := build/layout/komid_array.gds build/layout/komid_steer.gds build/layout/komid_bias.gds \
+           $(DRIVERS)
+TOP     := build/layout/komid_top.gds build/lef/komid_top.lef
 
-all: build/spice/komid_array.spice build/spice/sizes.stamp build/layout/komid_array.gds build/layout/komid_steer.gds $(DRIVERS) build/model/komid.osdi
+all: build/spice/komid_array.spice build/spice/sizes.stamp $(LEAVES) $(TOP) build/model/komid.osdi
 
 build/spice/komid_array.spice: spice/komid_array.tcl spice/komid_map.tcl
 	mkdir -p build/spice
@@ -68,37 +71,42 @@ array:
 # Layout
 # ------------------------------------------------------------------
 
-layout: build/layout/komid_array.gds build/layout/komid_steer.gds $(DRIVERS)
+layout: $(LEAVES) $(TOP)
 
-# Magic waits at its prompt after a script error, so its input is
-# closed and the GDS is checked for afterwards.
+# $(call magic_run,SCRIPT,OUTPUTS) draws in Magic. Magic waits at its
+# prompt after a script error, so its input is closed and the outputs
+# are checked for afterwards.
+define magic_run
+	mkdir -p build/layout build/lef
+	rm -f $(2)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(1) \
+	    < /dev/null > build/layout/$(basename $(notdir $(1))).log 2>&1
+	@for file in $(2); do test -s $$file || { tail -20 build/layout/$(basename $(notdir $(1))).log >&2; exit 1; }; done
+endef
+
 build/layout/komid_array.gds: layout/komid_array.tcl layout/draw.tcl spice/komid_map.tcl
-	mkdir -p build/layout
-	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/komid_array.tcl \
-	    < /dev/null > build/layout/komid_array.log 2>&1
-	@test -s $@ || { tail -20 build/layout/komid_array.log >&2; exit 1; }
+	$(call magic_run,layout/komid_array.tcl,$@)
 
 build/layout/komid_steer.gds: layout/komid_steer.tcl layout/draw.tcl
-	mkdir -p build/layout
-	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/komid_steer.tcl \
-	    < /dev/null > build/layout/komid_steer.log 2>&1
-	@test -s $@ || { tail -20 build/layout/komid_steer.log >&2; exit 1; }
+	$(call magic_run,layout/komid_steer.tcl,$@)
+
+build/layout/komid_bias.gds: layout/komid_bias.tcl layout/draw.tcl
+	$(call magic_run,layout/komid_bias.tcl,$@)
 
 # one script draws the three driver strengths
 $(DRIVERS) &: layout/komid_driver.tcl layout/draw.tcl
-	mkdir -p build/layout
-	rm -f $(DRIVERS)
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/komid_driver.tcl \
-	    < /dev/null > build/layout/komid_driver.log 2>&1
-	@for gds in $(DRIVERS); do test -s $$gds || { tail -20 build/layout/komid_driver.log >&2; exit 1; }; done
+	$(call magic_run,layout/komid_driver.tcl,$(DRIVERS))
+
+# the macro, placed from the leaves, and its abstract
+$(TOP) &: layout/komid_top.tcl layout/draw.tcl $(LEAVES)
+	$(call magic_run,layout/komid_top.tcl,$(TOP))
 
 # LU.b and the wide-metal spacing rules, measured by the project's own script
-kit-rules: build/layout/komid_array.gds build/layout/komid_steer.gds $(DRIVERS) | $(PYTHON_DEP)
+kit-rules: $(LEAVES) build/layout/komid_top.gds | $(PYTHON_DEP)
 	for gds in $(filter %.gds,$^); do $(PYTHON) tools/kit_rules.py $$gds || exit 1; done
 
-layout-png: doc/komid_array_layout.png doc/komid_steer_layout.png doc/komid_driver_layout.png
+layout-png: doc/komid_array_layout.png doc/komid_steer_layout.png doc/komid_bias_layout.png \
+            doc/komid_driver_layout.png doc/komid_top_layout.png
 
 doc/komid_array_layout.png: build/layout/komid_array.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 1200 380
@@ -107,8 +115,14 @@ doc/komid_array_layout.png: build/layout/komid_array.gds layout/plot.py
 doc/komid_steer_layout.png: build/layout/komid_steer.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 1000 420
 
+doc/komid_bias_layout.png: build/layout/komid_bias.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 1200 380
+
 doc/komid_driver_layout.png: build/layout/komid_driver_4.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 500 580
+
+doc/komid_top_layout.png: build/layout/komid_top.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 1200 800
 
 # ------------------------------------------------------------------
 # Model
