@@ -1,7 +1,7 @@
 * KOMID bias master: range ratio of its mirror at 10 uA
 
 * ------------------------------------------------------------------
-* bias.sp    bias master block bench, a probe slice in each range
+* bias.sp    bias master block bench, probe slices in each range
 * ------------------------------------------------------------------
 
 .include benches/komid_fixture.spice
@@ -14,9 +14,26 @@ XDUT   VDD 0 IREF PIN_RANGE VBPM RANGEB komid_bias
 * bench reference sunk out of the IREF pin
 XREF   IREF 0 komid_reference
 
-* probe slice, sized and biased as one array slice, drain at 1.5 V
-XPS    PROBE_MID VBPM VDD VDD sg13_hv_pmos w=4u l=4u ng=1
-XPC    PROBE IREF PROBE_MID VDD sg13_hv_pmos w=1u l=0.5u ng=1
+* Eight probe slices, sized and biased as array slices with their
+* drains at 1.5 V. Each is its own instance with its own mismatch, so
+* their sum averages it as the array's slices do, and the ratio is the
+* master's.
+XPS1   PROBE_MID1 VBPM VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+XPC1   PROBE IREF PROBE_MID1 VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XPS2   PROBE_MID2 VBPM VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+XPC2   PROBE IREF PROBE_MID2 VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XPS3   PROBE_MID3 VBPM VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+XPC3   PROBE IREF PROBE_MID3 VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XPS4   PROBE_MID4 VBPM VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+XPC4   PROBE IREF PROBE_MID4 VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XPS5   PROBE_MID5 VBPM VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+XPC5   PROBE IREF PROBE_MID5 VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XPS6   PROBE_MID6 VBPM VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+XPC6   PROBE IREF PROBE_MID6 VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XPS7   PROBE_MID7 VBPM VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+XPC7   PROBE IREF PROBE_MID7 VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XPS8   PROBE_MID8 VBPM VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+XPC8   PROBE IREF PROBE_MID8 VDD sg13_hv_pmos w=1u l=0.5u ng=1
 VPROBE PROBE 0 1.5
 
 * range pin, set by alter between operating points
