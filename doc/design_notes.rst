@@ -862,46 +862,6 @@ VBP               9.60 to 11.40   mirror gate line
 VDD               11.80 to 12.30  via arrays to the plate and the strap
 ================  ==============  =========================================
 
-3.3 VDD drop in the array
--------------------------
-
-VDD entered the first array at one end of a 0.4 um metal-5 bus, and
-capacitance-only extraction never sees its resistance. VDD now enters on
-a top-metal-1 bus 7 um wide along the bottom edge, labelled VDD at both
-ends. A 4.65 um top-metal-1 strap over each column's VBP line feeds the
-metal-5 strap below it, via arrays along the column's two VDD lines tie
-the metal-5 strap, the metal-4 lines and the metal-3 plate together, and
-the plate reaches every tap strip through seven stacks a row. No VDD
-metal runs over the bit tracks, where it would add capacitance from the
-bit nets to VDD.
-
-The drop was checked once with wire resistance, outside CI, by
-
-    signoff sim crossings/komid_array_rc.toml vdd_drop --corner tt
-
-which extracts the array with parasitics = "rc" and runs
-crossings/vdd_drop.sp. The deck drives VBP for 63 uA and for 252 uA in
-the array (every bit on, the bit nets held at 1.0 V, VCP at VDD -
-1.8 V), and crossings/vdd_drop.tcl reads the lowest piece of the VDD
-net against the pin. Magic makes the label at the right end the port
-and the left end an inner node, so the figure is for a feed from one end
-and is an upper bound. The same configuration was run on a scratch copy
-of commit e22802b. The figures are given in the following table.
-
-==========================  ===================  ==================
-Figure (tt, 3.3 V)          e22802b              f7900ba
-==========================  ===================  ==================
-Worst drop, high range      1.072 mV             0.049 mV
-Worst drop, low range       0.268 mV             0.012 mV
-More gate drive for 252 uA  1.074 mV             0.051 mV
-==========================  ===================  ==================
-
-The last row compares the VBP that the resistive and the
-capacitance-only netlists need for 252 uA in the same deck. At the
-array's 1.275 uA/mV the old drop cost -0.54 % of the high range's full
-scale, and moved the range ratio by about as much, and the new one
--0.03 %.
-
 3.2 Steering switches
 ---------------------
 
@@ -988,6 +948,423 @@ supply_step.peak_lsb            0.7931      0.7933
 function.worst_error_lsb        0.006679    0.006679
 compliance.fs_change_lsb        0.000588    0.000588
 ==============================  ==========  ==========
+
+3.3 VDD drop in the array
+-------------------------
+
+VDD entered the first array at one end of a 0.4 um metal-5 bus, and
+capacitance-only extraction never sees its resistance. VDD now enters on
+a top-metal-1 bus 7 um wide along the bottom edge, labelled VDD at both
+ends. A 4.65 um top-metal-1 strap over each column's VBP line feeds the
+metal-5 strap below it, via arrays along the column's two VDD lines tie
+the metal-5 strap, the metal-4 lines and the metal-3 plate together, and
+the plate reaches every tap strip through seven stacks a row. No VDD
+metal runs over the bit tracks, where it would add capacitance from the
+bit nets to VDD.
+
+The drop was checked once with wire resistance, outside CI, by
+
+    signoff sim crossings/komid_array_rc.toml vdd_drop --corner tt
+
+which extracts the array with parasitics = "rc" and runs
+crossings/vdd_drop.sp. The deck drives VBP for 63 uA and for 252 uA in
+the array (every bit on, the bit nets held at 1.0 V, VCP at VDD -
+1.8 V), and crossings/vdd_drop.tcl reads the lowest piece of the VDD
+net against the pin. Magic makes the label at the right end the port
+and the left end an inner node, so the figure is for a feed from one end
+and is an upper bound. The same configuration was run on a scratch copy
+of commit e22802b. The figures are given in the following table.
+
+==========================  ===================  ==================
+Figure (tt, 3.3 V)          e22802b              f7900ba
+==========================  ===================  ==================
+Worst drop, high range      1.072 mV             0.049 mV
+Worst drop, low range       0.268 mV             0.012 mV
+More gate drive for 252 uA  1.074 mV             0.051 mV
+==========================  ===================  ==================
+
+The last row compares the VBP that the resistive and the
+capacitance-only netlists need for 252 uA in the same deck. At the
+array's 1.275 uA/mV the old drop cost -0.54 % of the high range's full
+scale, and moved the range ratio by about as much, and the new one
+-0.03 %.
+
+3.4 Bias master
+---------------
+
+The bias master is drawn by layout/komid_bias.tcl in Magic from the
+kit's sg13_hv_pmos, sg13_hv_nmos and rppd generators. It measures
+99.0 um by 29.8 um (2,950 um2) with its lower-left corner at (0, 0).
+The twenty master slices are drawn by the same procedures as the
+array's slices, which now sit at the end of layout/draw.tcl, so they
+have the array's devices (source 4u/4u, cascode 1u/0.5u), its
+12.5 um by 6.0 um pitch and its cascode left of the source. They stand
+in four rows of five, with a dummy slice at each end of every row whose
+every terminal is on VDD. Moving the slice drawing out of
+layout/komid_array.tcl left the array's GDS unchanged, as a KLayout XOR
+of the GDS before and after is empty on every layer, and the hunk of
+the bit-track fault was regenerated for the new context.
+
+The placement of the fixed slices (F, drains on VBPM) and the switched
+slices (S, drains on SW) is given in the following table, top row
+first. Every column holds one fixed slice.
+
+=======  ======  ===  ===  ===  ===  ===  ======
+Row      Dummy   1    2    3    4    5    Dummy
+=======  ======  ===  ===  ===  ===  ===  ======
+3        D       S    S    S    F    S    D
+2        D       F    S    F    S    S    D
+1        D       S    S    S    S    F    D
+0        D       S    F    S    S    S    D
+=======  ======  ===  ===  ===  ===  ===  ======
+
+The centroids are taken at the source devices' gate centres, which set
+each slice's current. They are given in the following table, in um in
+the block's own coordinates.
+
+======================  =======  =======  ==========================
+Group                   x        y        Offset from all twenty
+======================  =======  =======  ==========================
+Block centre            49.50    14.90
+All twenty slices       47.60    14.90    0
+Five fixed slices       47.60    15.50    0.60 up
+Fifteen switched        47.60    14.70    0.20 down
+======================  =======  =======  ==========================
+
+The master's centroid lies on the block's horizontal centre line,
+1.9 um left of its centre, because the range switch and the buffer
+take the right end. The high range is set by the five fixed slices and
+the low range by all twenty, so under a linear gradient the range
+ratio follows the offset between those two centroids. Any gradient
+along x cancels. An exact common centroid of five slices on four rows
+would need a sum of row indices of 7.5, so the fixed slices are placed
+with a sum of 8 and keep a residual offset of 0.60 um along y. A
+gradient along y of g (relative current per um) moves the ratio by a
+factor of 1 - 0.6 um x g, which is 0.006 % for a steep gradient of
+1 % over 100 um.
+
+Each row carries IREF (the cascode gates) and SW (the switched drains)
+on metal 3 and VBPM (the source gates) on metal 2 over the source
+gates, and the fixed drains reach VBPM on metal 2. Three metal-4 trunks
+join the rows, SW and VBPM in the right dummy column and IREF at the
+right end of R_b. Row 2's SW and VBPM tracks run on to the range switch
+XRS (3u/0.4u) beside the array. The RANGE buffer's two inverters (NMOS
+0.5u/0.45u, PMOS 1u/0.4u) sit below it, with their NMOS over the
+substrate 2 um above the VSS rail, whose substrate tie runs the whole
+width (LU.b). Every row has an n-tap strip at its foot, the VDD rail
+holds an n-tap along the top edge, and a metal-1 strap at the left end
+joins them.
+
+R_b is one straight rppd of 0.5 um by 91 um with 'bar 0', placed along
+the top of the block inside the VDD n-well. Magic leaves EXTBlock out
+of rppd, so it is added over the resistor's pSD as a mask hint
+(MASKHINTS_EXTBLOCK) of the resistor cell. LVS reads one rppd of
+l = 91 um and w = 0.5 um with its body on VDD, so no series merge is
+needed.
+
+The pins are listed in the following table, in um in the block's own
+coordinates. Each pin's metal reaches its edge with no other metal of
+its layer between, and metals 2 to 5 are clear above the first and last
+2 um of both rails.
+
+======  =======  ============  ========================================
+Pin     Layer    Edge          Metal at the edge (x1, y1, x2, y2)
+======  =======  ============  ========================================
+VDD     metal 1  top           0, 28.80, 99.00, 29.80
+VSS     metal 1  bottom        0, 0, 99.00, 1.00
+VBPM    metal 2  left          0, 25.975, 88.20, 26.265
+RANGEB  metal 2  left          0, 1.45, 0.80, 1.85
+RANGEB  metal 2  right         98.20, 1.45, 99.00, 1.85
+IREF    metal 2  right         94.48, 27.35, 99.00, 27.65
+IREF    metal 2  bottom        94.33, 0, 94.63, 1.00
+RANGE   metal 2  bottom        92.35, 0, 92.65, 4.80
+======  =======  ============  ========================================
+
+RANGEB runs between its two edge pins on a metal-3 track along the
+bottom band, so that the IREF and RANGE pins can cross it to the bottom
+edge.
+
+The block passes sign-off on its own (``signoff run
+signoff/komid_bias.toml -j 2``, SIGNOFF PASS). DRC finds zero errors,
+and LVS matches uniquely with 52 devices and 28 nets. The following
+points were met on the way:
+
+- The first DRC run found NW.e1 at the ends of the n-tap strips and of
+  the rail's n-tap, which kept 0.33 um of n-well beyond them against
+  0.62 um. The taps were moved in, and the rail's n-tap now sits in the
+  lower part of the rail.
+- The fixed drains first reached VBPM on a metal-2 run 0.2 um from the
+  drain's own metal 2 (M2.b, 0.21 um). The run is now drawn over the
+  drain's metal 2.
+- The first extraction put 2.79 fF from VBPM and 2.52 fF from IREF to
+  VSS, although every track lies over the VDD n-well. Splitting the
+  nets in scratch copies of the GDS showed that it came from the outer
+  edge of the top and bottom rows. Magic takes a track's fringe within
+  its 8 um side halo to its neighbours, and where an edge row has no
+  neighbour, to the substrate. VDD shields on metals 2 and 3 above the
+  top row and over the bottom row's tap strip brought the figures to
+  0.84 fF and 1.34 fF, and the supply step back to its value on the
+  schematic master (last table).
+
+The extraction holds 183.6 fF of wiring. VBPM holds 95.6 fF, of which
+79.5 fF is to VDD, 6.1 fF to IREF, 4.4 fF to SW and 0.84 fF to VSS.
+IREF holds 39.4 fF, of which 15.6 fF is to SW, 14.4 fF to VDD and
+1.34 fF to VSS.
+
+The block's row mirror_ratio holds the high-to-low current ratio of the
+master's mirror to the specification's range_ratio limits. The bench
+(benches/bias.sp) sinks the bench reference's 10 uA out of the
+extracted master and reads eight probe slices of kit devices, sized and
+biased as array slices with their drains at 1.5 V, from operating points
+with RANGE low and high. Each probe slice is its own instance, so their
+mismatch averages as the array's slices' does and the figure is the
+master's. The following table gives the figures of ``signoff sim
+signoff/komid_bias.toml bias --corner tt,slow_cold,fast_hot -j 2`` (30
+mismatch samples at each corner) and, for the probe current without
+mismatch, of the same command with ``--samples 0``, which gives the
+same figure on the schematic (``--schematic``) to five digits.
+
+==========  ================  ===================  =======
+Corner      No mismatch       30 samples           Sigma
+==========  ================  ===================  =======
+tt          3.9960            3.9677 to 4.0271     0.0129
+slow_cold   3.9964            3.9642 to 4.0313     0.0147
+fast_hot    3.9954            3.9717 to 4.0219     0.0108
+==========  ================  ===================  =======
+
+The first bench read one probe slice, and its own mismatch, which
+enters the ratio because its gate overdrive differs between the ranges,
+took the worst of 90 samples to 4.0742 against the limit of 4.08
+(``signoff run signoff/komid_bias.toml -j 2`` at commit fb80f1f). With
+eight probe slices the worst sample lies 0.036 from 4, less than half
+of the limit's 0.08.
+
+While the master alone was drawn, signoff/komid.toml simulated it
+extracted with the other blocks' schematics. The following table
+compares the rows that the master moves, with the
+schematic master (commit 07b3a21, whose signoff/komid.toml still
+simulated the schematic), with the first drawing (commit 07b3a21 with
+the layout key added) and with the shielded drawing (commit 973699f),
+from ``signoff sim
+signoff/komid.toml linearity --corner tt,slow_cold,fast_hot --samples 0
+-j 2``, ``signoff sim signoff/komid.toml supply_step --corner
+tt,slow_cold,fast_hot -j 2`` and ``signoff sim signoff/komid.toml
+startup --corner slow_cold``. The linearity walk ran without mismatch.
+
+===========================  ==========  ===========  ===========  ===========
+Figure                       Corner      Schematic    First        Shielded
+===========================  ==========  ===========  ===========  ===========
+linearity.range_ratio        tt          3.9959       3.9959       3.9959
+linearity.range_ratio        slow_cold   3.9962       3.9962       3.9962
+linearity.range_ratio        fast_hot    3.9952       3.9952       3.9952
+linearity.dnl_low_lsb        slow_cold   0.00030      0.00030      0.00030
+linearity.dnl_high_lsb       slow_cold   0.00060      0.00060      0.00060
+supply_step.peak_lsb         tt          0.4511       0.4627       0.4510
+supply_step.peak_lsb         slow_cold   0.4648       0.4761       0.4642
+supply_step.peak_lsb         fast_hot    0.4284       0.4398       0.4286
+startup.t_high_us            slow_cold   0            0            0
+startup.t_low_us             slow_cold   0            0            0
+startup.iref_min_v           slow_cold   2.06e-5      2.21e-5      2.28e-5
+startup.vbpm_min_v           slow_cold   2.86e-5      2.84e-5      2.86e-5
+===========================  ==========  ===========  ===========  ===========
+
+The capacitance-only extraction leaves the operating points alone, so
+the linearity figures are the same to the printed digits. Removing the
+extracted master's capacitors in a scratch copy of the slow_cold
+supply-step run showed that the first drawing's 5.3 fF from VBPM and
+IREF to VSS cost 0.018 LSB, about 0.0034 LSB a femtofarad, and the
+other wiring 0.002 LSB. By the same measure the remaining 2.2 fF is
+worth about 0.007 LSB.
+
+3.6 Switch drivers
+------------------
+
+The three driver strengths are drawn by layout/komid_driver.tcl in Magic
+from the kit's sg13_hv_pmos and sg13_hv_nmos generators. One script
+draws komid_driver_1, komid_driver_2 and komid_driver_4 from a table of
+the last-stage strength k and writes one GDS for each, with one top cell
+named as the cell. The devices and sizes are those of the typed-out
+schematics, one finger each. Every cell measures 9.02 um by 11.40 um
+(102.83 um2) with its lower-left corner at (0, 0), so the six drivers
+of the DAC take 54.12 um in a row.
+
+Each cell holds six columns at a 1.34 um pitch, a PMOS over an NMOS in
+each. The columns are given in the following table, with x of the gate
+centre in um.
+
+==========  ======  ====================  ==============================
+Column      x       Devices               Input and output
+==========  ======  ====================  ==============================
+1           1.16    XTGP over XTGN        DI to DY, pass gate held on
+2           2.50    XLPP over XLPN        DY to GP
+3           3.84    XI0P over XI0N        D to DB
+4           5.18    XI1P over XI1N        DB to DI
+5           6.52    XLNP over XLNN        DX to GN
+6           7.86    XIAP over XIAN        DI to DX
+==========  ======  ====================  ==============================
+
+The two output branches are mirrored about the cell's middle. The GP
+stage and the GN stage stand at the same distance from it with their
+drains turned inwards, and the pass gate and the inverter that feed them
+stand outside them, so GP and GN see the same wiring. The extracted wiring on GP exceeds
+that on GN by 0.08 fF to 0.09 fF of 1.3 fF to 2.3 fF, almost all of it
+to VSS.
+
+The NMOS tops are aligned at y = 5.20 um and the PMOS bottoms at
+7.47 um, so the gap between the rows is the same in every column. The
+PMOS gates are contacted below their diffusion at 7.25 um, and in the
+five inverter columns the gate runs down in poly to the NMOS. The drains
+of each column are joined by a metal-1 strap on the drain side, held
+0.18 um off the gate pad. Two metal-2 tracks cross the gap, DI at
+6.03 um and DY, DB and DX at 6.64 um, and each gate pad reaches its
+track on a metal-1 strip down the middle of its column. The sources run
+in metal 1 straight to the rails. The pass gate's PMOS gate runs on
+metal 3 left and down to VSS and its NMOS gate right and up to VDD, so
+that the two ties never cross. Both land on the rails through via
+stacks at x = 2.30 um, outside the rails' first 2 um.
+
+The n-well covers the PMOS row from 6.85 um up to the top edge, and an
+n-well tap strip lies under the VDD rail, 0.64 um inside the well's top
+edge. A substrate tap strip lies under the VSS rail, within 5 um of
+every NMOS. The project's latch-up and wide-metal script (``make
+kit-rules``) reads zero violations in each cell.
+
+The ports are given in the following table, in um in the cell's own
+GDS. They are the same in the three cells. Each port's metal reaches
+the named edge with no other metal of its layer between, and no metal 2
+to metal 5 lies over the first or last 2 um of either rail.
+
+======  =======  =================================  ==========
+Port    Layer    Rectangle (x1, y1, x2, y2)         Edge
+======  =======  =================================  ==========
+D       Metal2   3.690, 11.100, 3.990, 11.400       top
+GP      Metal2   2.765, 0.000, 3.065, 0.300         bottom
+GN      Metal2   5.955, 0.000, 6.255, 0.300         bottom
+VDD     Metal1   0.000, 10.300, 9.020, 11.400       top rail
+VSS     Metal1   0.000, 0.000, 9.020, 0.800         bottom rail
+======  =======  =================================  ==========
+
+D's metal 2 runs from the top edge down to the first gate's via at
+7.25 um,
+and GP and GN run from the NMOS drains down to the bottom edge. The VDD
+rail is 1.1 um wide to cover the n-well tap.
+
+``signoff run signoff/komid_driver.toml -j 2`` ends SIGNOFF PASS. DRC
+finds no error in the three cells, LVS matches every cell, and the
+extraction holds 10.96 fF, 11.74 fF and 13.40 fF of wiring in
+komid_driver_1, komid_driver_2 and komid_driver_4.
+
+The following faults were met on the way:
+
+- The first n-well tap lay 0.2 um inside the well's top edge, against
+  0.62 um for a tie in the thick oxide (NW.e1). The tap was moved down,
+  the VDD rail widened to 1.1 um over it and the cell made 0.4 um
+  taller.
+- The 0.4 um square metal-1 pad of a via on a gate contact came 0.09 um
+  below the diffusion stripes (M1.b). A via that took its metal 1 from
+  the generator's gate pad alone failed V1.c, V1.c1 and M1.d, because
+  that pad is only 0.16 um tall. The gate vias now carry their own
+  0.43 um by 0.21 um pad, the generator's pad size with a via.
+- The substrate tap first sat 0.2 um above the bottom edge, and the
+  thick-oxide layer that Magic grows around it reached 0.07 um below
+  the cell. The tap was raised to 0.27 um.
+- At a 1.34 um pitch the 0.4 um pads of the vias on the drain straps
+  and on the NMOS drains of GP and GN came within 0.16 um of the next
+  column (M1.b). Those vias now carry a metal-1 pad 0.21 um wide, no
+  wider than the strap.
+
+3.6.1 Crossing of GP and GN
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block's row holds the voltage at which GP and GN cross on a code
+edge. benches/driver.sp drives each extracted strength into the largest
+switch pair that it serves, bit 3 for komid_driver_1, bit 4 for
+komid_driver_2 and bit 5 for komid_driver_4. The pairs are kit devices
+sized as in the switch schematic, with their sources at VDD - 0.3 V,
+their drains at 1 V and 5 fF of wire on each gate. D is stepped up and
+down through 1 kOhm with 1 ns edges, and GP at the crossing is read as a
+fraction of VDD.
+
+While the current moves from one switch to the other, the bit net
+rises until one of them conducts. It can rise to about 0.3 V below VDD
+before its slices leave saturation (0.30 V at slow_cold and 0.42 V at
+fast_hot, note 3.2). From there a switch conducts once its gate falls
+below a level that the bench reads on a replica of the bit-3 switch, at
+0.1 uA per square (switch_on_frac). That level is 0.61 of VDD at
+slow_cold, 0.69 at tt and 0.76 at fast_hot. The row gate_crossing
+holds the worst crossing below 0.45 of VDD, which keeps 0.16 of VDD
+(0.48 V at 3.0 V) below that level.
+
+The following table gives the figures of ``signoff sim
+signoff/komid_driver.toml driver --corner tt,slow_cold,fast_hot -j 2``
+at commit 4fe8ba8. ``signoff run signoff/komid_driver.toml -j 2`` at
+commit 55836db gives the same worst figures, 0.273, 0.302 and 0.258.
+
+============  ==========  ==========  ==========  ==========  ==========  ==========
+Corner        k 1 up      k 1 down    k 2 up      k 2 down    k 4 up      k 4 down
+============  ==========  ==========  ==========  ==========  ==========  ==========
+tt            0.142       0.255       0.068       0.273       0.027       0.273
+slow_cold     0.142       0.261       0.066       0.286       0.023       0.302
+fast_hot      0.144       0.248       0.075       0.258       0.037       0.248
+============  ==========  ==========  ==========  ==========  ==========  ==========
+
+The worst figure is 0.302 of VDD at slow_cold, on the falling edge of
+komid_driver_4, and the same bench on the schematic drivers
+(``--schematic``) gives 0.295. On the rising edge of D the GP stage's
+pull-down leads, and on the falling edge the GN stage's, so every
+crossing lies in the lower third of the supply.
+
+3.6.2 Extracted drivers in the whole DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While the drivers alone were drawn, signoff/komid.toml simulated them
+extracted with the other blocks' schematics. The following table
+compares the settle and supply rows with the run of commit 72fee7b
+(run A of the results before the macro was drawn), and
+with the drivers from their schematics (the configuration of commit
+84fa4e8, which did not yet list the drivers' layouts, run as
+``signoff sim CONFIG BENCH --corner tt,slow_cold,fast_hot -j 2``). The
+extracted figures come from
+``signoff sim signoff/komid.toml settle --corner tt,slow_cold,fast_hot
+-j 2`` and the same for supply, at commit 4fe8ba8.
+
+=======================  ================  ======================  ======================
+Figure, tt/slow/fast     Run A             Schematic drivers       Extracted drivers
+=======================  ================  ======================  ======================
+settle.t_settle_ns       11.7/13.2/10.8    11.68/13.16/10.85       11.42/13.01/10.71
+supply.idd_ua            264.2 to 264.5    264.37/264.23/264.51    264.37/264.23/264.51
+supply_step.peak_lsb     0.428 to 0.465    0.451/0.465/0.428       0.451/0.465/0.428
+=======================  ================  ======================  ======================
+
+The settling time falls by 0.14 ns to 0.26 ns, the supply current is
+unchanged to 0.01 uA, and the supply step, which holds the code still,
+is unchanged to six digits.
+
+The major-carry edge was read at slow_cold by rerunning the deck of the
+settle run in a copy of its run folder with GP, GN and the bit nets of
+bits 0, 4 and 5 saved (``ngspice -b run.sp`` with SPICE_USERINIT_DIR
+set to the run's spice folder). The following table gives GP at the
+crossing of GP and GN, the largest rise of the bit net after the edge,
+and the output current over 30 ns after the edge.
+
+==========  ============  ============  ============  ============  =================
+Edge        Drivers       Bit 5         Bit 4         Bit 0         Output current
+==========  ============  ============  ============  ============  =================
+31 to 32    schematic     0.053 V       0.840 V       0.816 V       124.22 to 128.29
+31 to 32    extracted     0.038 V       0.895 V       0.856 V       124.37 to 128.37
+32 to 31    schematic     0.947 V       0.166 V       0.416 V       125.30 to 129.77
+32 to 31    extracted     0.970 V       0.130 V       0.359 V       125.44 to 129.55
+==========  ============  ============  ============  ============  =================
+
+The output current is in uA, 124.85 uA before the first edge and
+128.88 uA before the second. Every crossing lies at or below 0.97 V,
+and a switch whose source is 0.3 V below VDD conducts with its gate
+below 1.83 V at slow_cold, so no bit net has to rise near its slices'
+limit before one switch of its pair conducts. The bit nets bear this
+out. With the extracted drivers C5 rises by at most 40.4 mV (32 to 31),
+C4 by 21.0 mV and C0 by 18.6 mV, against 40.0 mV, 20.4 mV and 18.6 mV
+with the schematic ones, from about 1.7 V and about 1 V below their
+limit. No pair opens.
 
 4. Model
 ========
