@@ -46,7 +46,8 @@ $(VENV)/installed: requirements.txt
 # ------------------------------------------------------------------
 
 
-all: build/spice/komid_array.spice build/spice/sizes.stamp build/layout/komid_array.gds build/layout/komid_steer.gds build/model/komid.osdi
+all: build/spice/komid_array.spice build/spice/sizes.stamp build/layout/komid_array.gds build/layout/komid_steer.gds \
+     build/layout/komid_filter_bp.gds build/layout/komid_filter_cp.gds build/model/komid.osdi
 
 build/spice/komid_array.spice: spice/komid_array.tcl spice/komid_map.tcl
 	mkdir -p build/spice
@@ -66,7 +67,8 @@ array:
 # Layout
 # ------------------------------------------------------------------
 
-layout: build/layout/komid_array.gds build/layout/komid_steer.gds
+layout: build/layout/komid_array.gds build/layout/komid_steer.gds build/layout/komid_filter_bp.gds \
+        build/layout/komid_filter_cp.gds
 
 # Magic waits at its prompt after a script error, so its input is
 # closed and the GDS is checked for afterwards.
@@ -84,11 +86,21 @@ build/layout/komid_steer.gds: layout/komid_steer.tcl layout/draw.tcl
 	    < /dev/null > build/layout/komid_steer.log 2>&1
 	@test -s $@ || { tail -20 build/layout/komid_steer.log >&2; exit 1; }
 
+# one script draws both filters
+build/layout/komid_filter_bp.gds build/layout/komid_filter_cp.gds &: layout/komid_filter.tcl layout/draw.tcl
+	mkdir -p build/layout
+	rm -f build/layout/komid_filter_bp.gds build/layout/komid_filter_cp.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/komid_filter.tcl \
+	    < /dev/null > build/layout/komid_filter.log 2>&1
+	@test -s build/layout/komid_filter_bp.gds -a -s build/layout/komid_filter_cp.gds \
+	    || { tail -20 build/layout/komid_filter.log >&2; exit 1; }
+
 # LU.b and the wide-metal spacing rules, measured by the project's own script
-kit-rules: build/layout/komid_array.gds build/layout/komid_steer.gds | $(PYTHON_DEP)
+kit-rules: build/layout/komid_array.gds build/layout/komid_steer.gds build/layout/komid_filter_bp.gds \
+           build/layout/komid_filter_cp.gds | $(PYTHON_DEP)
 	for gds in $(filter %.gds,$^); do $(PYTHON) tools/kit_rules.py $$gds || exit 1; done
 
-layout-png: doc/komid_array_layout.png doc/komid_steer_layout.png
+layout-png: doc/komid_array_layout.png doc/komid_steer_layout.png doc/komid_filter_layout.png
 
 doc/komid_array_layout.png: build/layout/komid_array.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 1200 380
@@ -96,6 +108,9 @@ doc/komid_array_layout.png: build/layout/komid_array.gds layout/plot.py
 # the switch block is small, so a smaller image keeps the file under 100 kB
 doc/komid_steer_layout.png: build/layout/komid_steer.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 1000 420
+
+doc/komid_filter_layout.png: build/layout/komid_filter_bp.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 700 720
 
 # ------------------------------------------------------------------
 # Model

@@ -54,3 +54,20 @@ proc place {name x y} {
     lassign $centre($name) dx dy
     getcell $name child 0 0 parent [expr {$x - $dx}]um [expr {$y - $dy}]um
 }
+
+# Resistor or capacitor cell named NAME from the kit's generator of
+# TYPE, placed by place with the middle of its bounding box at x, y.
+proc passive {name type parameters} {
+    global centre
+    load komid_scratch_$name -force
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $name doports 0 {*}$parameters
+    set generated [cellname list children komid_scratch_$name]
+    cellname rename $generated $name
+
+    load $name
+    select top cell
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    set centre($name) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}

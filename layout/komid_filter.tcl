@@ -1,0 +1,232 @@
+# ------------------------------------------------------------------
+# komid_filter.tcl    draws the VBP and VCP gate filters in Magic
+# ------------------------------------------------------------------
+#
+# usage: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+#        layout/komid_filter.tcl    (from the project root; writes build/layout/komid_filter_bp.gds
+#        and build/layout/komid_filter_cp.gds)
+
+source [file join [file dirname [info script]] draw.tcl]
+
+units microns
+
+# cell, capacitor side and resistor length, um, as in spice/komid_sizes.tcl
+set sizes {
+    komid_filter_bp 46 22
+    komid_filter_cp 40 10
+}
+
+# ------------------------------------------------------------------
+# Floor plan, um
+# ------------------------------------------------------------------
+
+# The capacitor's metal-5 plate covers the block between the rails,
+# and the devices sit under it. The plate starts above the VSS rail
+# and stops below the VDD rail, which keeps metal 5 off both rails.
+set rail         0.8
+set plate_margin 0.3
+set plate_bottom 1.0
+set plate_edge   0.6
+
+# foot of both PMOS diffusions, and the tap between their sources
+set diffusion_y  3.2
+set tap_gap      1.0
+set tap_width    0.4
+set well_margin  0.62
+set well_gap     2.0
+
+# gate pads and the heights of the BYPASSB and IN tracks
+set pad_low      -0.30
+set pad_high     -0.14
+set bypass_y     -0.75
+set in_y         -1.6
+set track_width  0.4
+
+# OUT: metal-4 line over a metal-3 VDD plate, with metal-4 VDD lines
+# on both sides tying that plate to the capacitor's bottom plate
+set out_width    1.0
+set shield_half  2.6
+set strap        {1.2 2.4}
+
+# ------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name FreeSans 0.2um 0 0 0 c $layer
+}
+
+# Via stack from metal 1 to metal 4 through a hole in a metal-3 plate.
+# Erasing the hole takes the pads of the vias in it, so the stack is
+# drawn after it.
+proc stack_in_hole {x y} {
+    box values [expr {$x - 0.45}]um [expr {$y - 0.45}]um [expr {$x + 0.45}]um [expr {$y + 0.45}]um
+    erase m3
+    stack $x $y 1 4
+}
+
+# Magic writes rppd without EXTBlock, which the kit's LVS and Magic's
+# own GDS reader need to see the resistor. A mask hint on the resistor
+# cell adds it over the p+ implant, 0.18 um around the poly.
+proc extblock {name} {
+    load $name
+    units internal
+    box values -100000 -100000 100000 100000
+    select area poly
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    set grow 36
+    property MASKHINTS_EXTBLOCK [list [expr {$x1 - $grow}] [expr {$y1 - $grow}] \
+        [expr {$x2 + $grow}] [expr {$y2 + $grow}]]
+    units microns
+}
+
+# ------------------------------------------------------------------
+# Devices from the kit's generator
+# ------------------------------------------------------------------
+
+device komid_filter_series {w 1 l 0.5 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
+device komid_filter_bypass {w 4 l 0.5 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
+
+# The generator stops a cap_cmim at 30 um, short of the sizes in use,
+# so its limits are raised to the side asked for.
+foreach {cell side length} $sizes {
+    passive ${cell}_resistor rppd [list w 0.5 l $length guard 0 bar 0 vias 0]
+    extblock ${cell}_resistor
+    passive ${cell}_capacitor cap_cmim [list w $side l $side wmax $side lmax $side guard 0]
+}
+
+# ------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------
+
+foreach {cell side length} $sizes {
+    load $cell -force
+    box values 0 0 0 0
+
+    # outline
+    set plate  [expr {$side + 2 * $plate_edge}]
+    set width  [expr {$plate + 2 * $plate_margin}]
+    set plate_top [expr {$plate_bottom + $plate}]
+    set height [expr {$plate_top + 1.4}]
+
+    # PMOS pair at the right edge, sources facing the tap
+    set bypass_x [expr {$width - 2.2}]
+    set series_x [expr {$bypass_x - 2 * 0.59 - 2 * $tap_gap - $tap_width}]
+    set tap_x    [expr {($series_x + $bypass_x) / 2.0}]
+    place komid_filter_series $series_x [expr {$diffusion_y + 0.5}]
+    place komid_filter_bypass $bypass_x [expr {$diffusion_y + 2.0}]
+
+    set in_left  [expr {$series_x - 0.59 - $well_margin}]
+    set in_right [expr {$bypass_x + 0.59 + $well_margin}]
+    set in_top   [expr {$diffusion_y + 4.0 + $well_margin}]
+    rect nwell $in_left [expr {$diffusion_y - $well_margin}] $in_right $in_top
+
+    # IN tap and both sources
+    set tap_low  [expr {$tap_x - $tap_width / 2.0}]
+    set tap_high [expr {$tap_x + $tap_width / 2.0}]
+    rect hvnsd $tap_low $diffusion_y $tap_high [expr {$diffusion_y + 4.0}]
+    rect m1    [expr {$tap_low - 0.03}] [expr {$diffusion_y - 0.03}] [expr {$tap_high + 0.03}] [expr {$diffusion_y + 4.03}]
+    rect hvnsc [expr {$tap_low + 0.07}] [expr {$diffusion_y + 0.07}] [expr {$tap_high - 0.07}] [expr {$diffusion_y + 3.93}]
+    rect m1 [expr {$series_x + 0.26}] [expr {$diffusion_y + 0.2}] [expr {$bypass_x - 0.26}] [expr {$diffusion_y + 0.8}]
+
+    # IN down to its track and out to the right edge
+    set in_track [expr {$diffusion_y + $in_y}]
+    via via1 $tap_x [expr {$diffusion_y + 0.5}]
+    rect m2 [expr {$tap_x - 0.2}] [expr {$in_track - $track_width / 2.0}] [expr {$tap_x + 0.2}] [expr {$diffusion_y + 0.5}]
+    rect m2 [expr {$tap_x - 0.2}] [expr {$in_track - $track_width / 2.0}] $width [expr {$in_track + $track_width / 2.0}]
+    pin IN m2 [expr {$width - 0.4}] [expr {$in_track - $track_width / 2.0}] $width [expr {$in_track + $track_width / 2.0}]
+
+    # BYPASSB from the bypass gate to the right edge
+    set bypass_track [expr {$diffusion_y + $bypass_y}]
+    rect m1 [expr {$bypass_x - 0.18}] [expr {$diffusion_y + $pad_low}] [expr {$bypass_x + 0.18}] [expr {$diffusion_y + $pad_high}]
+    rect m1 [expr {$bypass_x - 0.13}] $bypass_track [expr {$bypass_x + 0.13}] [expr {$diffusion_y + $pad_high}]
+    via via1 $bypass_x $bypass_track
+    rect m2 [expr {$bypass_x - 0.2}] [expr {$bypass_track - $track_width / 2.0}] $width [expr {$bypass_track + $track_width / 2.0}]
+    pin BYPASSB m2 [expr {$width - 0.4}] [expr {$bypass_track - $track_width / 2.0}] $width [expr {$bypass_track + $track_width / 2.0}]
+
+    # series gate down to the VSS rail
+    rect m1 [expr {$series_x - 0.18}] [expr {$diffusion_y + $pad_low}] [expr {$series_x + 0.18}] [expr {$diffusion_y + $pad_high}]
+    rect m1 [expr {$series_x - 0.13}] 0 [expr {$series_x + 0.13}] [expr {$diffusion_y + $pad_high}]
+
+    # resistor left of the IN well, MID end level with the series drain
+    set resistor_x [expr {$in_left - $well_gap - 1.0}]
+    set mid_y      [expr {$diffusion_y + 0.5}]
+    set out_y      [expr {$mid_y + $length + 0.4}]
+    place ${cell}_resistor $resistor_x [expr {($mid_y + $out_y) / 2.0}]
+    rect m1 [expr {$resistor_x - 0.23}] [expr {$mid_y - 0.15}] [expr {$series_x - 0.26}] [expr {$mid_y + 0.15}]
+
+    # VDD n-well under the resistor and the OUT wiring, clear of the IN well
+    set vdd_well_left [expr {$resistor_x - 3.0}]
+    set vdd_well_top  [expr {$out_y + 2.5}]
+    rect nwell $vdd_well_left [expr {$diffusion_y - $well_margin}] [expr {$in_left - $well_gap}] $vdd_well_top
+    rect nwell $vdd_well_left [expr {$in_top + $well_gap}] [expr {$width - 0.6}] $vdd_well_top
+
+    # its tap, up into the metal-3 plate
+    set well_tap_x [expr {$resistor_x - 1.6}]
+    rect hvnsd [expr {$well_tap_x - 0.2}] [expr {$out_y - 2.0}] [expr {$well_tap_x + 0.2}] [expr {$out_y + 1.0}]
+    rect m1    [expr {$well_tap_x - 0.23}] [expr {$out_y - 2.03}] [expr {$well_tap_x + 0.23}] [expr {$out_y + 1.03}]
+    rect hvnsc [expr {$well_tap_x - 0.13}] [expr {$out_y - 1.93}] [expr {$well_tap_x + 0.13}] [expr {$out_y + 0.93}]
+
+    # bypass drain to the resistor's OUT end
+    set drain_x [expr {$bypass_x + 0.39}]
+    via via1 $drain_x [expr {$diffusion_y + 3.6}]
+    rect m2 [expr {$drain_x - 0.2}] [expr {$diffusion_y + 3.6}] [expr {$drain_x + 0.2}] [expr {$out_y + 0.2}]
+    rect m2 $resistor_x [expr {$out_y - 0.2}] [expr {$drain_x + 0.2}] [expr {$out_y + 0.2}]
+
+    # metal-3 VDD plate from the OUT end to the top edge, tied to the
+    # rail and the well tap
+    set shield_left  [expr {$resistor_x - $shield_half}]
+    set shield_right [expr {$resistor_x + $shield_half}]
+    rect m3 $shield_left [expr {$out_y - 1.0}] $shield_right $height
+    stack $well_tap_x [expr {$out_y + 0.6}] 1 3
+    foreach dx {-2.0 -1.2 1.2 2.0} {
+        stack [expr {$resistor_x + $dx}] [expr {$height - $rail / 2.0}] 1 3
+    }
+
+    # OUT stack at the resistor's end, metal 4 up to the top edge
+    stack_in_hole $resistor_x $out_y
+    set out_left  [expr {$resistor_x - $out_width / 2.0}]
+    set out_right [expr {$resistor_x + $out_width / 2.0}]
+    rect m4 $out_left [expr {$out_y - 0.2}] $out_right $height
+    pin OUT m4 $out_left [expr {$height - 0.4}] $out_right $height
+
+    # metal-4 VDD lines beside OUT, plate to plate
+    lassign $strap near far
+    foreach side {-1 1} {
+        set x1 [expr {$resistor_x + $side * $near}]
+        set x2 [expr {$resistor_x + $side * $far}]
+        if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+        rect m4 $x1 [expr {$out_y + 0.5}] $x2 [expr {$plate_top - 0.5}]
+        rect via3 [expr {$x1 + 0.1}] [expr {$out_y + 0.6}] [expr {$x2 - 0.1}] [expr {$plate_top - 0.6}]
+        rect via4 [expr {$x1 + 0.1}] [expr {$out_y + 0.6}] [expr {$x2 - 0.1}] [expr {$plate_top - 0.6}]
+    }
+
+    # capacitor, bottom plate VDD over the whole block
+    set plate_x [expr {$width / 2.0}]
+    set plate_y [expr {$plate_bottom + $plate / 2.0}]
+    place ${cell}_capacitor $plate_x $plate_y
+
+    # top plate out on top metal 1 to a metal-5 island on the OUT line
+    set island_y [expr {$plate_top + 0.71}]
+    rect m6 [expr {$resistor_x - 0.82}] [expr {$plate_top - $plate_edge - 1.0}] [expr {$resistor_x + 0.82}] [expr {$island_y + 0.63}]
+    rect m5 [expr {$resistor_x - 0.31}] [expr {$island_y - 0.31}] [expr {$resistor_x + 0.31}] [expr {$island_y + 0.31}]
+    rect via5 [expr {$resistor_x - 0.31}] [expr {$island_y - 0.31}] [expr {$resistor_x + 0.31}] [expr {$island_y + 0.31}]
+    via via4 $resistor_x $island_y
+
+    # rails, with a substrate tap under VSS
+    rect hvpsd 0.5 0.3 [expr {$width - 0.5}] 0.62
+    rect m1 0 0 $width $rail
+    rect hvpsc 0.57 0.38 [expr {$width - 0.57}] 0.54
+    pin VSS m1 0 0 0.4 $rail
+    rect m1 0 [expr {$height - $rail}] $width $height
+    pin VDD m1 0 [expr {$height - $rail}] 0.4 $height
+
+    select top cell
+    port makeall
+    file mkdir build/layout
+    gds write build/layout/$cell.gds
+}
+
+quit -noprompt
