@@ -20,20 +20,30 @@ set sizes {
 # Floor plan, um
 # ------------------------------------------------------------------
 
-# The capacitor's metal-5 plate covers the block between the rails,
-# and the devices sit under it. The plate starts above the VSS rail
-# and stops below the VDD rail, which keeps metal 5 off both rails.
+# The metal-5 VDD plate, the capacitor's bottom plate and more, covers
+# the block between the rails, and the devices sit under it. A
+# top-metal-1 VDD ring around the top plate takes the top plate's edge
+# field, which would otherwise end on the substrate.
 set rail         0.8
 set plate_margin 0.3
 set plate_bottom 1.0
-set plate_edge   0.6
+set top_inset    0.2
+set ring_gap     1.64
+set ring_width   1.64
 
-# foot of both PMOS diffusions, and the tap between their sources
-set diffusion_y  3.2
+# The IN well sits in a hole of a VDD n-well that covers the rest of
+# the block, away from the block's edges, so that OUT and MID run over
+# VDD and not over the substrate, whose field reaches some um past a
+# well's edge. Foot of both PMOS diffusions, the IN well's distance from
+# the right edge, and the tap between the PMOS sources:
+set diffusion_y  7.0
+set in_inset     6.5
 set tap_gap      1.0
 set tap_width    0.4
 set well_margin  0.62
 set well_gap     2.0
+set well_edge    0.9
+set well_bottom  1.5
 
 # gate pads and the heights of the BYPASSB and IN tracks
 set pad_low      -0.30
@@ -106,22 +116,31 @@ foreach {cell side length} $sizes {
     box values 0 0 0 0
 
     # outline
-    set plate  [expr {$side + 2 * $plate_edge}]
-    set width  [expr {$plate + 2 * $plate_margin}]
+    set top_half  [expr {$side / 2.0 - $top_inset}]
+    set ring_in   [expr {$top_half + $ring_gap}]
+    set ring_out  [expr {$ring_in + $ring_width}]
+    set plate     [expr {2 * $ring_out}]
+    set width     [expr {$plate + 2 * $plate_margin}]
     set plate_top [expr {$plate_bottom + $plate}]
-    set height [expr {$plate_top + 1.4}]
+    set height    [expr {$plate_top + $rail}]
 
-    # PMOS pair at the right edge, sources facing the tap
-    set bypass_x [expr {$width - 2.2}]
+    # PMOS pair near the right edge, sources facing the tap
+    set bypass_x [expr {$width - $in_inset}]
     set series_x [expr {$bypass_x - 2 * 0.59 - 2 * $tap_gap - $tap_width}]
     set tap_x    [expr {($series_x + $bypass_x) / 2.0}]
     place komid_filter_series $series_x [expr {$diffusion_y + 0.5}]
     place komid_filter_bypass $bypass_x [expr {$diffusion_y + 2.0}]
 
-    set in_left  [expr {$series_x - 0.59 - $well_margin}]
-    set in_right [expr {$bypass_x + 0.59 + $well_margin}]
-    set in_top   [expr {$diffusion_y + 4.0 + $well_margin}]
-    rect nwell $in_left [expr {$diffusion_y - $well_margin}] $in_right $in_top
+    # VDD n-well with its hole, then the IN well
+    set in_left   [expr {$series_x - 0.59 - $well_margin}]
+    set in_right  [expr {$bypass_x + 0.59 + $well_margin}]
+    set in_bottom [expr {$diffusion_y - $well_margin}]
+    set in_top    [expr {$diffusion_y + 4.0 + $well_margin}]
+    rect nwell $well_edge $well_bottom [expr {$width - $well_edge}] [expr {$plate_top - $well_edge}]
+    box values [expr {$in_left - $well_gap}]um [expr {$in_bottom - $well_gap}]um \
+        [expr {$in_right + $well_gap}]um [expr {$in_top + $well_gap}]um
+    erase nwell
+    rect nwell $in_left $in_bottom $in_right $in_top
 
     # IN tap and both sources
     set tap_low  [expr {$tap_x - $tap_width / 2.0}]
@@ -151,19 +170,13 @@ foreach {cell side length} $sizes {
     rect m1 [expr {$series_x - 0.13}] 0 [expr {$series_x + 0.13}] [expr {$diffusion_y + $pad_high}]
 
     # resistor left of the IN well, MID end level with the series drain
-    set resistor_x [expr {$in_left - $well_gap - 1.0}]
+    set resistor_x [expr {$in_left - $well_gap - 1.5}]
     set mid_y      [expr {$diffusion_y + 0.5}]
     set out_y      [expr {$mid_y + $length + 0.4}]
     place ${cell}_resistor $resistor_x [expr {($mid_y + $out_y) / 2.0}]
     rect m1 [expr {$resistor_x - 0.23}] [expr {$mid_y - 0.15}] [expr {$series_x - 0.26}] [expr {$mid_y + 0.15}]
 
-    # VDD n-well under the resistor and the OUT wiring, clear of the IN well
-    set vdd_well_left [expr {$resistor_x - 3.0}]
-    set vdd_well_top  [expr {$out_y + 2.5}]
-    rect nwell $vdd_well_left [expr {$diffusion_y - $well_margin}] [expr {$in_left - $well_gap}] $vdd_well_top
-    rect nwell $vdd_well_left [expr {$in_top + $well_gap}] [expr {$width - 0.6}] $vdd_well_top
-
-    # its tap, up into the metal-3 plate
+    # VDD well tap, up into the metal-3 plate
     set well_tap_x [expr {$resistor_x - 1.6}]
     rect hvnsd [expr {$well_tap_x - 0.2}] [expr {$out_y - 2.0}] [expr {$well_tap_x + 0.2}] [expr {$out_y + 1.0}]
     rect m1    [expr {$well_tap_x - 0.23}] [expr {$out_y - 2.03}] [expr {$well_tap_x + 0.23}] [expr {$out_y + 1.03}]
@@ -203,14 +216,36 @@ foreach {cell side length} $sizes {
         rect via4 [expr {$x1 + 0.1}] [expr {$out_y + 0.6}] [expr {$x2 - 0.1}] [expr {$plate_top - 0.6}]
     }
 
-    # capacitor, bottom plate VDD over the whole block
+    # capacitor and the VDD plate
     set plate_x [expr {$width / 2.0}]
     set plate_y [expr {$plate_bottom + $plate / 2.0}]
     place ${cell}_capacitor $plate_x $plate_y
+    rect m5 $plate_margin $plate_bottom [expr {$width - $plate_margin}] $plate_top
+
+    # hole in the VDD plate for the OUT island
+    set edge     [expr {$plate_y + $top_half}]
+    set island_y [expr {$edge + 1.36}]
+    box values [expr {$resistor_x - 0.6}]um [expr {$edge + 0.7}]um [expr {$resistor_x + 0.6}]um [expr {$island_y + 0.6}]um
+    erase m5
+
+    # VDD ring on top metal 1, open where the top plate leaves, with
+    # TopVia1 down to the plate along it
+    set gap_left  [expr {$resistor_x - 0.82 - $ring_gap - $plate_x}]
+    set gap_right [expr {$resistor_x + 0.82 + $ring_gap - $plate_x}]
+    set sides [list \
+        -$ring_out -$ring_out $ring_out  -$ring_in \
+        -$ring_out -$ring_out -$ring_in  $ring_out \
+        $ring_in   -$ring_out $ring_out  $ring_out \
+        -$ring_out $ring_in   $gap_left  $ring_out \
+        $gap_right $ring_in   $ring_out  $ring_out]
+    foreach {x1 y1 x2 y2} $sides {
+        rect m6 [expr {$plate_x + $x1}] [expr {$plate_y + $y1}] [expr {$plate_x + $x2}] [expr {$plate_y + $y2}]
+        rect via5 [expr {$plate_x + $x1 + 0.32}] [expr {$plate_y + $y1 + 0.32}] \
+            [expr {$plate_x + $x2 - 0.32}] [expr {$plate_y + $y2 - 0.32}]
+    }
 
     # top plate out on top metal 1 to a metal-5 island on the OUT line
-    set island_y [expr {$plate_top + 0.71}]
-    rect m6 [expr {$resistor_x - 0.82}] [expr {$plate_top - $plate_edge - 1.0}] [expr {$resistor_x + 0.82}] [expr {$island_y + 0.63}]
+    rect m6 [expr {$resistor_x - 0.82}] [expr {$edge - 1.0}] [expr {$resistor_x + 0.82}] [expr {$island_y + 0.63}]
     rect m5 [expr {$resistor_x - 0.31}] [expr {$island_y - 0.31}] [expr {$resistor_x + 0.31}] [expr {$island_y + 0.31}]
     rect via5 [expr {$resistor_x - 0.31}] [expr {$island_y - 0.31}] [expr {$resistor_x + 0.31}] [expr {$island_y + 0.31}]
     via via4 $resistor_x $island_y
