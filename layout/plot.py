@@ -22,8 +22,9 @@ view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
 
-# the top metals and the passivation hide the devices, so they are left out
-hidden = {"Metal5", "TopMetal1", "TopMetal2", "Passiv", "Via4", "TopVia1", "TopVia2"}
+# the top metals, MIM capacitors and the passivation hide the devices,
+# so they are left out
+hidden = {"Metal5", "TopMetal1", "TopMetal2", "Passiv", "Via4", "TopVia1", "TopVia2", "MIM", "Vmim"}
 for layer in view.each_layer():
     if layer.source_name in hidden or layer.name.split(".")[0] in hidden:
         layer.visible = False
