@@ -34,12 +34,16 @@ set ring_width   1.64
 # The IN well sits in a hole of a VDD n-well that covers the rest of
 # the block, away from the block's edges, so that OUT and MID run over
 # VDD and not over the substrate, whose field reaches some um past a
-# well's edge. Foot of both PMOS diffusions, the IN well's distance from
-# the right edge, and the tap between the PMOS sources:
+# well's edge. The IN well's junction to the substrate loads the
+# master's nodes, so the well is kept small: the two PMOS sources face
+# each other across the least diffusion space at which their contacts
+# stay apart, and the tap sits above the short series device. Foot of
+# both diffusions, the IN well's distance from the right edge, the space
+# between the diffusions and the tap's corners from the series gate:
 set diffusion_y  7.0
 set in_inset     6.5
-set tap_gap      1.0
-set tap_width    0.4
+set source_gap   0.3
+set tap_box      {-0.5 1.6 0.1 3.6}
 set well_margin  0.62
 set well_gap     2.0
 set well_edge    0.9
@@ -124,10 +128,9 @@ foreach {cell side length} $sizes {
     set plate_top [expr {$plate_bottom + $plate}]
     set height    [expr {$plate_top + $rail}]
 
-    # PMOS pair near the right edge, sources facing the tap
+    # PMOS pair near the right edge, sources facing each other
     set bypass_x [expr {$width - $in_inset}]
-    set series_x [expr {$bypass_x - 2 * 0.59 - 2 * $tap_gap - $tap_width}]
-    set tap_x    [expr {($series_x + $bypass_x) / 2.0}]
+    set series_x [expr {$bypass_x - 2 * 0.59 - $source_gap}]
     place komid_filter_series $series_x [expr {$diffusion_y + 0.5}]
     place komid_filter_bypass $bypass_x [expr {$diffusion_y + 2.0}]
 
@@ -142,18 +145,25 @@ foreach {cell side length} $sizes {
     erase nwell
     rect nwell $in_left $in_bottom $in_right $in_top
 
-    # IN tap and both sources
-    set tap_low  [expr {$tap_x - $tap_width / 2.0}]
-    set tap_high [expr {$tap_x + $tap_width / 2.0}]
-    rect hvnsd $tap_low $diffusion_y $tap_high [expr {$diffusion_y + 4.0}]
-    rect m1    [expr {$tap_low - 0.03}] [expr {$diffusion_y - 0.03}] [expr {$tap_high + 0.03}] [expr {$diffusion_y + 4.03}]
-    rect hvnsc [expr {$tap_low + 0.07}] [expr {$diffusion_y + 0.07}] [expr {$tap_high - 0.07}] [expr {$diffusion_y + 3.93}]
-    rect m1 [expr {$series_x + 0.26}] [expr {$diffusion_y + 0.2}] [expr {$bypass_x - 0.26}] [expr {$diffusion_y + 0.8}]
+    # IN tap over the series device, joined to both sources
+    lassign $tap_box dx1 dy1 dx2 dy2
+    set tap_x1 [expr {$series_x + $dx1}]
+    set tap_x2 [expr {$series_x + $dx2}]
+    set tap_y1 [expr {$diffusion_y + $dy1}]
+    set tap_y2 [expr {$diffusion_y + $dy2}]
+    rect hvnsd $tap_x1 $tap_y1 $tap_x2 $tap_y2
+    rect m1    [expr {$tap_x1 - 0.03}] [expr {$tap_y1 - 0.03}] [expr {$tap_x2 + 0.03}] [expr {$tap_y2 + 0.03}]
+    rect hvnsc [expr {$tap_x1 + 0.07}] [expr {$tap_y1 + 0.07}] [expr {$tap_x2 - 0.07}] [expr {$tap_y2 - 0.07}]
+    set join_y [expr {$diffusion_y + 1.3}]
+    rect m1 [expr {$series_x + 0.26}] [expr {$diffusion_y + 0.5}] [expr {$series_x + 0.52}] [expr {$join_y + 0.3}]
+    rect m1 [expr {$series_x - 0.05}] $join_y [expr {$bypass_x - 0.26}] [expr {$join_y + 0.3}]
 
     # IN down to its track and out to the right edge
+    set tap_x    [expr {($tap_x1 + $tap_x2) / 2.0}]
+    set tap_mid  [expr {($tap_y1 + $tap_y2) / 2.0}]
     set in_track [expr {$diffusion_y + $in_y}]
-    via via1 $tap_x [expr {$diffusion_y + 0.5}]
-    rect m2 [expr {$tap_x - 0.2}] [expr {$in_track - $track_width / 2.0}] [expr {$tap_x + 0.2}] [expr {$diffusion_y + 0.5}]
+    via via1 $tap_x $tap_mid
+    rect m2 [expr {$tap_x - 0.2}] [expr {$in_track - $track_width / 2.0}] [expr {$tap_x + 0.2}] $tap_mid
     rect m2 [expr {$tap_x - 0.2}] [expr {$in_track - $track_width / 2.0}] $width [expr {$in_track + $track_width / 2.0}]
     pin IN m2 [expr {$width - 0.4}] [expr {$in_track - $track_width / 2.0}] $width [expr {$in_track + $track_width / 2.0}]
 
