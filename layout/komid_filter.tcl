@@ -20,8 +20,8 @@ set sizes {
 # Floor plan, um
 # ------------------------------------------------------------------
 
-# The metal-5 VDD plate, the capacitor's bottom plate and more, covers
-# the block between the rails, and the devices sit under it. A
+# A metal-5 VDD plate, of which the capacitor's bottom plate is part,
+# covers the block between the rails, and the devices sit under it. A
 # top-metal-1 VDD ring around the top plate takes the top plate's edge
 # field, which would otherwise end on the substrate.
 set rail         0.8
@@ -32,14 +32,14 @@ set ring_gap     1.64
 set ring_width   1.64
 
 # The IN well sits in a hole of a VDD n-well that covers the rest of
-# the block, away from the block's edges, so that OUT and MID run over
-# VDD and not over the substrate, whose field reaches some um past a
-# well's edge. The IN well's junction to the substrate loads the
-# master's nodes, so the well is kept small: the two PMOS sources face
-# each other across the least diffusion space at which their contacts
-# stay apart, and the tap sits above the short series device. Foot of
-# both diffusions, the IN well's distance from the right edge, the space
-# between the diffusions and the tap's corners from the series gate:
+# the block, so that OUT and MID run over VDD rather than over the
+# substrate. The IN well's junction to the substrate loads the master's
+# nodes, so the well is kept small: the two PMOS sources face each other
+# across 0.3 um of diffusion space, which keeps Magic from merging their
+# contact columns, and the tap sits above the short series device. Foot
+# of both diffusions, the IN well's distance from the right edge, the
+# space between the diffusions and the tap's corners from the series
+# gate:
 set diffusion_y  7.0
 set in_inset     6.5
 set source_gap   0.3
