@@ -46,9 +46,10 @@ $(VENV)/installed: requirements.txt
 # ------------------------------------------------------------------
 
 
+FILTERS := build/layout/komid_filter_bp.gds build/layout/komid_filter_cp.gds
 DRIVERS := build/layout/komid_driver_1.gds build/layout/komid_driver_2.gds build/layout/komid_driver_4.gds
 LEAVES  := build/layout/komid_array.gds build/layout/komid_steer.gds build/layout/komid_bias.gds \
-           $(DRIVERS)
+           $(FILTERS) $(DRIVERS)
 TOP     := build/layout/komid_top.gds build/lef/komid_top.lef
 
 all: build/spice/komid_array.spice build/spice/sizes.stamp $(LEAVES) $(TOP) build/model/komid.osdi
@@ -93,6 +94,10 @@ build/layout/komid_steer.gds: layout/komid_steer.tcl layout/draw.tcl
 build/layout/komid_bias.gds: layout/komid_bias.tcl layout/draw.tcl
 	$(call magic_run,layout/komid_bias.tcl,$@)
 
+# one script draws both filters
+$(FILTERS) &: layout/komid_filter.tcl layout/draw.tcl
+	$(call magic_run,layout/komid_filter.tcl,$(FILTERS))
+
 # one script draws the three driver strengths
 $(DRIVERS) &: layout/komid_driver.tcl layout/draw.tcl
 	$(call magic_run,layout/komid_driver.tcl,$(DRIVERS))
@@ -106,7 +111,7 @@ kit-rules: $(LEAVES) build/layout/komid_top.gds | $(PYTHON_DEP)
 	for gds in $(filter %.gds,$^); do $(PYTHON) tools/kit_rules.py $$gds || exit 1; done
 
 layout-png: doc/komid_array_layout.png doc/komid_steer_layout.png doc/komid_bias_layout.png \
-            doc/komid_driver_layout.png doc/komid_top_layout.png
+            doc/komid_filter_layout.png doc/komid_driver_layout.png doc/komid_top_layout.png
 
 doc/komid_array_layout.png: build/layout/komid_array.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 1200 380
@@ -117,6 +122,9 @@ doc/komid_steer_layout.png: build/layout/komid_steer.gds layout/plot.py
 
 doc/komid_bias_layout.png: build/layout/komid_bias.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 1200 380
+
+doc/komid_filter_layout.png: build/layout/komid_filter_bp.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 700 720
 
 doc/komid_driver_layout.png: build/layout/komid_driver_4.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 500 580

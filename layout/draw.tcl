@@ -115,4 +115,20 @@ proc dummy_slice {x0 y0} {
     rect m1 [expr {$xc - 0.59}] [expr {$y0 + 0.3}] [expr {$xc + 0.215}] [expr {$yg - 0.615}]
     rect m1 [expr {$x0 + 2.6}]  [expr {$y0 + 0.3}] [expr {$x0 + 2.9}]   [expr {$yn - 0.15}]
     rect m1 [expr {$xs - 1.94}] [expr {$y0 + 0.3}] [expr {$xs + 2.34}]  [expr {$yg - 2.115}]
+
+# Resistor or capacitor cell named NAME from the kit's generator of
+# TYPE, placed by place with the middle of its bounding box at x, y.
+proc passive {name type parameters} {
+    global centre
+    load komid_scratch_$name -force
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $name doports 0 {*}$parameters
+    set generated [cellname list children komid_scratch_$name]
+    cellname rename $generated $name
+
+    load $name
+    select top cell
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    set centre($name) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
