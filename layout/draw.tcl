@@ -115,6 +115,11 @@ proc dummy_slice {x0 y0} {
     rect m1 [expr {$xc - 0.59}] [expr {$y0 + 0.3}] [expr {$xc + 0.215}] [expr {$yg - 0.615}]
     rect m1 [expr {$x0 + 2.6}]  [expr {$y0 + 0.3}] [expr {$x0 + 2.9}]   [expr {$yn - 0.15}]
     rect m1 [expr {$xs - 1.94}] [expr {$y0 + 0.3}] [expr {$xs + 2.34}]  [expr {$yg - 2.115}]
+}
+
+# ------------------------------------------------------------------
+# Resistors and capacitors from the kit's generator
+# ------------------------------------------------------------------
 
 # Resistor or capacitor cell named NAME from the kit's generator of
 # TYPE, placed by place with the middle of its bounding box at x, y.
