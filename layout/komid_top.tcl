@@ -429,13 +429,13 @@ foreach x [list $macro_left [expr {$macro_right - 2.0}]] {
 rect m6 $macro_left -1.7 $macro_right 5.5
 
 # VSS on metal 1 down both margins, joined to the array's ring
-foreach x [list [expr {$macro_left + 0.3}] [expr {$macro_right - 1.5}]] {
+foreach x [list $macro_left [expr {$macro_right - 1.2}]] {
     rect m1 $x $vss_low [expr {$x + 1.2}] $array_top
     port_label VSS m1 $x $vss_low [expr {$x + 1.2}] $vss_high
 }
 foreach y [list [expr {$array_bottom + 0.15}] [expr {$array_top - 0.65}]] {
-    rect m1 [expr {$macro_left + 0.3}] $y [expr {$array_left + 0.5}] [expr {$y + 0.5}]
-    rect m1 [expr {$array_right - 0.5}] $y [expr {$macro_right - 0.3}] [expr {$y + 0.5}]
+    rect m1 $macro_left $y [expr {$array_left + 0.5}] [expr {$y + 0.5}]
+    rect m1 [expr {$array_right - 0.5}] $y $macro_right [expr {$y + 0.5}]
 }
 
 # IOUT down the right margin to the bottom edge
