@@ -13,16 +13,23 @@ VDD   VDD 0 PWL(0 3.0 2u 3.0 2.1u 3.3 6u 3.3)
 * Master-like input, one for each filter
 * ------------------------------------------------------------------
 
-* The low range's 20 source slices as one diode, the self-bias resistor
-* and the 10 uA reference. VBPM feeds the VBP filter and the IREF node
-* the VCP filter, as at the top level. The 60 fF on IREF are the route
-* estimate and the fixture reference's capacitance. Charging them
+* The low range's source slices as one diode, the self-bias resistor
+* and the reference. VBPM feeds the VBP filter and the IREF node the
+* VCP filter, as at the top level. Charging the IREF node's 60 fF
 * through the step raises the master's VSG, the disturbance that the
 * filters must keep off the array's gates.
 .subckt filter_master VDD VSS VBPM IREF
+
+* 4u/4u, m = 20: the master's source slices in the low range
 XS    VBPM VBPM VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=20
+
+* 0.5u x 91u of rppd: the master's self-bias resistor
 XRB   VBPM IREF VDD rppd w=0.5u l=91u b=0
+
+* the specification's reference current
 IREF  IREF VSS 10u
+
+* 10 fF of IREF route and the fixture reference's 50 fF
 CPIN  IREF VSS 60f
 .ends filter_master
 
@@ -45,6 +52,7 @@ XFCP  VDD 0 IREF_CP VCP VDD komid_filter_cp
 * build/signoff/komid_array/netlists/komid_array.spice): 126 source
 * gates 4u/4u and 896 fF to VDD and 2.0 fF to VSS on VBP, 126 cascode
 * gates 1u/0.5u and 314 fF to VDD and 3.5 fF to VSS on VCP.
+
 * source drains 0.4 V below VDD, as on the cascodes' sources
 XLBP  DBP VBP VDD VDD sg13_hv_pmos w=4u l=4u ng=1 m=126
 VDBP  VDD DBP 0.4
