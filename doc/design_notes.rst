@@ -1176,6 +1176,251 @@ IREF to VSS cost 0.018 LSB, about 0.0034 LSB a femtofarad, and the
 other wiring 0.002 LSB. By the same measure the remaining 2.2 fF is
 worth about 0.007 LSB.
 
+3.5 Gate filters
+----------------
+
+The VBP filter (komid_filter_bp) and the VCP filter (komid_filter_cp)
+are drawn by one Magic script, layout/komid_filter.tcl. It takes each
+cell's capacitor side and resistor length from a small table, uses the
+kit's sg13_hv_pmos, rppd and cap_cmim generators through
+layout/draw.tcl (the resistor and capacitor through a new procedure,
+passive, appended to it), and writes
+build/layout/komid_filter_bp.gds and build/layout/komid_filter_cp.gds
+with one top cell each. Both cells are drawn the same way round and
+differ only in their sizes. Every device and size is the schematic's.
+The outlines are given in the following table, in um in each cell's
+own GDS.
+
+================  ===============  ===============  ==========  ===========
+Cell              Lower left       Upper right      Area, um2   Capacitor
+================  ===============  ===============  ==========  ===========
+komid_filter_bp   (0, 0)           (52.76, 53.96)   2,846.9     46 x 46 um
+komid_filter_cp   (0, 0)           (46.76, 47.96)   2,242.6     40 x 40 um
+================  ===============  ===============  ==========  ===========
+
+
+3.5.1 Floor plan
+~~~~~~~~~~~~~~~~
+
+A metal-5 VDD plate covers the whole cell between the two rails. It is
+the capacitor's bottom plate and reaches 3.08 um past the capacitor on
+every side, under a top-metal-1 VDD ring that is held 1.64 um from the
+top plate and tied to the plate by TopVia1 arrays. The ring takes the
+top plate's edge field, which Magic's extraction otherwise sends to the
+substrate (note on the first drawing below). The devices sit under the
+plate:
+
+- The series PMOS XMS (1u/0.5u) and the bypass XMB (4u/0.5u) face each
+  other at their sources, 0.3 um apart, in an n-well of 3.9 um by
+  5.24 um tied to IN by a tap over the shorter XMS. The well's lower
+  left corner is 9.19 um from the right edge and 6.38 um from the
+  bottom edge.
+- The rppd resistor XRF (w = 0.5 um, 'bar 0') runs upwards 3.5 um to
+  the left of the IN well, with its MID end level with the XMS drain.
+  Its EXTBlock is added by a mask hint on the resistor cell (0.18 um
+  round the poly, over the p+ implant).
+- A VDD n-well covers the rest of the cell, at least 0.9 um in from
+  the cell's edges, with a 2 um clear hole round the IN well. The resistor lies
+  over it, and so do the MID and OUT wires except where they cross the
+  hole. It is tapped at the resistor's OUT end into the metal-3 plate.
+- A substrate tap under the VSS rail ties the substrate to VSS.
+
+OUT leaves the top plate on top metal 1 through a gap in the ring and
+drops through TopVia1 onto a metal-5 island in a hole of the VDD plate.
+A metal-4 line 1 um wide runs from the resistor's OUT end through the
+island to the top edge. Under it a metal-3 VDD plate 5.2 um wide runs
+from the resistor's end to the top edge, tied to the VDD rail by four
+stacks and to the metal-5 plate by two metal-4 VDD lines with via
+arrays on both sides of OUT. OUT is therefore between VDD metal above
+and below from the resistor to the top edge. The bypass drain reaches
+the resistor's OUT end on metal 2 over the VDD n-well.
+
+3.5.2 Pins
+~~~~~~~~~~
+
+Every port is labelled on metal in the top cell. The pins are given in
+the following table, in um (VBP filter, then VCP filter).
+
+=======  ======  ===============================  ===============================
+Port     Layer   komid_filter_bp                  komid_filter_cp
+=======  ======  ===============================  ===============================
+VDD      Metal1  rail (0, 53.16) to (52.76,       rail (0, 47.16) to (46.76,
+                 53.96), label at the left end    47.96), label at the left end
+VSS      Metal1  rail (0, 0) to (52.76, 0.8),     rail (0, 0) to (46.76, 0.8),
+                 label at the left end            label at the left end
+IN       Metal2  (52.36, 5.2) to (52.76, 5.6)     (46.36, 5.2) to (46.76, 5.6)
+BYPASSB  Metal2  (52.36, 6.05) to (52.76, 6.45)   (46.36, 6.05) to (46.76, 6.45)
+OUT      Metal4  (39.57, 53.56) to (40.57,        (33.57, 47.56) to (34.57,
+                 53.96)                           47.96)
+=======  ======  ===============================  ===============================
+
+IN and BYPASSB are 0.4 um tracks that run to the right edge. OUT's
+metal 4 runs from y = 29.7 um (VBP filter) or 17.7 um (VCP filter) to
+the top edge. The metal-5 plate stops between the rails. Above the VSS
+rail there is no metal 2 to metal 5, and above the VDD rail only OUT's
+metal 4, the metal-3 plate and the four stacks that tie the plate to
+the rail, 37.5 to 42.7 um from the left in the VBP filter and 31.5 to
+36.7 um in the VCP filter.
+
+3.5.3 Sign-off
+~~~~~~~~~~~~~~
+
+signoff/komid_filter.toml lists both cells with the corners of the
+array's configuration and parasitics = "c".
+``signoff run signoff/komid_filter.toml -j 2`` ends SIGNOFF PASS: DRC
+has no error in either cell, LVS matches both uniquely, and the tools'
+wiring figures are 62.6 fF (VBP filter) and 57.1 fF (VCP filter). In
+the LVS netlists the capacitor is a two-pin device without permutation,
+and the layout's (OUT, VDD) pairs with the schematic's XCF OUT VDD, so
+the top plate is OUT as it must be. tools/kit_rules.py reports no
+violation in either GDS (``$PYTHON_EXE tools/kit_rules.py
+build/layout/komid_filter_bp.gds``, and the same for the VCP filter).
+The array's and the switches' GDS, rebuilt after the change to
+layout/draw.tcl, show no difference in a KLayout XOR of every layer.
+
+benches/filter.sp holds each filter alone through the specification's
+supply step (3.0 V to 3.3 V in 100 ns). Each filter is fed from its own
+master-like input: the low range's 20 source slices as one diode of
+4u/4u with m = 20, the 47 kOhm self-bias rppd and a 10 uA sink, with
+60 fF on the IREF node (the route estimate and the fixture reference's
+capacitance). The VBP filter takes VBPM and the VCP filter the IREF
+node, and BYPASSB is at VDD (low range). The load is the extracted
+array's gate side from build/signoff/komid_array/netlists/komid_array.spice
+(``signoff run signoff/komid_array.toml --only lvs,pex -j 2``): 126
+source gates of 4u/4u, 896 fF to VDD and 2.0 fF to VSS on VBP, and 126
+cascode gates of 1u/0.5u with their sources fed 0.5 uA each and their
+drains at 1 V, 314 fF to VDD and 3.5 fF to VSS on VCP. The figure is the
+largest change of VDD - OUT from its value before the step. The rows and
+their figures are given in the following table (``signoff run
+signoff/komid_filter.toml -j 2``).
+
+=========  ======  ===========  ===========  ===========  ==========================
+Row        Max     tt           slow_cold    fast_hot     Input's own change
+=========  ======  ===========  ===========  ===========  ==========================
+bp_hold    1.0 mV  0.631 mV     0.550 mV     0.733 mV     1.48, 1.35 and 1.67 mV
+cp_hold    20 mV   6.19 mV      5.80 mV      6.62 mV      6.99, 6.80 and 7.27 mV
+=========  ======  ===========  ===========  ===========  ==========================
+
+The array turns 1 mV of VDD - VBP into 0.676 uA (0.68 LSB of the low
+range, note 1.3), so 1.0 mV keeps VBP inside the specification's 1 LSB
+supply step, and a VBP filter that passed its input unfiltered would
+fail the row. VDD - VCP sets the source devices' drain voltage one for
+one, and 20 mV spends a fifth of the 0.1 V margin that the self-bias
+resistor is sized for (note 1.8). The VCP filter passes most of the
+IREF node's move, which it is not sized to stop. A bench run takes
+about 2 s a corner.
+
+3.5.4 Whole DAC
+~~~~~~~~~~~~~~~
+
+While the filters alone were drawn, signoff/komid.toml simulated them
+extracted with the other blocks' schematics and the top level's wire
+estimates. The two rows that the filters moved are given in the
+following table, from ``signoff sim
+signoff/komid.toml supply_step --corner tt,slow_cold,fast_hot -j 2`` and
+``signoff sim signoff/komid.toml range_step --corner
+tt,slow_cold,fast_hot -j 2``. The schematic figures were run again at
+commit cb31836 with the same commands and equal those of run A of the
+results before the macro was drawn.
+
+============================  ==========  ==========  ==========
+Figure                        tt          slow_cold   fast_hot
+============================  ==========  ==========  ==========
+supply_step, schematic        0.4511      0.4648      0.4284
+supply_step, extracted        0.4641      0.4805      0.4388
+range_step, schematic (us)    1.7817      1.8772      1.8975
+range_step, extracted (us)    1.7903      1.8858      1.9086
+============================  ==========  ==========  ==========
+
+The extracted filters add 0.010 to 0.016 LSB of supply step, mostly
+from the VBP filter's 1.06 fF from OUT to VSS, 0.24 fF from MID to VSS
+and 0.67 fF from IN to VSS, and 9 to 11 ns of range change. Both rows
+still hold (0.5 LSB and 2 us).
+
+The IN wells' junctions to the substrate are not in these figures.
+Magic's extraction for the kit has no well capacitance, and the pex
+netlists hold only 0.67 fF of wiring from IN to VSS in each filter. The
+kit's nearest model is the isolation box's n-well junction (ddnwpsub,
+which is an n-well over nBuLay), which gives 9.4 fF for a 3.9 um by
+5.24 um well at 2.07 V and -40 C (VBPM at slow_cold) and 9.9 fF at 1.6 V
+(the IREF node), read at 1 MHz in a small ngspice deck with the kit's
+dio_ss library. With one such diode from VBPM and one from the IREF pin
+to VSS (XNWBP VBPM VSS ddnwpsub w=3.9u l=5.24u and the same on IREF),
+added inside komid_top in copies of the three run folders of
+build/signoff/komid.sim.supply_step and rerun there with
+``SPICE_USERINIT_DIR=build/signoff/komid.sim.supply_step/spice ngspice
+-b run.sp``, the row read as given in the following table.
+
+=====================================  ==========  ==========  ==========
+Figure                                 tt          slow_cold   fast_hot
+=====================================  ==========  ==========  ==========
+supply_step, extracted filters         0.4641      0.4805      0.4388
+with both IN wells' junctions          0.5294      0.5429      0.4989
+with the VBPM well alone                           0.5218
+with the IREF well alone                           0.5023
+=====================================  ==========  ==========  ==========
+
+The wells add 0.060 to 0.065 LSB and take the row supply_step_half
+(0.5 LSB) over at tt and slow_cold, while the specification's 1 LSB is
+still met. The VBPM well costs about 0.0044 LSB a femtofarad and the
+IREF well 0.0022, as note 1.11 found for the routes. The first drawing
+of the IN well, 6.0 um by 5.24 um with the tap between the sources,
+gave 11.5 fF and 12.2 fF in the same model and 0.540, 0.553 and 0.508
+LSB. The estimate is not a sign-off figure. Neither the schematic nor
+the extraction holds the wells. The same estimate on the whole drawn
+macro is given in note 3.7.
+
+3.5.5 Planted fault
+~~~~~~~~~~~~~~~~~~~
+
+The fault fault_vbp_cap_to_vss now patches layout/komid_filter.tcl. It
+drops the via arrays that tie the VBP filter's metal-5 plate to VDD and
+ties the plate to the VSS rail with a stack, so the capacitor's bottom
+plate returns to VSS. Its [[fault]] runs make layout. The former patch
+of spice/komid_top.spice no longer applied, since the filters were
+typed out into their own cells.
+
+``signoff run signoff/komid.toml --only faults -j 2`` planted it,
+rebuilt the layout, extracted the patched GDS and simulated the row
+supply_step from that netlist, in which the capacitor is X0 OUT VSS.
+The row read 39.3 to 67.5 LSB (67.5 LSB at slow_cold) against 1 LSB,
+and the fault was reported caught. The fault run checks the row alone and does not run LVS, so the
+layout's mismatch with its schematic does not stop the simulation, and
+a connectivity change in a drawn block reaches the benches through the
+extraction. Inner nets of the patched cell lose their schematic names
+(MID became net_39_82_7_27), so only nets labelled in the top cell can
+be probed under such a fault.
+
+3.5.6 Faults met
+~~~~~~~~~~~~~~~~
+
+- The kit's cap_cmim generator stops at 30 um. The sizes in use are
+  within the kit's MIM.g limit (5,625 um2), so the script raises the
+  generator's wmax and lmax to the side asked for.
+- Magic writes rppd without EXTBlock, and neither the kit's LVS nor
+  Magic's own GDS reader then sees a resistor. A MASKHINTS_EXTBLOCK
+  property on the resistor cell adds it. Its values are in Magic's
+  internal units (0.005 um).
+- The first drawing put 7.9 fF from OUT to VSS in the VBP filter's
+  extraction, 6.5 fF of it from the top plate's edge field, which a
+  wider metal-5 plate barely reduced (3.7 fF with 8 um more). The
+  top-metal-1 VDD ring brought the top plate's share to 0.1 fF and OUT
+  to 1.1 fF.
+- Magic's extraction keeps about 7 aF a micrometre of wire edge from
+  metal 2 to the substrate even over an n-well or a metal-1 plate, so
+  the remaining OUT and MID capacitance to VSS scales with their length,
+  not with what lies below them.
+- The ring's gap was first cut out of a painted ring, which left the
+  ring's ends with TopMetal1 too narrow (TM1.a, TM1.b) and a TopVia1 at
+  its edge (TV1.d), and cut the OUT island's TopVia1, which left the top
+  plate unconnected in LVS. The ring is now drawn as five pieces and the
+  island after it.
+- With the two PMOS diffusions abutted at their sources, Magic merged
+  the two contact columns and placed cuts between them (Cnt.b, M1.b).
+  The diffusions are now 0.3 um apart.
+- The substrate tap's thick-oxide layer first reached 0.07 um below the
+  cell's lower edge, so the tap was moved up.
+
 3.6 Switch drivers
 ------------------
 
@@ -1366,6 +1611,185 @@ C4 by 21.0 mV and C0 by 18.6 mV, against 40.0 mV, 20.4 mV and 18.6 mV
 with the schematic ones, from about 1.7 V and about 1 V below their
 limit. No pair opens.
 
+3.7 Macro
+---------
+
+The macro komid_top is placed and joined by layout/komid_top.tcl in
+Magic. The script reads the eight leaf GDS files, takes each leaf's
+outline and pin rectangles from its labels, places the leaves and joins
+them with straight metal tracks and via stacks from layout/draw.tcl.
+It writes build/layout/komid_top.gds and the LEF abstract
+build/lef/komid_top.lef, which is built and not committed. The macro
+measures 236.00 um by 158.46 um (37,397 um2, the LVS figure
+komid_top.area_um2), against the project's budget of 40,000 um2.
+
+3.7.1 Floor plan
+~~~~~~~~~~~~~~~~
+
+The leaves are placed as given in the following table, in um from the
+macro's lower-left corner. The array keeps its own origin, so the
+script's coordinates are the array's, shifted by (5.64, 61.10).
+
+================  ==================  ==================  ===================
+Leaf              Lower left          Upper right         Orientation
+================  ==================  ==================  ===================
+komid_filter_bp   (7.57, 1.50)        (60.33, 55.46)      as drawn
+komid_bias        (63.33, 1.50)       (162.33, 31.30)     as drawn
+komid_filter_cp   (172.45, 1.50)      (219.21, 49.46)     mirrored left-right
+komid_array       (2.86, 58.32)       (233.14, 123.10)    as drawn
+komid_steer       (185.64, 128.96)    (212.92, 139.76)    upside down
+komid_driver_1    (169.72, 146.56)    (208.80, 157.96)    four, bits 0 to 3
+komid_driver_2    (209.80, 146.56)    (218.82, 157.96)    bit 4
+komid_driver_4    (219.82, 146.56)    (228.84, 157.96)    bit 5
+================  ==================  ==================  ===================
+
+The bottom band holds the VBP filter, the master and the mirrored VCP
+filter, bottom-aligned on a common VSS rail, 3 um below the array's
+gate buses. Each filter is placed so that its OUT pin meets the free
+metal-4 window of an array column (2.2 um to 6.75 um into the column,
+below the guards), column 3 for VBP and column 14 for VCP. OUT then
+rises 9.5 um straight up on metal 4, over a metal-3 VDD plate that fills
+the gap and joins the array's own plate, under the array's metal-5 and
+top-metal-1 VDD, and lands on its bus with one via. VBP and VCP never
+cross VSS metal, and the top level's part of the VBP line is those
+9.5 um.
+
+The master feeds each filter through the 3 um gap beside it. VBPM (or
+IREF) leaves the master's side pin on metal 2, drops on a metal-3 line
+to the filter's IN pin, and RANGEB runs beside it on metal 2 to the
+BYPASSB pin. The IREF pin leaves the master's lower edge on metal 2 to
+the macro's bottom edge, and RANGE runs along a channel 1.5 um deep
+under the band to the left margin and up it to the top edge.
+
+Above the array the six bit buses are carried on metal 5 into the
+array's right ring column, where metal 4 is free, and six metal-4
+risers at a 1 um pitch (x = 219.64 um to 224.64 um) climb over a metal-3
+VSS plate joined to the array's shield. Each riser turns onto a metal-3
+jog row (0.8 um pitch, bit 5 nearest the switches) that reaches the
+switches' C pin above it on metal 2. The switches are placed upside
+down, so their C pins face the array and their gate pins face the
+drivers. The six drivers sit in a row above, centred on the switches,
+and the twelve gate lines meet in a channel of six metal-3 rows. A line
+that moves right takes a higher row the further right it starts, and a
+line that moves left the further left, so that no metal-2 drop of one
+line overlaps another's in height, and the two sets share the rows.
+The code pins run straight up on metal 2 to the top edge. IOUT leaves
+the switches' metal-3 track to the right margin and runs down it to
+the bottom edge, and the dump current enters the array's metal-3 VSS
+plate beside the switches.
+
+VDD enters on top metal 1, a strap 2 um wide down each side of the
+macro, joined to the array's top-metal-1 bus and to two straps across
+the top band over the switches' tap strip and the drivers' rails. The
+bottom band's VDD rails are tied at both ends of each rail to the
+metal-3 gap plate and through it to the array's plate. VSS runs on
+metal 1 down both sides, joined to the array's substrate ring at its
+bottom and top and to the bottom band's common rail. The drivers' VSS
+rail drops on metal 1 to the array's ring beside the row.
+
+3.7.2 Pins and abstract
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every pin is labelled on metal at the macro's edge, and the script gives
+each a direction and use for the abstract. The LEF abstract is written
+by Magic's ``lef write -hide``, which gives CLASS BLOCK, each pin's own
+metal under PIN and the rest of the macro under OBS on every layer.
+signoff/komid_top.toml gives it to the sign-off's lef check. The pins
+are listed in datasheet section 2.
+
+3.7.3 Sign-off of the macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/komid_top.toml`` checks DRC, LVS against
+spice/komid_top.spice, which now includes the leaves' schematics and no
+wire-load estimates, the LEF and the area row. The first placement
+failed DRC three ways, all at the top level. The metal-3 fill over the
+master was wider than 30 um (Slt.c.M3) and is now two straps 1 um wide,
+the drivers' n-wells stood closer than the same-net notch rule allows
+(NW.b, 0.62 um) and now stand 0.4 um further apart, and the top-metal-1 bus left a
+0.14 um notch against the array's bus (TM1.b) and now covers it. The
+filters' places are rounded up to the next column window, after the
+first script rounded to the nearest and put the VBP filter 2.7 um
+outside the left margin.
+
+signoff/komid.toml lists komid_top alone with its layout key, so every
+row of the specification and the project's rows run on the macro's flat
+extraction, 516 devices and 1,159 capacitors (3,144 fF). The extraction
+keeps the schematic's net names, so the benches still probe VBPM, VBP,
+VCP and C5. The following table compares the rows that moved, from
+run A (extracted array and switches, schematic master, filters and
+drivers, estimated wire loads) to run M (the whole extracted macro,
+``signoff sim signoff/komid.toml linearity function compliance headroom
+settle supply_step startup supply range_step model --corner
+tt,slow_cold,fast_hot -j 5 --out build/char`` at commit 51d9e71). Every
+row is met in run M.
+
+==============================  ======================  ======================
+Figure (tt / slow_cold / ff)    Run A                   Run M
+==============================  ======================  ======================
+supply_step.peak_lsb            0.451 / 0.465 / 0.428   0.309 / 0.297 / 0.311
+settle.t_settle_ns              11.7 / 13.2 / 10.8      11.48 / 13.00 / 10.71
+range_step.t_settle_us          1.78 / 1.88 / 1.90      1.791 / 1.887 / 1.914
+headroom.compliance_v           0.414 / 0.383 / 0.483   0.414 / 0.383 / 0.483
+model.rout_high_mohm            782 / 985 / 389         782 / 985 / 390
+worst DNL, low range (LSB)      0.152 at slow_cold      0.171 at slow_cold
+==============================  ======================  ======================
+
+The supply step fell by a third, because the estimates put 20 fF on
+VBPM, 10 fF on IREF and 5 fF on VBP and VCP, all to VSS, and the drawn
+routes run over VDD. In run M's extraction VBP holds 3.0 fF to VSS
+(the array's budget allows 5 fF), VBPM 2.5 fF, IREF 4.1 fF and VCP
+4.8 fF. The bit nets hold 78 fF to VDD and to the gate lines, against a
+budget of 50 fF, mostly inside the array (note 1.4). The range change
+at fast_hot grew by 14 ns, from the filters' own wiring (note 3.5.4),
+and keeps 86 ns inside the 2 us stretch row. The DNL figures differ
+because the extraction renumbers the devices, and the same seeds then
+draw each slice's mismatch in another order, so the samples are new
+draws of the same population. The worst of 90 is still a third of the
+limit.
+
+3.7.4 Filter wells, outside the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's extraction for the kit has no well capacitance, so the junctions
+of the two filters' IN wells (3.9 um by 5.24 um each, on VBPM and on
+the IREF pin) are in no netlist. They were estimated as in note 3.5.4,
+with the kit's ddnwpsub diode of the same size added inside komid_top
+in copies of run M's supply-step folders and rerun there
+(``SPICE_USERINIT_DIR=build/char/spice ngspice -b run.sp``). The
+following table gives the supply step with them.
+
+=================================  ==========  ==========  ==========
+Figure                             tt          slow_cold   fast_hot
+=================================  ==========  ==========  ==========
+supply_step, run M                 0.309       0.297       0.311
+with the VBPM well                 0.342       0.329       0.341
+with the IREF well                 0.336       0.322       0.338
+with both wells                    0.369       0.354       0.368
+=================================  ==========  ==========  ==========
+
+The wells add about 0.06 LSB, and the row keeps 2.7 times its margin to
+the specification's 1 LSB and stays under the project's 0.5 LSB. The
+figures in the datasheet are run M's, with this estimate beside them.
+
+3.8 VBP route over VSS
+----------------------
+
+A slip at the top level that runs the VBP route over a VSS strip for
+its whole run was to be planted as a fault that fails the supply-step
+rows. In this floor plan the top level's part of VBP is the 9.5 um
+riser, and 3 um of it lies in the gap outside the array. In a scratch
+copy of the script the gap's metal-3 VDD fill was cleared left of the
+riser and a metal-3 VSS strip, tied to the left margin's VSS strap, was
+drawn under the riser for its whole run in the gap. ``signoff sim
+signoff/komid.toml supply_step --corner tt,slow_cold -j 2`` on that copy
+read 0.322 LSB at tt and 0.311 LSB at slow_cold, against 0.318 LSB at
+tt on the same commit without it, so the strip costs about 0.004 LSB.
+A failure of the 0.5 LSB row would need about 15 fF more from VBP to
+VSS, which is a route of over 100 um on a VSS plate. The fault was
+therefore not planted, and it stands in signoff/pending with this
+figure. No route was lengthened to make it catchable.
+
 4. Model
 ========
 
@@ -1428,3 +1852,21 @@ a bound of 0.75 MOhm, so no tie-off of the cascode gate line failed the
 row then. From operating points it reads 25 to 27 MOhm and fails the
 150 MOhm bound at every corner. The compliance row still does not see
 it (note 1.5).
+
+4.3 Planted faults through the layout
+-------------------------------------
+
+With the macro drawn, the benches simulate no schematic, so each fault
+that patched spice/komid_top.spice now patches the layout script that
+draws what it breaks, and its [[fault]] rebuilds with ``make layout``.
+fault_cascode_gate and fault_array_vbp_to_vss patch
+layout/komid_top.tcl: the VCP (or VBP) filter's riser stops short of
+the array's bus, and the bus runs on metal 5 to the left margin, where
+a via stack ties it to the VSS strap. fault_vbp_cap_to_vss patches
+layout/komid_filter.tcl (note 3.5.5). The fault run extracts the patched
+layout without LVS, so a connectivity change reaches the benches.
+``signoff sim signoff/komid.toml model --corner tt`` on patched copies
+of commit 49efa82 read rout_high_mohm 26.87 MOhm with the cascode gate
+on VSS and 0.079 MOhm with the mirror gate on VSS, the figures of the
+schematic faults in note 4.2 to four digits, and both fail the 150 MOhm
+row.
