@@ -130,7 +130,7 @@ doc/komid_driver_layout.png: build/layout/komid_driver_4.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@ 500 580
 
 doc/komid_top_layout.png: build/layout/komid_top.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@ 1200 800
+	$(PYTHON_EXE) layout/plot.py $< $@ 900 620
 
 # ------------------------------------------------------------------
 # Model

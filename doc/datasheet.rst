@@ -35,7 +35,9 @@ bit b takes 2^b units. It is drawn common-centroid inside a ring of
 dummies.
 Each bit's current is steered by a complementary PMOS pair to IOUT or to
 the dump node, which is VSS, and each pair is driven by an inverter
-pair from its code pin.
+pair from its code pin. The whole DAC is one drawn macro of
+236.00 um by 158.46 um, and every figure of this datasheet comes from
+its capacitance-only extraction.
 
 The blocks are shown in the following diagram.
 
@@ -43,26 +45,29 @@ The blocks are shown in the following diagram.
 
     IREF  RANGE            VDD
       |     |
-    +-+-----+----+ VBPM +-------------+ VBP  +-------------+ C0..C5 +-------------+
-    | komid_bias |----->| komid_filter|----->|             |------->|             |--> IOUT
-    | 20 slices  | IREF +-------------+ VCP  | komid_array |        | komid_steer |
-    | R_b 47 kOhm|----->| komid_filter|----->| 126 slices  |        | 6 PMOS pairs|--> VSS
-    +------------+      +-------------+      +-------------+        +------+------+
-                                                                           | GP0..5, GN0..5
-    D0..D5 ---------------------------------------------------> komid_driver x6
+    +-+-----+----+ VBPM +---------------+ VBP  +-------------+ C0..C5 +-------------+
+    | komid_bias |----->|komid_filter_bp|----->|             |------->|             |--> IOUT
+    | 20 slices  | IREF +---------------+ VCP  | komid_array |        | komid_steer |
+    | R_b 47 kOhm|----->|komid_filter_cp|----->| 126 slices  |        | 6 PMOS pairs|--> VSS
+    +------------+      +---------------+      +-------------+        +------+------+
+                                                                             | GP0..5, GN0..5
+    D0..D5 -----------------------------------------------> komid_driver_1 x4, _2, _4
 
 The blocks and their views are listed in the following table.
 
-==============  ====================================  ==========================
-Block           Function                              Views
-==============  ====================================  ==========================
-komid_bias      cascode master, range switch          schematic
-komid_filter    gate RC filter with bypass (x2)       schematic
-komid_array     63 cascoded unit sources              schematic, layout, extracted
-komid_steer     six complementary steering pairs      schematic, layout, extracted
-komid_driver    inverter driver of one pair (x6)      schematic
-komid_top       whole DAC                             schematic, Verilog-A model
-==============  ====================================  ==========================
+================  ====================================  ==================================
+Block             Function                              Views
+================  ====================================  ==================================
+komid_bias        cascode master, range switch          schematic, layout, extracted
+komid_filter_bp   VBP gate RC filter with bypass        schematic, layout, extracted
+komid_filter_cp   VCP gate RC filter with bypass        schematic, layout, extracted
+komid_array       63 cascoded unit sources              schematic, layout, extracted
+komid_steer       six complementary steering pairs      schematic, layout, extracted
+komid_driver_k    inverter driver of one pair, k 1,     schematic, layout, extracted
+                  2 and 4 (bits 0 to 3, 4 and 5)
+komid_top         whole DAC                             schematic, layout, extracted, LEF,
+                                                        Verilog-A model
+================  ====================================  ==================================
 
 2. Pins
 =======
@@ -79,6 +84,25 @@ RANGE      input      low for the 63 uA range, high for the 252 uA range
 D0 to D5   input      code, D0 the LSB, 3.3 V CMOS levels, threshold near VDD / 2
 IOUT       output     DAC current into the load, sourced from VDD
 =========  =========  ==============================================================
+
+Every pin is drawn on metal at the macro's edge, as listed in the
+following table, in um from the macro's lower-left corner. The LEF
+abstract, built by ``make layout`` into build/lef/komid_top.lef, gives
+the same pins with their directions (IREF and IOUT as analog) and an
+obstruction over the rest of the macro on every layer.
+
+=========  ==========  ======  ===============================================
+Pin        Metal       Edge    Position
+=========  ==========  ======  ===============================================
+VDD        TopMetal1   left    strap 2 um wide, x 0 to 2, the full height
+VDD        TopMetal1   right   strap 2 um wide, x 234 to 236, the full height
+VSS        Metal1      left    strap 1.2 um wide, x 0 to 1.2, y 1.5 to 122.96
+VSS        Metal1      right   strap 1.2 um wide, x 234.8 to 236, y 1.5 to 122.96
+IREF       Metal2      bottom  0.3 um wide at x 157.81
+IOUT       Metal3      bottom  0.4 um wide at x 235.4
+RANGE      Metal2      top     0.3 um wide at x 2.6
+D0 to D5   Metal2      top     0.3 um wide at x 173.56 + 10.02 b for D(b)
+=========  ==========  ======  ===============================================
 
 The code and range pins drive MOS gates only and draw no static
 current. They must be held at VSS or VDD, because a code pin near
@@ -104,7 +128,7 @@ fast_hot    ff     3.6       125           bcs
 
 The crossings of these ranges (fast and hot at 3.0 V, each MOS corner
 against the opposite resistor and capacitor corner) were run once on
-the extracted array and switches with the function, linearity,
+the extracted macro with the function, linearity,
 compliance, settle, supply-step, compliance-voltage and start-up
 benches, and every one of those rows was met there (KOMID Crossings
 Record, section 2). The compliance voltage is largest at ss with bcs
@@ -119,7 +143,7 @@ pin, because every characterisation run uses that sink. The pin sits
 below VDD by the drop of the following table, taken at 10 uA from the
 array's block bench that the model bench runs without mismatch
 (``signoff sim signoff/komid.toml model --corner CORNER``, run by
-``make yield`` at commit 1c4f0d0). The sink must stay in saturation
+``make yield`` at commit 329968a). The sink must stay in saturation
 down to the lowest pin voltage, 1.376 V at slow_cold in the high
 range, and must never pull the pin below VSS, because the pin is the
 n-well of a PMOS in the cascode gate filter. A transistor sink cannot
@@ -138,8 +162,8 @@ fast_hot    3.6         1.110            1.355
 At fast_hot with VDD at 3.0 V the pin sits at 1.647 V in the high
 range, and at ss with bcs passives at 3.0 V and 125 C at 1.531 V
 (KOMID Crossings Record, section 2.6). With a 2 MOhm sink the supply
-step reads 0.854 LSB at slow_cold on the extracted array, against
-0.465 LSB with 20 MOhm (KOMID Crossings Record, section 3.2). Nearly
+step reads 0.854 LSB at slow_cold on the extracted macro, against
+0.297 LSB with 20 MOhm (KOMID Crossings Record, section 3.2). Nearly
 all of it is the sink's own change of current as the pin follows VDD,
 which the DAC copies, so a weaker sink uses most of that row's
 margin and misses the 0.5 LSB project row.
@@ -170,8 +194,8 @@ comes from ``make transfer``. The DNL and INL are the largest
 magnitudes over the codes, against the endpoint line, and the LSB is
 0.1 or 0.4 times the current measured out of the IREF pin. The supply
 step is also held to 0.5 LSB by a project row, so that a weaker
-reference or the drawn top level still meets the specification's
-1 LSB. The figures are given in the following table.
+reference still meets the specification's 1 LSB. The figures are given
+in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +224,7 @@ reference or the drawn top level still meets the specification's
      - 63.79
      - 
      - uA
-     - E (A)
+     - E (M)
    * - Full-scale current, high range
      - code 63, no mismatch
      - 253.73
@@ -208,63 +232,63 @@ reference or the drawn top level still meets the specification's
      - 254.86
      - 
      - uA
-     - E (A)
+     - E (M)
    * - DNL, low range
      - 30 samples a corner
-     - 0.014
-     - 0.0002
-     - 0.152
+     - 0.020
+     - 0.0001
+     - 0.171
      - 0.5
      - LSB
-     - E (A)
+     - E (M)
    * - DNL, high range
      - 30 samples a corner
-     - 0.009
-     - 0.0003
-     - 0.087
+     - 0.014
+     - 0.0005
+     - 0.092
      - 0.5
      - LSB
-     - E (A)
+     - E (M)
    * - INL, low range
      - 30 samples a corner
-     - 0.011
+     - 0.015
      - 0.0002
-     - 0.087
+     - 0.086
      - 0.75
      - LSB
-     - E (A)
+     - E (M)
    * - INL, high range
      - 30 samples a corner
-     - 0.008
+     - 0.010
      - 0.0010
-     - 0.051
+     - 0.046
      - 0.75
      - LSB
-     - E (A)
+     - E (M)
    * - Full-scale error, low range
      - against 6.3 x IREF, 30 samples a corner
-     - -0.39
+     - -0.72
      - 0.004
-     - 0.46
+     - 0.52
      - -3 to 3
      - %
-     - E (A)
+     - E (M)
    * - Full-scale error, high range
      - against 25.2 x IREF, 30 samples a corner
-     - -0.57
+     - -0.68
      - 0.003
-     - 0.56
+     - 0.27
      - -3 to 3
      - %
-     - E (A)
+     - E (M)
    * - Range ratio
      - high over low full scale, 30 samples a corner
-     - 3.968
+     - 3.974
      - 3.996
-     - 4.013
+     - 4.016
      - 3.92 to 4.08
      - 
-     - E (A)
+     - E (M)
    * - Static error, every code
      - both ranges, off the endpoint line, walked from power-up
      - 0.0017
@@ -272,7 +296,7 @@ reference or the drawn top level still meets the specification's
      - 0.0068
      - 0.5
      - LSB
-     - E (A)
+     - E (M)
    * - Full-scale change over compliance
      - high range, IOUT 0 V to 1.5 V, VDD 3.0 V, -40 C
      - 0.0004
@@ -280,7 +304,7 @@ reference or the drawn top level still meets the specification's
      - 0.0007
      - 0.5
      - LSB
-     - E (A)
+     - E (M)
    * - Output compliance voltage
      - high range, code 63, VDD less the highest output within 0.5 LSB of its value at 0 V
      - 0.383
@@ -288,31 +312,31 @@ reference or the drawn top level still meets the specification's
      - 0.483
      - 0.65
      - V
-     - E (A)
+     - E (M)
    * - Output resistance, high range
      - code 63, chord from 0 V to 1.5 V
-     - 389
+     - 390
      - 782
      - 985
      - at least 150
      - MOhm
-     - E (A)
+     - E (M)
    * - Settling time, code 31 to 32
      - high range, to 0.5 LSB, into the load
-     - 10.8
-     - 11.7
-     - 13.2
+     - 10.7
+     - 11.5
+     - 13.0
      - 100
      - ns
-     - E (A)
+     - E (M)
    * - Supply-step peak
      - low range, code 63, VDD 3.0 V to 3.3 V in 100 ns
-     - 0.428
-     - 0.451
-     - 0.465
+     - 0.297
+     - 0.309
+     - 0.311
      - 1 (0.5 project)
      - LSB
-     - E (A)
+     - E (M)
    * - Supply current
      - high range, code 63, VDD 3.3 V, 27 C
      - 264.2
@@ -320,15 +344,15 @@ reference or the drawn top level still meets the specification's
      - 264.5
      - 600
      - uA
-     - E (A)
+     - E (M)
    * - Range-change settling time
      - code 63, either edge, to 0.5 LSB
-     - 1.78
-     - 1.78
-     - 1.90
+     - 1.79
+     - 1.79
+     - 1.91
      - 2 (stretch)
      - us
-     - E (A)
+     - E (M)
    * - Start-up time
      - code 63, either range, VDD from 0 V in 10 us, from VDD at 3.0 V
      - 0
@@ -336,29 +360,31 @@ reference or the drawn top level still meets the specification's
      - 0
      - 20
      - us
-     - E (A)
+     - E (M)
    * - Lowest IREF pin and VBPM at power-up
      - both ranges, transistor sink
-     - 0.00002
-     - 0.00002
      - 0.00003
+     - 0.00003
+     - 0.00004
      - at least -0.3
      - V
-     - E (A)
+     - E (M)
    * - Model agreement
      - every code of both ranges, no mismatch
      - 0.0012
      - 0.0012
-     - 0.0020
+     - 0.0017
      - 0.1
      - LSB
-     - M (A)
+     - M (M)
 
-The source column gives E where the array and the switches were
-simulated from their capacitance-only extraction and the bias master,
-the filters and the drivers from their schematics with estimated wire
-loads, and M for the Verilog-A model. The letter in parentheses names
-the run of the following table.
+The source column gives E where the whole macro was simulated from its
+capacitance-only extraction, and M for the Verilog-A model. The letter
+in parentheses names the run of the following table. The extraction
+holds no well capacitance, so the junctions of the filters' two IN
+wells on VBPM and on the IREF pin are left out. With an estimate of
+them the supply-step peak reads 0.354 LSB to 0.369 LSB (KOMID Design
+Notes, section 3.7.4).
 
 .. list-table::
    :header-rows: 1
@@ -366,13 +392,13 @@ the run of the following table.
 
    * - Run
      - Command
-   * - A
+   * - M
      - ``signoff sim signoff/komid.toml linearity function compliance
        headroom settle supply_step startup supply range_step model
-       --corner tt,slow_cold,fast_hot -j 4 --out build/char`` at commit
-       72fee7b on 2026-12-25 (15 min 52 s on four cores), and, for typ
+       --corner tt,slow_cold,fast_hot -j 5 --out build/char`` at commit
+       51d9e71 on 2026-12-25 (12 min 10 s on five cores), and, for typ
        of the linearity rows, ``make transfer`` within ``make
-       datasheet`` at commit 4e10a98
+       datasheet`` at commit 329968a
 
 The full-scale current follows the reference. The bench's 20 MOhm
 sink draws 10.07 uA to 10.13 uA out of the IREF pin over the corners,
@@ -392,7 +418,7 @@ printed by the same target.
 
 The DNL and INL of each code are shown below for the sample with the
 largest DNL of the 30 at slow_cold, the corner of the largest DNL of
-run A.
+run M.
 
 .. image:: datasheet_dnl_inl.png
 
@@ -413,7 +439,8 @@ the 0.65 V of the compliance-voltage row.
 ====================
 
 The plots of this section come from ``make datasheet`` at commit
-4e10a98, and each gives its command below it.
+329968a, on the whole extracted macro, and each gives its command below
+it.
 
 6.1 Code step
 -------------
@@ -421,7 +448,7 @@ The plots of this section come from ``make datasheet`` at commit
 The high-range step from code 31 to 32 into the load is shown below at
 the three corners. The major carry switches every bit. The output
 dips by up to 0.3 LSB at the code edge and then settles to 0.5 LSB
-within 13.2 ns.
+within 13.0 ns.
 
 .. image:: datasheet_settle.png
 
@@ -433,8 +460,8 @@ and back, with 100 ns edges, is shown below at the three corners. The
 current out of the IREF pin rises with the charge of the pin's
 capacitance during the edge, the master's gate-source voltage rises
 with it, and the VBP filter passes part of that to the array, so the
-output peaks about 50 ns after the edge at 0.43 to 0.47 LSB, within half
-the 1 LSB limit at every corner. During the 3.3 V plateau the output
+output peaks about 50 ns after the edge at 0.30 to 0.31 LSB, under a
+third of the 1 LSB limit at every corner. During the 3.3 V plateau the output
 rests 0.09 LSB high, because the IREF pin follows VDD and the bench
 sink's 20 MOhm passes about 15 nA more, which the DAC copies. The
 excess over that level halves in about 0.43 us.
@@ -445,7 +472,7 @@ excess over that level halves in about 0.43 us.
 ----------------
 
 The output at code 63 while RANGE rises and falls is shown below. A
-range change settles to 0.5 LSB within 1.90 us at every corner, inside
+range change settles to 0.5 LSB within 1.91 us at every corner, inside
 the 2 us stretch row. Low to high is the slower direction at fast_hot,
 where the master node VBPM carries the gate lines through the master's
 own 1/gm, and high to low at slow_cold, where the whole VBP filter is
@@ -462,8 +489,8 @@ in 10 us is shown below for both ranges, with a cascoded NMOS sink of
 0.5 LSB of its final current before VDD reaches 3.0 V, at 2.2 V to
 2.6 V over the corners, so the start-up time from VDD at 3.0 V is zero
 in both ranges. While VDD still rises at 0.3 V/us the output reads up
-to 0.33 LSB high, and that excess decays within about 1 us after the
-ramp ends. The IREF pin dips while the master cannot yet carry the
+to 0.16 LSB high, and that excess falls below 0.02 LSB within 0.83 us
+after the ramp ends. The IREF pin dips while the master cannot yet carry the
 sink's current, and never goes below VSS.
 
 .. image:: datasheet_startup.png
@@ -483,17 +510,17 @@ mismatch off, on the same load. The array's block bench takes each of
 them from operating points, and the output resistances as the chord
 from 0 V to 1.5 V at code 63 (KOMID Design Notes, section 2.11). Its
 figures are given in the following table (``signoff sim
-signoff/komid.toml model --corner CORNER``, commit 1c4f0d0, run by
+signoff/komid.toml model --corner CORNER``, commit 329968a, run by
 ``make yield``). The agreement is the worst code of both ranges in its
 range's LSB.
 
 =================================  ===========  ==========  ==========  ==========
 Figure                             Limit        tt          slow_cold   fast_hot
 =================================  ===========  ==========  ==========  ==========
-Model agreement (LSB)              at most 0.1  0.0012      0.0020      0.0012
-Output resistance, high (MOhm)     at least     782         985         389
+Model agreement (LSB)              at most 0.1  0.0012      0.0017      0.0012
+Output resistance, high (MOhm)     at least     782         985         390
                                    150
-Output resistance, low (MOhm)      none         3794        4781        2167
+Output resistance, low (MOhm)      none         3798        4781        2193
 IREF pin resistance, high (kOhm)   none         65.45       67.43       65.16
 =================================  ===========  ==========  ==========  ==========
 
@@ -511,7 +538,11 @@ The mismatch yield was estimated on the model from 500 drawn sets of
 unit errors at each corner, with the unit sigma taken from the 30
 samples of the array's block bench (KOMID Mismatch Yield, section 1).
 Its result is given in the following table, from one run of ``make
-yield`` at commit 1c4f0d0. The interval is the exact two-sided 95 %
+yield`` at commit 329968a (21 min 17 s on two cores). The unit sigma
+comes from the array's own configuration, whose bench is unchanged, and
+the model's other parameters from the whole extracted macro, so the
+table equals that of the earlier run at commit 1c4f0d0. The interval is
+the exact two-sided 95 %
 interval of the share, and the worst DNL of the 500 sets is given for
 each range.
 
@@ -531,63 +562,81 @@ samples, about 6 %, and any spread beyond a normal distribution.
 9. Layout
 =========
 
-The unit array and the switches are drawn in Magic from the kit's
-sg13_hv_pmos generator. Both pass the sign-off's DRC with zero errors
-and its LVS, and the project's own script measures the latch-up rule
-LU.b and the wide-metal spacing rules on both. Their sizes are given in
-the following table.
+KOMID is one drawn macro, placed and joined in Magic by a script from
+eight leaf cells, each drawn from the kit's generators. Every leaf and
+the macro pass the sign-off's DRC with zero errors and its LVS, the
+project's own script measures the latch-up rule LU.b and the wide-metal
+spacing rules on each, and the macro's LEF abstract passes the
+sign-off's lef check. The outline and the area are given in the
+following table, with each leaf's own size.
 
-============  =====================  ============
-Block         Size (um)              Area (um2)
-============  =====================  ============
-komid_array   230.28 x 64.78         14,918
-komid_steer   27.28 x 10.80          294.62
-============  =====================  ============
+================  =====================  ============
+Block             Size (um)              Area (um2)
+================  =====================  ============
+komid_top         236.00 x 158.46        37,397
+komid_array       230.28 x 64.78         14,918
+komid_filter_bp   52.76 x 53.96          2,847
+komid_filter_cp   46.76 x 47.96          2,243
+komid_bias        99.00 x 29.80          2,950
+komid_steer       27.28 x 10.80          295
+komid_driver_k    9.02 x 11.40           103 each
+================  =====================  ============
 
-The array below holds an 8 by 16 core of slices inside a ring of
-dummies, with each cascode beside its source device. The bit tracks run
-on metal 4 over a VSS shield between two VSS guards, VBP runs between
-two VDD lines over a VDD plate, and VDD enters on a top-metal-1 bus fed
-from both ends, which keeps every slice within 0.05 mV of the pin at
-252 uA (KOMID Design Notes, sections 1.4 and 3.3).
+The macro is shown below. The array sits in the middle. Below it are
+the VBP filter, the master and the VCP filter, whose outputs rise
+straight up on metal 4 over VDD into the array's gate buses, so VBP
+holds 3.0 fF to VSS in all. Above it are the switches, upside down
+beside the array's bit buses, and the six drivers with the code pins
+on the top edge. VDD runs on top metal 1 down both sides and VSS on
+metal 1 beside it (KOMID Design Notes, section 3.7).
+
+.. image:: komid_top_layout.png
+
+The leaves are shown below, the array, the switches, the master, the
+VBP filter (under its capacitor's plate) and the driver of bit 5.
 
 .. image:: komid_array_layout.png
 
-The switches below sit in one row of six pairs, with the IOUT and dump
-tracks on metal 3 along the row.
-
 .. image:: komid_steer_layout.png
 
-The bias master, the filters and the drivers are not drawn. The two
-filter capacitors alone hold 3,716 um2 of cap_cmim (46 um and 40 um
-square), so the whole DAC will take more than 20,000 um2 once they are
-placed. Their routes must run over VDD, because each femtofarad from
-VBP to VSS costs about 0.012 LSB of supply step and the 20 fF of the
-route from the master to the filters, now estimated to VSS, costs
-about 0.1 LSB (KOMID Design Notes, section 1.11).
+.. image:: komid_bias_layout.png
+
+.. image:: komid_filter_layout.png
+
+.. image:: komid_driver_layout.png
 
 10. Not Built or Not Met
 ========================
 
 The following items are not built, not met or not run, or are met with
-a thin margin. The first is listed in signoff/pending, which CI prints.
+a thin margin. The first two are listed in signoff/pending, which CI
+prints.
 
 - The linearity figures come from a transient walk that holds each code
   for 300 ns, not from a DC code sweep, after three recorded attempts
   at a DC sweep (KOMID Design Notes, sections 2.1, 2.7 and 2.8).
-- The bias master, the filters and the drivers are simulated from
-  their schematics with estimated wire loads, not drawn. The filters'
-  n-wells tied to VBPM and IREF add capacitance to VSS on the master's
-  nodes that the estimates do not hold.
-- The array's capacitance budget of the drawn macro (at most 5 fF from
-  VBP to VSS and 50 fF from the bit nets to VDD-following wiring) is
-  missed at 7 fF, with the top level's estimate, and 93 fF (KOMID
-  Design Notes, section 1.4). The supply step meets its 0.5 LSB project
+- A planted fault that runs the top level's VBP route over a VSS strip
+  is not planted, because that route is a 9.5 um riser and such a strip
+  moves the supply step by 0.004 LSB, far from any row (KOMID Design
+  Notes, section 3.8).
+- The extraction holds no well capacitance, so the junctions of the
+  filters' IN wells on VBPM and IREF are in no figure. Estimated with
+  the kit's nearest diode model they take the supply step from 0.297
+  to 0.311 LSB to 0.354 to 0.369 LSB (KOMID Design Notes, section
+  3.7.4).
+- Of the drawn macro's capacitance budget, VBP holds 3.0 fF to VSS
+  against 5 fF, but the bit nets hold 78 fF to VDD-following wiring
+  against 50 fF, mostly inside the array (KOMID Design Notes,
+  sections 1.4 and 3.7.3). The supply step meets its 0.5 LSB project
   row all the same.
+- The area of 37,397 um2 keeps 6.5 % to the project's budget of
+  40,000 um2, and the range change at fast_hot (1.91 us) keeps 4.3 % to
+  its 2 us stretch row.
 - The high-range source devices of the master keep 0.108 V of drain
   margin at ss, 125 C with bcs resistors against a 0.1 V target, and
-  the least of 30 mismatch samples 0.095 V (KOMID Crossings Record,
-  section 2.6).
+  the least of 30 mismatch samples 0.095 V, and the switched cascodes
+  of the low range keep 0.019 V at ff, 125 C with wcs resistors (least
+  of 30 samples 0.009 V) (KOMID Crossings Record, section 2.6).
 - The start-up rows read 0 us at every corner, because the output
   settles before VDD reaches 3.0 V, so with a 10 us ramp they guard
   only against a start-up that fails or hangs.
