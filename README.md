@@ -23,60 +23,68 @@ IOUT or to the dump node, which is VSS.
 ```
  IREF  RANGE            VDD
    |     |
- +-+-----+----+ VBPM +-------------+ VBP  +-------------+ C0..C5 +-------------+
- | komid_bias |----->| komid_filter|----->|             |------->|             |--> IOUT
- | 20 slices  | IREF +-------------+ VCP  | komid_array |        | komid_steer |
- | R_b 47 kOhm|----->| komid_filter|----->| 126 slices  |        | 6 PMOS pairs|--> VSS
- +------------+      +-------------+      +-------------+        +------+------+
-                                                                        | GP0..5, GN0..5
- D0..D5 ---------------------------------------------------> komid_driver x6
+ +-+-----+----+ VBPM +---------------+ VBP  +-------------+ C0..C5 +-------------+
+ | komid_bias |----->|komid_filter_bp|----->|             |------->|             |--> IOUT
+ | 20 slices  | IREF +---------------+ VCP  | komid_array |        | komid_steer |
+ | R_b 47 kOhm|----->|komid_filter_cp|----->| 126 slices  |        | 6 PMOS pairs|--> VSS
+ +------------+      +---------------+      +-------------+        +------+------+
+                                                                          | GP0..5, GN0..5
+ D0..D5 -----------------------------------------------> komid_driver_1 x4, _2, _4
 ```
 
 ## 1. Results
 
-The figures below come from four runs, named in the last column. The
-array and the switches are simulated from their capacitance-only
-extractions in every bench, and the bias master, filters and drivers
-from their schematics with estimated wire loads. The linearity rows
-ran 30 mismatch samples with fixed seeds at each corner, and every
-other row ran once a corner, without mismatch. The table gives the
-worst figure with its corner, and the least and greatest over the
-corners and samples.
+KOMID is one drawn macro of 236.00 um by 158.46 um (37,397 um2, against
+a budget of 40,000 um2), and every bench of signoff/komid.toml simulates
+its flat capacitance-only extraction. The figures below come from the
+runs named in the last column. The linearity rows ran 30 mismatch
+samples with fixed seeds at each corner, and every other row ran once a
+corner, without mismatch. The table gives the worst figure with its
+corner, and the least and greatest over the corners and samples.
 
 | run | command |
 |---|---|
-| A | `signoff sim signoff/komid.toml linearity function compliance headroom settle supply_step startup supply range_step model --corner tt,slow_cold,fast_hot -j 4 --out build/char` at commit 72fee7b, 2026-12-25 |
-| Y | `make yield` at commit 1c4f0d0 (the array bench with 30 samples a corner, the model bench, and 500 model sets a corner) |
+| M | `signoff sim signoff/komid.toml linearity function compliance headroom settle supply_step startup supply range_step model --corner tt,slow_cold,fast_hot -j 5 --out build/char` at commit 51d9e71, 2026-12-25 (12 min 10 s on five cores) |
+| Y | `make yield` at commit 329968a (the array bench with 30 samples a corner, the model bench on the macro, and 500 model sets a corner) |
 | S | `signoff sim signoff/komid_steer.toml steer --corner tt,slow_cold,fast_hot -j 2` at commit 1c4f0d0 |
-| X | `make crossings` at commit 57755de (KOMID Crossings Record) |
+| L | `signoff run signoff/komid_bias.toml -j 3`, and the same for komid_filter.toml and komid_driver.toml, at commit 329968a; `signoff run signoff/komid_top.toml -j 3` at commit b665ff5 |
+| X | `make crossings` at commit 329968a (KOMID Crossings Record) |
 
 | row | limit | worst (where) | least to greatest | source | run |
 |---|---|---|---|---|---|
-| function_tt, function.worst_error_lsb | 0.5 LSB | 0.0029 (tt) | | extracted | A |
-| function, function.worst_error_lsb | 0.5 LSB | 0.0068 (fast_hot) | 0.0017 to 0.0068 | extracted | A |
-| linearity.dnl_low_lsb | 0.5 LSB | 0.152 (slow_cold) | 0.014 to 0.152 | extracted | A |
-| linearity.dnl_high_lsb | 0.5 LSB | 0.087 (slow_cold) | 0.009 to 0.087 | extracted | A |
-| linearity.inl_low_lsb | 0.75 LSB | 0.087 (slow_cold) | 0.011 to 0.087 | extracted | A |
-| linearity.inl_high_lsb | 0.75 LSB | 0.051 (slow_cold) | 0.008 to 0.051 | extracted | A |
-| linearity.fs_low_err_pct | +-3 % | 0.46 (slow_cold) | -0.39 to 0.46 | extracted | A |
-| linearity.fs_high_err_pct | +-3 % | -0.57 (slow_cold) | -0.57 to 0.56 | extracted | A |
-| linearity.range_ratio | 3.92 to 4.08 | 3.968 (slow_cold) | 3.968 to 4.013 | extracted | A |
-| compliance.fs_change_lsb (3.0 V, -40 C) | 0.5 LSB | 0.0007 (fast_hot) | 0.0004 to 0.0007 | extracted | A |
-| settle.t_settle_ns | 100 ns | 13.2 (slow_cold) | 10.8 to 13.2 | extracted | A |
-| supply_step.peak_lsb | 1 LSB | 0.465 (slow_cold) | 0.428 to 0.465 | extracted | A |
-| supply.idd_ua (3.3 V, 27 C) | 600 uA | 264.5 (fast_hot) | 264.2 to 264.5 | extracted | A |
-| range_step.t_settle_us (stretch) | 2 us | 1.90 (fast_hot) | 1.78 to 1.90 | extracted | A |
-| model.max_error_lsb | 0.1 LSB | 0.0020 (slow_cold) | 0.0012 to 0.0020 | model against extracted | A |
-| supply_step_half, supply_step.peak_lsb | 0.5 LSB | 0.465 (slow_cold) | 0.428 to 0.465 | extracted | A |
-| model_rout_high, model.rout_high_mohm | at least 150 MOhm | 389 (fast_hot) | 389 to 985 | extracted | A |
-| compliance_voltage, headroom.compliance_v | 0.65 V | 0.483 (fast_hot) | 0.383 to 0.483 | extracted | A |
-| startup_high and startup_low, startup.t_high_us and t_low_us | 20 us | 0 (every corner) | 0 to 0 | extracted | A |
-| startup_iref_well and startup_vbpm_well | at least -0.3 V | 0.00002 (slow_cold) | 0.00002 to 0.00003 | extracted | A |
-| array.bit_error_lsb (komid_array.toml) | 0.25 LSB | 0.076 (slow_cold) | 0.006 to 0.076 | extracted | Y |
-| steer.switch_share_v (komid_steer.toml) | 0.15 V | 0.093 (slow_cold) | 0.069 to 0.093 | extracted | S |
+| function_tt, function.worst_error_lsb | 0.5 LSB | 0.0029 (tt) | | extracted macro | M |
+| function, function.worst_error_lsb | 0.5 LSB | 0.0068 (fast_hot) | 0.0017 to 0.0068 | extracted macro | M |
+| linearity.dnl_low_lsb | 0.5 LSB | 0.171 (slow_cold) | 0.020 to 0.171 | extracted macro | M |
+| linearity.dnl_high_lsb | 0.5 LSB | 0.092 (slow_cold) | 0.014 to 0.092 | extracted macro | M |
+| linearity.inl_low_lsb | 0.75 LSB | 0.086 (slow_cold) | 0.015 to 0.086 | extracted macro | M |
+| linearity.inl_high_lsb | 0.75 LSB | 0.046 (slow_cold) | 0.010 to 0.046 | extracted macro | M |
+| linearity.fs_low_err_pct | +-3 % | -0.72 (slow_cold) | -0.72 to 0.52 | extracted macro | M |
+| linearity.fs_high_err_pct | +-3 % | -0.68 (slow_cold) | -0.68 to 0.27 | extracted macro | M |
+| linearity.range_ratio | 3.92 to 4.08 | 3.974 (slow_cold) | 3.974 to 4.016 | extracted macro | M |
+| compliance.fs_change_lsb (3.0 V, -40 C) | 0.5 LSB | 0.0007 (fast_hot) | 0.0004 to 0.0007 | extracted macro | M |
+| settle.t_settle_ns | 100 ns | 13.0 (slow_cold) | 10.7 to 13.0 | extracted macro | M |
+| supply_step.peak_lsb | 1 LSB | 0.311 (fast_hot) | 0.297 to 0.311 | extracted macro | M |
+| supply.idd_ua (3.3 V, 27 C) | 600 uA | 264.5 (fast_hot) | 264.2 to 264.5 | extracted macro | M |
+| range_step.t_settle_us (stretch) | 2 us | 1.91 (fast_hot) | 1.79 to 1.91 | extracted macro | M |
+| model.max_error_lsb | 0.1 LSB | 0.0017 (slow_cold) | 0.0012 to 0.0017 | model against extracted macro | M |
+| supply_step_half, supply_step.peak_lsb | 0.5 LSB | 0.311 (fast_hot) | 0.297 to 0.311 | extracted macro | M |
+| model_rout_high, model.rout_high_mohm | at least 150 MOhm | 390 (fast_hot) | 390 to 985 | extracted macro | M |
+| compliance_voltage, headroom.compliance_v | 0.65 V | 0.483 (fast_hot) | 0.383 to 0.483 | extracted macro | M |
+| startup_high and startup_low, startup.t_high_us and t_low_us | 20 us | 0 (every corner) | 0 to 0 | extracted macro | M |
+| startup_iref_well and startup_vbpm_well | at least -0.3 V | 0.00003 (slow_cold) | 0.00003 to 0.00004 | extracted macro | M |
+| area, komid_top.area_um2 | 40,000 um2 | 37,397 | | drawn macro | L |
+| bit_weight on the macro (komid_top.toml) | 0.25 LSB | 0.00001 (fast_hot) | | extracted macro | L |
+| array.bit_error_lsb (komid_array.toml) | 0.25 LSB | 0.076 (slow_cold) | 0.006 to 0.076 | extracted array | Y |
+| steer.switch_share_v (komid_steer.toml) | 0.15 V | 0.093 (slow_cold) | 0.069 to 0.093 | extracted switches | S |
+| mirror_ratio, bias.range_ratio (komid_bias.toml) | 3.92 to 4.08 | 3.964 (slow_cold) | 3.964 to 4.031 | extracted master | L |
+| bp_hold and cp_hold (komid_filter.toml) | 1.0 mV and 20 mV | 0.73 and 6.62 (fast_hot) | 0.55 to 0.73, 5.80 to 6.62 | extracted filters | L |
+| gate_crossing, driver.cross_frac (komid_driver.toml) | 0.45 of VDD | 0.302 (slow_cold) | 0.258 to 0.302 | extracted drivers | L |
 
-The supply step, the thinnest binding row, has 2.15 times margin to the
-specification's limit. The yield run met every linearity row in 500 of
+Every binding row has at least twice its margin to the specification's
+limit; the supply step, the thinnest, has 3.2 times. The extraction
+holds no well capacitance, and with an estimate of the filters' two IN
+well junctions the supply step reads 0.354 to 0.369 LSB (KOMID Design
+Notes, section 3.7.4). The yield run met every linearity row in 500 of
 500 model sets at each of tt, slow_cold and fast_hot, so the yield is
 above 99.26 % at each corner with 95 % confidence (doc/yield.rst). At
 the crossings every row was met with the 20 MOhm reference of the
@@ -86,12 +94,15 @@ reference, outside those conditions, the supply step reads 0.854 LSB,
 which meets the specification's row and misses the project's half
 row.
 
-The drawn array and switches pass DRC with zero errors and LVS, and the
-planted faults fault_vbp_cap_to_vss (supply step),
+Every drawn block and the macro pass DRC with zero errors and LVS, and
+the macro's LEF abstract passes the lef check. The planted faults
+fault_vbp_cap_to_vss (supply step, through the VBP filter's layout),
 fault_array_vbp_to_vss and fault_cascode_gate (output resistance of the
-model row) and fault_bit_track (LVS) are caught. The linearity rows come
-from a transient walk rather than a DC sweep, which is listed in
-signoff/pending, which CI prints. The datasheet is doc/datasheet.rst.
+model row, through the macro's layout) and fault_bit_track (LVS) are
+caught. signoff/pending, which CI prints, lists the linearity rows'
+transient walk in place of a DC sweep, and a fault of the VBP route over
+VSS that this floor plan cannot make fail a row (KOMID Design Notes,
+section 3.8). The datasheet is doc/datasheet.rst.
 
 ## 2. Set-up
 
@@ -105,8 +116,7 @@ pending list. On a fresh clone two commands need no other step:
     make transfer
     make test
 
-`make transfer` builds the array netlist, the two layouts and the
-model, runs the typical linearity walk of both ranges (about 30 s),
+`make transfer` builds the netlists, the layouts and the model, runs the typical linearity walk of both ranges (about 30 s),
 prints the 64-code transfer table and plots it in
 doc/datasheet_transfer.png. `make test` runs the tests of the
 project's own measurement code and prints one line `N passed, N failed`
@@ -116,54 +126,70 @@ first time they need it. A Python given as `make PYTHON=...` is used as
 it is, which is how CI runs with a venv of its own. The layout plots use
 `$PYTHON_EXE`, which must hold the klayout module.
 
-`make all` types out the array netlist, draws the array and the
-switches in Magic (build/layout/) and compiles the Verilog-A model with
-OpenVAF (build/model/komid.osdi). `make kit-rules` measures the
-latch-up rule LU.b and the wide-metal spacing rules on both drawn
-blocks with the project's own script. `make sim BENCH=settle
+`make all` types out the array, filter and driver netlists, draws the
+eight leaf cells and the macro in Magic (build/layout/) with the
+macro's LEF abstract (build/lef/komid_top.lef), and compiles the
+Verilog-A model with OpenVAF (build/model/komid.osdi). `make layout`
+draws the layouts alone. `make kit-rules` measures the latch-up rule
+LU.b and the wide-metal spacing rules on every drawn block and the
+macro with the project's own script. `make sim BENCH=settle
 CORNER=slow_cold` runs one bench at one corner, and `make check` runs
 the tests and then `signoff run` on every configuration in signoff/.
 `make layout-png` redraws the layout plots from the GDS files.
 
 `make datasheet` reruns the benches behind the datasheet's plots and
-redraws them (doc/datasheet_*.png), in about 13 minutes on 2 cores.
+redraws them (doc/datasheet_*.png), in about 11 minutes on 2 cores.
 `make yield` draws 500 sets of unit errors at each corner and runs
-them through the model (about 25 minutes on 2 cores), and doc/yield.rst
+them through the model (about 21 minutes on 2 cores), and doc/yield.rst
 records the result. `make crossings` runs the benches once at the
 crossings outside CI (slow and cold at 3.0 V, fast and hot at 3.0 V,
 each MOS extreme against the opposite resistor and capacitor corner,
 and the supply step with a 2 MOhm reference) through
-crossings/komid_crossings.toml, in about 11 minutes on 2 cores.
+crossings/komid_crossings.toml, in about 9 minutes on 2 cores.
 doc/crossings.rst records every figure with its command. None of these
-four targets runs in CI. The times are those of the runs at commits
-4e10a98 to 57755de, made while other targets shared the machine.
+four targets runs in CI. The times are those of the three runs at
+commit 329968a, made side by side on the same machine.
 
 ## 3. Layout
 
-The unit array is drawn common-centroid in Magic from the kit's
-sg13_hv_pmos generator (230.28 um by 64.78 um, 14,918 um2). The 8 by 16
-core is surrounded by a ring of dummy slices, with the cascodes beside
-their source devices. In each column the bit tracks run on metal 4 over
-a VSS shield between two VSS guards, and VBP runs between two VDD lines
-over a VDD plate, so that neither gate line sees VSS. VDD enters on a
-top-metal-1 bus along the bottom edge, fed from both ends, with a strap
-over every column. The worst slice sits 0.049 mV from the pin at
-252 uA (KOMID Design Notes, section 3.3). The plot below is made by
-`make layout-png`.
+The macro is placed and joined by layout/komid_top.tcl in Magic from the
+GDS of its eight leaf cells, each drawn from the kit's generators by a
+short script of its own. The array sits in the middle. Below it the VBP
+filter, the bias master and the VCP filter sit in one band, and each
+filter's output rises 9.5 um straight up on metal 4 over VDD into the
+array's gate bus, so VBP holds 3.0 fF to VSS in all. Above the array the
+switches sit upside down beside the bit buses, with the six drivers
+above them and the code and range pins on the top edge. IREF and IOUT
+leave on the bottom edge, and VDD (top metal 1) and VSS (metal 1) run
+down both sides. The script also writes the LEF abstract (CLASS BLOCK,
+each pin on its own metal, the rest under OBS). The plot below is made
+by `make layout-png`.
 
-![komid_array layout](doc/komid_array_layout.png)
+![komid_top layout](doc/komid_top_layout.png)
 
-The steering switches are drawn from the same generator as one row of
-six PMOS pairs (27.28 um by 10.80 um), with the IOUT and dump tracks on
-metal 3 along the row.
+The leaves are listed in the following table with their sizes and
+configurations. Each passes sign-off's DRC and LVS in its own
+configuration with one row on the block alone, and
+signoff/komid_top.toml checks the macro's DRC, LVS, LEF and the bit
+weights on its extraction.
 
-![komid_steer layout](doc/komid_steer_layout.png)
+| cell | size (um) | drawn by | configuration |
+|---|---|---|---|
+| komid_array | 230.28 x 64.78 | layout/komid_array.tcl | signoff/komid_array.toml |
+| komid_steer | 27.28 x 10.80 | layout/komid_steer.tcl | signoff/komid_steer.toml |
+| komid_bias | 99.00 x 29.80 | layout/komid_bias.tcl | signoff/komid_bias.toml |
+| komid_filter_bp, komid_filter_cp | 52.76 x 53.96, 46.76 x 47.96 | layout/komid_filter.tcl | signoff/komid_filter.toml |
+| komid_driver_1, _2, _4 | 9.02 x 11.40 | layout/komid_driver.tcl | signoff/komid_driver.toml |
+| komid_top | 236.00 x 158.46 | layout/komid_top.tcl | signoff/komid_top.toml, signoff/komid.toml |
 
-Both blocks pass sign-off's DRC and LVS in their own configurations
-(signoff/komid_array.toml and signoff/komid_steer.toml), and every
-bench of signoff/komid.toml simulates their capacitance-only
-extractions. The bias master, the filters and the drivers are simulated
-from their schematics with estimated wire loads.
+The unit array is drawn common-centroid, with its 8 by 16 core inside a
+ring of dummy slices. The bit tracks run on metal 4 over a VSS shield
+between two VSS guards, and VBP runs between two VDD lines over a VDD
+plate. VDD enters on a top-metal-1 bus fed from both ends, and the
+worst slice sits 0.049 mV from the pin at 252 uA (KOMID Design Notes,
+section 3.3). The master's 20 slices are drawn as the array's, with the
+5 fixed slices spread one a column about the centre of four rows. The
+datasheet shows every leaf.
 
 ## 4. Contents
 
@@ -171,12 +197,12 @@ The repository is organised as follows.
 
 | path | content |
 |---|---|
-| spice/ | one hand-written subcircuit a block, the placement map komid_map.tcl, and komid_array.tcl, which types out komid_array.spice |
-| layout/ | the Magic scripts that draw the array (from the same map) and the switches, their shared drawing procedures, and the plot script |
+| spice/ | one hand-written subcircuit a block, the placement map komid_map.tcl, komid_array.tcl, which types out komid_array.spice, and komid_sizes.tcl, which types out the filter and driver of each size from the parameterised komid_filter.spice and komid_driver.spice |
+| layout/ | the Magic scripts that draw each leaf and place the macro, their shared drawing procedures, and the plot script |
 | model/ | the Verilog-A model of the DAC |
-| benches/ | one ngspice deck a row of the specification, the compliance-voltage and start-up decks, the block benches of the array and the switches, the model bench, and the bench reference, transistor sink and load |
+| benches/ | one ngspice deck a row of the specification, the compliance-voltage and start-up decks, the block benches of the array, switches, master, filters and drivers, the model bench, and the bench reference, transistor sink and load |
 | tools/ | DNL, INL, full-scale, range-ratio, function and model-error extraction (dnl_inl.tcl), the kit-rule script, the yield draw and driver, and the datasheet plots |
 | tests/ | tests of the extraction on synthetic staircases in tests/cases/, of the kit-rule script on drawn test layouts, of the yield statistics, and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations (whole DAC, array and switches), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (whole DAC on the extracted macro, the macro's layout and abstract, and each leaf), the locked limits and the pending list |
 | crossings/ | the crossings configuration, its driver, the master-margin deck, and the configuration and deck of the array's VDD drop with wire resistance |
 | doc/ | the datasheet, the design review record, the design notes, the crossings record, the yield record and the plots |
