@@ -80,8 +80,9 @@ corner, and the least and greatest over the corners and samples.
 | bp_hold and cp_hold (komid_filter.toml) | 1.0 mV and 20 mV | 0.73 and 6.62 (fast_hot) | 0.55 to 0.73, 5.80 to 6.62 | extracted filters | L |
 | gate_crossing, driver.cross_frac (komid_driver.toml) | 0.45 of VDD | 0.302 (slow_cold) | 0.258 to 0.302 | extracted drivers | L |
 
-Every row of the specification keeps at least twice its margin, and the
-supply step, the thinnest, 3.2 times. Of the project's own rows,
+Every binding row of the specification keeps at least twice its
+margin, and the supply step, the thinnest, 3.2 times. The range
+change's stretch row keeps 4 % (1.91 us against 2 us). Of the project's own rows,
 compliance_voltage (0.483 V against 0.65 V), the area, and the block
 rows bp_hold and gate_crossing keep less than twice. The extraction
 holds no well capacitance, and with an estimate of the filters' two IN
