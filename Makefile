@@ -113,24 +113,23 @@ kit-rules: $(LEAVES) build/layout/komid_top.gds | $(PYTHON_DEP)
 layout-png: doc/komid_array_layout.png doc/komid_steer_layout.png doc/komid_bias_layout.png \
             doc/komid_filter_layout.png doc/komid_driver_layout.png doc/komid_top_layout.png
 
-doc/komid_array_layout.png: build/layout/komid_array.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@ 1200 380
+# image sizes in pixels, which keep each file near 100 kB or under
+PLOT_komid_array  := 1200 380
+PLOT_komid_steer  := 1000 420
+PLOT_komid_bias   := 1200 380
+PLOT_komid_filter := 700 720
+PLOT_komid_driver := 500 580
+PLOT_komid_top    := 900 620
 
-# the switch block is small, so a smaller image keeps the file under 100 kB
-doc/komid_steer_layout.png: build/layout/komid_steer.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@ 1000 420
+doc/%_layout.png: build/layout/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ $(PLOT_$*)
 
-doc/komid_bias_layout.png: build/layout/komid_bias.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@ 1200 380
-
+# the filters and the drivers are shown by one cell each
 doc/komid_filter_layout.png: build/layout/komid_filter_bp.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@ 700 720
+	$(PYTHON_EXE) layout/plot.py $< $@ $(PLOT_komid_filter)
 
 doc/komid_driver_layout.png: build/layout/komid_driver_4.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@ 500 580
-
-doc/komid_top_layout.png: build/layout/komid_top.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@ 900 620
+	$(PYTHON_EXE) layout/plot.py $< $@ $(PLOT_komid_driver)
 
 # ------------------------------------------------------------------
 # Model
