@@ -162,7 +162,6 @@ proc column_window {x} {
     return [expr {ceil(($x - $window) / 12.5) * 12.5 + $window}]
 }
 
-# VBP filter on the left, master in the middle, VCP filter mirrored on the right
 # distance of a pin's centre from the left of its cell's outline
 proc pin_x {cell label orientation} {
     global pins outline
@@ -172,6 +171,7 @@ proc pin_x {cell label orientation} {
     return [expr {$orientation eq "h" ? $right - $x : $x - $left}]
 }
 
+# VBP filter on the left, master in the middle, VCP filter mirrored on the right
 set out_x [pin_x komid_filter_bp OUT ""]
 set filter_x [expr {[column_window [expr {$macro_left + $margin + $out_x}]] - $out_x}]
 instance vbp_filter komid_filter_bp "" $filter_x $band_bottom
