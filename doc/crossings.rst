@@ -16,12 +16,13 @@ CI judges KOMID at tt, slow_cold and fast_hot. The crossings below stay
 within the specification's ranges (3.0 V to 3.6 V, -40 C to 125 C) and
 set the MOS corner against the supply, the temperature and the resistor
 and capacitor corners. Every bench is the project's own deck from
-benches/, run once at each crossing without mismatch. The array and the
-switches are simulated from their drawn layouts, extracted by Magic
-with device geometry and capacitance but no wiring resistance, as in
-signoff/komid.toml. The bias master, the filters and the drivers are
-simulated from their schematics, and the top-level routes are the
-estimated wire loads of the top-level netlist. The configuration is
+benches/, run once at each crossing without mismatch, except the
+master's spread of run G. The benches of runs A to D simulate the whole
+macro komid_top from its drawn layout, extracted flat by Magic with
+device geometry and capacitance but no wiring resistance, as in
+signoff/komid.toml. That netlist holds the array, the switches, the
+bias master, both gate filters, the six drivers and the top-level
+routes, and no estimated wire load remains. The configuration is
 crossings/komid_crossings.toml, which includes signoff/komid.toml, and
 with it the locked limits and the project's rows, and adds the
 crossings and the master's margin deck. It lies outside signoff/, so CI
@@ -31,8 +32,10 @@ The bias master's drain margins come from crossings/master.sp, an
 operating point of the whole DAC at code 63 into 1.5 V, which reads
 slice 0 in both ranges and a switched slice (slice 5) in the low range.
 The deck reads devices by their schematic names, so runs E to G of
-section 1.3 simulate every block, the array and the switches included,
-from its schematic with estimated wire loads.
+section 1.3 simulate the schematic of komid_top (``--schematic``). That
+schematic now includes the leaves' schematics and no wire-load
+estimates. An operating point holds no capacitance, so removing the
+estimates moved none of the margins (section 2.6).
 
 1.2 Crossings
 -------------
@@ -121,19 +124,30 @@ every other run keeps the default.
 -------
 
 Every figure of section 2 comes from one run of ``make crossings`` at
-commit 57755de on 2026-12-25, which took 637 s on 2 cores. That commit
-has R_b of 0.5 um by 91 um, a range switch of 3u/0.4u, a series PMOS of
-1u/0.5u in both filters, a VBP filter of 46 um square with 22 um of
-rppd, and the array layout in which VBP runs between VDD lines over a
-VDD plate and VDD enters on a top-metal bus (KOMID Design Notes,
-sections 1.4, 1.11 to 1.13 and 3.3). The run reported no uncommitted
+commit 329968a on 2026-12-25, started at 08:10 UTC, which took 8 min
+35 s on 2 cores. At that commit the whole macro is drawn, and
+signoff/komid.toml lists komid_top alone with its layout key (KOMID
+Design Notes, section 3.7). Its sizes are those of the earlier run: R_b
+of 0.5 um by 91 um, a range switch of 3u/0.4u, a series PMOS of 1u/0.5u
+in both filters, a VBP filter of 46 um square with 22 um of rppd and a
+VCP filter of 40 um square with 10 um of rppd (KOMID Design Notes,
+sections 1.11 to 1.13, 3.4 and 3.5). The run reported no uncommitted
 change under spice/, benches/, crossings/, tools/ or signoff/.
 
-The target runs crossings/run.tcl, which issues commands A to G below,
+The earlier run, at commit 57755de, took 637 s. It simulated the array
+and the switches from their extractions, the bias master, the filters
+and the drivers from their schematics, and the top-level routes as
+estimated wire loads to VSS. Where this record compares, it compares
+with that run.
+
+The target runs crossings/run.tcl, which runs commands A to G below,
 prints every figure, writes them to build/crossings/figures.txt and
 takes each verdict from the row lines that ``signoff sim`` prints. It
 exits non-zero when a run cannot complete or a bench prints no figure.
-Every command below is issued by ``make crossings``. Run F gives the
+A run that ends with status 1 because a row is missed counts as
+complete, and the miss stands in the table (KOMID Design Notes, section
+2.12). This run ended with every run complete and one row missed.
+Every command below is run by ``make crossings``. Run F gives the
 cold margins of section 1.2 and run G the mismatch spread of the margins
 (sections 2.6 and 3.1). Each table names its run by the letter given
 here. CROSSINGS stands for
@@ -171,9 +185,10 @@ here. CROSSINGS stands for
        ss_bcs_hot,ff_wcs_hot --schematic --samples 30 -j 2 --out
        build/crossings/master_spread``
 
-``signoff sim`` marks every verdict "met on the schematic" and every
-run "not a sign-off", because the bias master, the filters and the
-drivers have no layout.
+``signoff sim`` marks every run "Not a sign-off", as it does for any run
+outside ``signoff run``. It names the configured netlists, which are the
+macro's extraction, for runs A to D and the schematic of komid_top for
+runs E to G.
 
 2. Results
 ==========
@@ -182,14 +197,22 @@ Every row that ``signoff sim`` judged is met at every crossing with the
 20 MOhm reference of the conditions of use, the project's rows
 (supply_step_half, compliance_voltage and the four start-up rows)
 included. The one row missed is supply_step_half at the two crossings
-with a 2 MOhm reference (0.854 LSB and 0.843 LSB against 0.5 LSB), a
-reference that lies outside the conditions of use (section 3.2). The
-specification's supply-step row is met there. ``signoff sim`` gives no
-verdict on the linearity rows in run B, because ``--samples 0`` leaves
-out the rows that have samples, and their figures are compared with the
-limits in section 2.2. Every drain margin of the
-bias master is positive, at every crossing and in every mismatch sample
-(section 2.6).
+with a 2 MOhm reference, 0.854 LSB at slow_cold_ref_2meg and 0.843 LSB
+at fast_hot_ref_2meg against 0.5 LSB (run D). A 2 MOhm reference lies
+outside the conditions of use (section 3.2), and the specification's
+supply-step row (1 LSB) is met there. ``signoff sim`` gives no verdict
+on the linearity rows in run B, because ``--samples 0`` leaves out the
+rows that have samples, and their figures are compared with the limits
+in section 2.2. Every drain margin of the bias master is positive, at
+every crossing and in every mismatch sample (section 2.6).
+
+Against the earlier run, the supply step with the 20 MOhm reference fell
+by 0.11 to 0.17 LSB (section 2.5), the settling times by 0.1 to 1.7 ns
+(section 2.4), and the output settles during power-up 15 to 23 mV of
+VDD later (section 2.8). The figures at 2 MOhm, the function bench's
+errors, the bias master's margins and the compliance voltages are
+unchanged to the printed digits, and the linearity figures moved by
+0.0002 LSB and 0.0004 % of full scale at most.
 
 2.1 Function
 ------------
@@ -208,6 +231,8 @@ ff_wcs_hot          0.0048 LSB       0.5 LSB    met
 fast_hot_wcs_res    0.0062 LSB       0.5 LSB    met
 ==================  ===============  =========  ======
 
+Every figure equals that of the earlier run to the printed digits.
+
 2.2 Static accuracy without mismatch
 ------------------------------------
 
@@ -220,12 +245,17 @@ Crossing            DNL low   DNL high  INL low   INL high  FS low    FS high   
                     (LSB)     (LSB)     (LSB)     (LSB)     (%)       (%)
 ==================  ========  ========  ========  ========  ========  ========  ======
 Limit               0.5       0.5       0.75      0.75      +-3       +-3       3.92 to 4.08
-slow_cold           0.0003    0.0006    0.0004    0.0014    0.0020    -0.0027   3.9962
+slow_cold           0.0001    0.0006    0.0004    0.0012    0.0021    -0.0023   3.9963
 fast_hot_3v0        0.0001    0.0005    0.0001    0.0013    0.0079    0.0034    3.9950
-ss_bcs_hot          0.0001    0.0004    0.0001    0.0009    0.0063    0.0042    3.9949
-ff_wcs_hot          0.0003    0.0009    0.0004    0.0040    0.0068    -0.0065   3.9946
-fast_hot_wcs_res    0.0001    0.0008    0.0002    0.0024    0.0095    0.0012    3.9948
+ss_bcs_hot          0.0001    0.0004    0.0001    0.0010    0.0065    0.0042    3.9949
+ff_wcs_hot          0.0003    0.0009    0.0004    0.0038    0.0068    -0.0061   3.9946
+fast_hot_wcs_res    0.0001    0.0008    0.0002    0.0025    0.0093    0.0012    3.9948
 ==================  ========  ========  ========  ========  ========  ========  ======
+
+The walk is a transient, so the drawn capacitance of the macro enters
+it. Against the earlier run no DNL or INL figure moved by more than
+0.0002 LSB, no full-scale error by more than 0.0004 %, and no range
+ratio by more than 0.0001.
 
 2.3 Output compliance
 ---------------------
@@ -242,10 +272,13 @@ Crossing            -40 C (LSB)      125 C (LSB)
 ==================  ===============  ===============
 slow_cold           0.00038          0.00098
 fast_hot_3v0        0.00068          0.00174
-ss_bcs_hot          0.00049          0.00187
+ss_bcs_hot          0.00049          0.00186
 ff_wcs_hot          0.00056          0.00108
 fast_hot_wcs_res    0.00056          0.00108
 ==================  ===============  ===============
+
+The earlier run read the same figures, except 0.00187 LSB at ss_bcs_hot
+and 125 C.
 
 2.4 Settling
 ------------
@@ -257,12 +290,19 @@ time to the last exit from +-0.5 LSB is given in the following table
 ==================  ===============  ==========  ======  ===============
 Crossing            31 to 32 (ns)    Limit (ns)  Status  32 to 31 (ns)
 ==================  ===============  ==========  ======  ===============
-slow_cold           13.2             100         met     11.9
-fast_hot_3v0        11.2             100         met     8.3
-ss_bcs_hot          12.2             100         met     8.6
-ff_wcs_hot          14.8             100         met     10.6
-fast_hot_wcs_res    12.6             100         met     8.5
+slow_cold           13.0             100         met     10.6
+fast_hot_3v0        11.0             100         met     6.9
+ss_bcs_hot          12.1             100         met     6.9
+ff_wcs_hot          14.6             100         met     9.1
+fast_hot_wcs_res    12.5             100         met     7.1
 ==================  ===============  ==========  ======  ===============
+
+The earlier run read 11.2 ns to 14.8 ns for the 31 to 32 step and 8.3 ns
+to 11.9 ns for the 32 to 31 step. The rising step is now 0.1 ns to
+0.2 ns faster and the falling step 1.3 ns to 1.7 ns faster. The drawn
+routes replaced the earlier estimates (5 fF from each bit net and each
+gate line to VSS, 50 fF on the output route), and the change was not
+traced further.
 
 2.5 Supply step
 ---------------
@@ -270,24 +310,42 @@ fast_hot_wcs_res    12.6             100         met     8.5
 The supply-step bench holds code 63 in the low range while VDD steps
 from 3.0 V to 3.3 V and back, whatever the crossing's supply. The peak
 move of the output is given in the following table (runs A and D),
-against the locked row supply_step (1 LSB).
+against the locked row supply_step (1 LSB) and the project's row
+supply_step_half, which holds the same figure to 0.5 LSB. The last
+column gives the earlier run's figure.
 
-==================  =============  ==========  =========  ======
-Crossing            Reference      Peak (LSB)  Limit      Status
-==================  =============  ==========  =========  ======
-slow_cold           20 MOhm        0.465       1 LSB      met
-fast_hot_3v0        20 MOhm        0.428       1 LSB      met
-ss_bcs_hot          20 MOhm        0.407       1 LSB      met
-ff_wcs_hot          20 MOhm        0.392       1 LSB      met
-fast_hot_wcs_res    20 MOhm        0.397       1 LSB      met
-slow_cold_ref_2meg  2 MOhm         0.854       1 LSB      met
-fast_hot_ref_2meg   2 MOhm         0.843       1 LSB      met
-==================  =============  ==========  =========  ======
+==================  =========  ==========  ===========  ================  ===========
+Crossing            Reference  Peak (LSB)  supply_step  supply_step_half  Earlier run
+                                           (1 LSB)      (0.5 LSB)         (LSB)
+==================  =========  ==========  ===========  ================  ===========
+slow_cold           20 MOhm    0.297       met          met               0.465
+fast_hot_3v0        20 MOhm    0.311       met          met               0.428
+ss_bcs_hot          20 MOhm    0.294       met          met               0.407
+ff_wcs_hot          20 MOhm    0.262       met          met               0.392
+fast_hot_wcs_res    20 MOhm    0.286       met          met               0.397
+slow_cold_ref_2meg  2 MOhm     0.854       met          missed            0.854
+fast_hot_ref_2meg   2 MOhm     0.843       met          missed            0.843
+==================  =========  ==========  ===========  ================  ===========
 
-The project row supply_step_half holds the same figure to 0.5 LSB. Every
-crossing with the 20 MOhm reference is within it, with 0.035 LSB to
-spare at slow_cold. The two 2 MOhm crossings exceed it, but that
-reference lies outside the conditions of use (section 3.2).
+With the 20 MOhm reference the largest figure is 0.311 LSB at
+fast_hot_3v0, which leaves 0.189 LSB to supply_step_half. In the earlier
+run slow_cold read the most, 0.465 LSB, with 0.035 LSB to spare. The
+figures fell by 0.11 to 0.17 LSB because the earlier wire-load
+estimates put 20 fF on VBPM, 10 fF on the IREF pin and 5 fF on VBP and
+on VCP, all to VSS, while the drawn routes run over VDD (KOMID Design
+Notes, section 3.7.3).
+
+supply_step_half is missed at both 2 MOhm crossings, by 0.354 LSB at
+slow_cold_ref_2meg and 0.343 LSB at fast_hot_ref_2meg. The figures are
+those of the earlier run. A 2 MOhm reference lies outside the
+conditions of use, which ask for at least 20 MOhm at the IREF pin, and
+nearly all of the figure is the reference's own change (section 3.2).
+
+The junctions of the two filters' IN wells are in no netlist, because
+Magic's extraction for the kit has no well capacitance. At tt,
+slow_cold and fast_hot they add about 0.06 LSB to the supply step
+(KOMID Design Notes, section 3.7.4). They were not estimated at the
+crossings.
 
 2.6 Bias master margins
 -----------------------
@@ -299,7 +357,9 @@ cascode's own drain voltage above its saturation voltage, as the model
 reports it, and must stay positive. Slice 0 of the master was read in
 each range. The figures are given in the following table (run E, and
 run F for the two lines at -40 C, in V). They have no row of the
-specification.
+specification. Every margin of this section equals that of the earlier
+run to the printed digits, since an operating point does not see the
+wire-load capacitors that the schematic lost.
 
 ==================  =======  =======  =======  =======  =======  =======  =======  =======
 Crossing            IREF     IREF x   Casc.    Casc.    Casc.    Casc.    Source   Source
@@ -355,8 +415,8 @@ Slice 5 source devices, low range    ss_bcs_hot    0.166     0.156    0.178     
 
 Every sample keeps every cascode in saturation. The least sample of the
 high-range source margin, 0.095 V, falls 5 mV below its 0.1 V target,
-as it did at commit a84dfe5 (section 3.1). The nominal margin is 1.5
-sigma above the target.
+as it did in the earlier run and at commit a84dfe5 (section 3.1). The
+nominal margin is 1.5 sigma above the target.
 
 2.7 Compliance voltage
 ----------------------
@@ -384,9 +444,10 @@ fast_hot_wcs_res    3.6    3.129     252.71      0.408   0.063   0.471       met
 
 ss_bcs_hot needs the most, 0.553 V, which leaves 0.097 V to the limit,
 because the bit-5 switch drops 0.114 V there. That is 0.07 V more than
-the largest figure at the locked corners, 0.483 V at fast_hot at commit
-1dffb3b (KOMID Design Notes, section 1.14), so the locked corners do
-not bound this row.
+the largest figure at the locked corners, 0.483 V at fast_hot on the
+same extracted macro (KOMID Design Notes, section 3.7.3), so the locked
+corners do not bound this row. Every figure equals that of the earlier
+run to the printed digits.
 
 2.8 Start-up
 ------------
@@ -408,11 +469,11 @@ Crossing            Sink      Settled   Settled   Start-up  Start-up  Lowest    
                     (MOhm)    high (V)  low (V)   (us)      (us)      (mV)      (mV)
 ==================  ========  ========  ========  ========  ========  ========  ========  ======
 Limit                                             20        20        -300      -300
-slow_cold           211       2.586     2.590     0         0         0.021     0.029     met
-fast_hot_3v0        160       2.089     2.083     0         0         0.022     0.029     met
-ss_bcs_hot          146       2.290     2.291     0         0         0.022     0.029     met
-ff_wcs_hot          187       2.226     2.237     0         0         0.021     0.029     met
-fast_hot_wcs_res    187       2.266     2.294     0         0         0.026     0.035     met
+slow_cold           211       2.601     2.610     0         0         0.026     0.030     met
+fast_hot_3v0        160       2.104     2.099     0         0         0.026     0.030     met
+ss_bcs_hot          146       2.305     2.308     0         0         0.026     0.030     met
+ff_wcs_hot          187       2.243     2.259     0         0         0.026     0.030     met
+fast_hot_wcs_res    187       2.284     2.317     0         0         0.031     0.036     met
 ==================  ========  ========  ========  ========  ========  ========  ========  ======
 
 The output settles before VDD reaches 3.0 V at every crossing, so both
@@ -422,8 +483,14 @@ sink keeps at least 146 MOhm and at most 4.93 fF at every crossing,
 inside the reference's conditions of use (at least 20 MOhm and at most
 50 fF). The sink check gives the same figures at ff_wcs_hot and
 fast_hot_wcs_res, which share their MOS, temperature and resistor
-corners. VCP rises at most 0.385 V above the IREF pin during the ramp,
-at slow_cold, and 0.145 V to 0.232 V at the other crossings.
+corners. VCP rises at most 0.382 V above the IREF pin during the ramp,
+at slow_cold, and 0.143 V to 0.230 V at the other crossings.
+
+Against the earlier run the output enters its final band 15 mV to
+23 mV of VDD later (2.083 V to 2.590 V then), the lowest IREF pin
+voltage is about 5 uV higher and the lowest VBPM voltage about 1 uV
+higher, and the largest rise of VCP above the IREF pin fell from
+0.385 V to 0.382 V. The sink's figures are unchanged.
 
 3. Findings
 ===========
@@ -448,7 +515,8 @@ cascodes' margin by about 4 mV and the high-range source margin by about
 3.3 mV the other way, so the targets of section 2.6 held from 89 um to
 93.7 um, and 91 um sat in the middle. The two designs are compared in
 the following table. The figures are of older commits, at which the
-array was simulated from its schematic. The margins come from the
+array was simulated from its schematic and the top level carried
+estimated wire loads. The margins come from the
 command of run E, at commit a84dfe5 for 91 um and in a working copy of
 it with R_b set back to 105 um. The row figures come from the commands
 of runs A and D at commit 5fc12e4 for 105 um and at commit a84dfe5 for
@@ -494,20 +562,32 @@ by the wider switch (0.037 V and 0.108 V, run E).
 
 With a 2 MOhm reference the supply step reads 0.854 LSB at
 slow_cold_ref_2meg and 0.843 LSB at fast_hot_ref_2meg (run D), against
-0.465 LSB at slow_cold and 0.428 LSB at fast_hot_3v0 with 20 MOhm
-(run A), and meets its row with 0.15 LSB to spare. The figure is the same
-on the extracted array as it was on the schematic array at commit
-a84dfe5 (0.854 LSB), while the 20 MOhm figure has fallen by 0.10 LSB.
+0.297 LSB at slow_cold and 0.311 LSB at fast_hot_3v0 with 20 MOhm
+(run A). The specification's row supply_step (1 LSB) is met with
+0.146 LSB to spare. The project's row supply_step_half (0.5 LSB) is
+missed at both crossings, by 0.354 LSB and 0.343 LSB. The 2 MOhm
+figures are those of the earlier run and of the schematic array at
+commit a84dfe5 (0.854 LSB), while the 20 MOhm figures have fallen by
+0.11 to 0.17 LSB since the earlier run. The drawn routes therefore
+changed the DAC's own response to the step but not the 2 MOhm figure.
 
-The bench of run D saves the output and the reference current. At
-slow_cold_ref_2meg the reference current rises from 10.758 uA to
-10.903 uA, so the IREF pin follows VDD across the 2 MOhm from 1.515 V
-to 1.807 V, and the output rises from 67.78 uA to 68.69 uA, which is
-6.3 times the rise. The DAC therefore copies its reference exactly, and
-nearly all of the figure is the reference's own change, measured in the
-LSB from before the step. A real sink that loses its cascode is not
-linear, so the stated condition of use (at least 20 MOhm at the pin,
-KOMID Datasheet, section 3.2) stands.
+The bench of run D saves the output and the reference current
+(supply_step.txt in each run folder). At slow_cold_ref_2meg the
+reference current rises from 10.758 uA to 10.903 uA, so the IREF pin
+follows VDD across the 2 MOhm from 1.515 V to 1.807 V, and the output
+rises from 67.78 uA to 68.69 uA, which is 6.30 times the rise and the
+same ratio as that of the output to the reference before the step. The
+output's highest point is its settled value after the step, and it
+never falls below its value before the step. At fast_hot_ref_2meg the
+reference rises from 10.923 uA to 11.069 uA and the output from
+68.82 uA to 69.74 uA. The DAC therefore copies its reference exactly,
+and nearly all of the figure is the reference's own change, measured
+in the LSB from before the step.
+
+A real sink that loses its cascode is not linear, so the stated
+condition of use (at least 20 MOhm at the pin, KOMID Datasheet, section
+3.2) stands. Inside it every supply-step row is met at every crossing,
+and the miss at 2 MOhm is outside the conditions of use.
 
 4. Not run
 ==========
@@ -523,10 +603,14 @@ The following were not run at the crossings:
   -40 C, except for the margins of run F;
 - the weak reference at tt, in the high range, or in any bench other
   than the supply step;
-- the master margins on the extracted array, since runs E to G simulate
-  every block from its schematic;
-- the wiring resistance of the array and the switches, since their
-  extractions hold capacitance only (the array's VDD drop was checked
-  once at tt, KOMID Design Notes, section 3.3);
+- the master margins on the extracted macro, since runs E to G read
+  devices by their schematic names and simulate the schematic of
+  komid_top;
+- the wiring resistance of the macro, since its extraction holds
+  capacitance only (the array's VDD drop was checked once at tt, KOMID
+  Design Notes, section 3.3);
+- the junctions of the two filters' IN wells, which the extraction does
+  not hold (estimated at the locked corners only, KOMID Design Notes,
+  section 3.7.4);
 - a verdict by ``signoff sim`` on the linearity rows, whose figures
   are compared with their limits in section 2.2.
