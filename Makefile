@@ -149,7 +149,7 @@ sim: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ------------------------------------------------------------------
-# Datasheet plots, transfer 1 min and datasheet 13 min on 2 cores
+# Datasheet plots, transfer 1 min and datasheet 11 min on 2 cores
 # ------------------------------------------------------------------
 
 # $(call datasheet_run,NAME,BENCH AND OPTIONS) keeps its command beside the run
@@ -187,14 +187,14 @@ check: all test kit-rules
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # ------------------------------------------------------------------
-# Crossings outside CI, about 11 minutes on 2 cores
+# Crossings outside CI, about 9 minutes on 2 cores
 # ------------------------------------------------------------------
 
 crossings: all
 	SIGNOFF=$(SIGNOFF) $(TCLSH) crossings/run.tcl
 
 # ------------------------------------------------------------------
-# Mismatch yield of the model outside CI, about 25 minutes on 2 cores
+# Mismatch yield of the model outside CI, about 21 minutes on 2 cores
 # ------------------------------------------------------------------
 
 YIELD_CORNERS := tt slow_cold fast_hot
