@@ -45,7 +45,6 @@ $(VENV)/installed: requirements.txt
 # Build
 # ------------------------------------------------------------------
 
-
 FILTERS := build/layout/komid_filter_bp.gds build/layout/komid_filter_cp.gds
 DRIVERS := build/layout/komid_driver_1.gds build/layout/komid_driver_2.gds build/layout/komid_driver_4.gds
 LEAVES  := build/layout/komid_array.gds build/layout/komid_steer.gds build/layout/komid_bias.gds \

@@ -33,19 +33,25 @@ proc stack {x y from to} {
 proc device {name parameters {type sg13_hv_pmos}} {
     global centre
     set gate [dict get {sg13_hv_pmos hvpfet sg13_hv_nmos hvnfet} $type]
-    load komid_scratch_$name -force
-    box values 0 0 0 0
-    magic::gencell sg13g2::$type $name nf 1 m 1 guard 0 doports 0 {*}$parameters
-    set generated [cellname list children komid_scratch_$name]
-    cellname rename $generated $name
+    generate $name $type [concat {nf 1 m 1 guard 0} $parameters]
 
-    load $name
     select top cell
     box values -20um -20um 20um 20um
     select clear
     select area $gate
     lassign [select bbox] x1 y1 x2 y2
     set centre($name) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Cell named NAME from the kit's generator of TYPE, loaded for editing.
+# The generator draws into a scratch parent, whose child is renamed.
+proc generate {name type parameters} {
+    load komid_scratch_$name -force
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $name doports 0 {*}$parameters
+    set generated [cellname list children komid_scratch_$name]
+    cellname rename $generated $name
+    load $name
 }
 
 # instance of NAME with its gate centre at x, y
@@ -125,15 +131,44 @@ proc dummy_slice {x0 y0} {
 # TYPE, placed by place with the middle of its bounding box at x, y.
 proc passive {name type parameters} {
     global centre
-    load komid_scratch_$name -force
-    box values 0 0 0 0
-    magic::gencell sg13g2::$type $name doports 0 {*}$parameters
-    set generated [cellname list children komid_scratch_$name]
-    cellname rename $generated $name
-
-    load $name
+    generate $name $type $parameters
     select top cell
     lassign [select bbox] x1 y1 x2 y2
     select clear
     set centre($name) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Magic writes rppd without EXTBlock, which the kit's LVS and Magic's
+# own GDS reader need to see the resistor. A mask hint on the resistor
+# cell adds it over the p+ implant, 0.18 um around the poly.
+proc extblock {name} {
+    load $name
+    units internal
+    box values -100000 -100000 100000 100000
+    select area poly
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    set grow 36
+    property MASKHINTS_EXTBLOCK [list [expr {$x1 - $grow}] [expr {$y1 - $grow}] \
+        [expr {$x2 + $grow}] [expr {$y2 + $grow}]]
+    units microns
+}
+
+# ------------------------------------------------------------------
+# Wiring
+# ------------------------------------------------------------------
+
+# Via stack from metal FROM to metal 4 through a hole in a metal-3
+# plate. Erasing the hole takes the pads of the vias in it, so the
+# stack is drawn after it.
+proc stack_in_hole {x y from} {
+    box values [expr {$x - 0.45}]um [expr {$y - 0.45}]um [expr {$x + 0.45}]um [expr {$y + 0.45}]um
+    erase m3
+    stack $x $y $from 4
+}
+
+# label NAME on LAYER over a rectangle, a port once the cell is finished
+proc port_label {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name FreeSans 0.2um 0 0 0 c $layer
 }

@@ -67,15 +67,6 @@ set strap_bottom 4.9
 set strap_top    51.0
 set line_top     54.5
 
-# Via stack from metal 2 to metal 4 through a hole in a metal-3 plate.
-# Erasing the hole takes the pads of the vias in it, so the stack is
-# drawn after it.
-proc stack_in_hole {x y} {
-    box values [expr {$x - 0.45}]um [expr {$y - 0.45}]um [expr {$x + 0.45}]um [expr {$y + 0.45}]um
-    erase m3
-    stack $x $y 2 4
-}
-
 # centre of a bit's metal-4 track in a column
 proc bit_x {bit} {
     global bit_left bit_pitch bit_width bit_order
@@ -187,7 +178,7 @@ for {set grid_column 1} {$grid_column <= $columns} {incr grid_column} {
     set xp [expr {$x0 + ([lindex $vbp_track 0] + [lindex $vbp_track 1]) / 2.0}]
     for {set grid_row 1} {$grid_row <= $rows} {incr grid_row} {
         if {![info exists drain_bit($grid_row,$grid_column)]} continue
-        stack_in_hole $xp [expr {$grid_row * $pitch_y + $slice_gate_y + 2.22}]
+        stack_in_hole $xp [expr {$grid_row * $pitch_y + $slice_gate_y + 2.22}] 2
     }
 
     # drain vias through holes in the shield
@@ -195,7 +186,7 @@ for {set grid_column 1} {$grid_column <= $columns} {incr grid_column} {
         if {![info exists drain_bit($grid_row,$grid_column)]} continue
         set bit $drain_bit($grid_row,$grid_column)
         set xb [expr {$x0 + [bit_x $bit]}]
-        stack_in_hole $xb [expr {$grid_row * $pitch_y + $slice_gate_y + $drain_y}]
+        stack_in_hole $xb [expr {$grid_row * $pitch_y + $slice_gate_y + $drain_y}] 2
     }
 
     # VDD lines on both sides of VBP, joined over its end. Each is tied

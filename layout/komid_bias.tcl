@@ -76,11 +76,7 @@ device komid_buffer_n     {w 0.5 l 0.45 topc 1 botc 0 viasrc 0 viadrn 0 viagate 
 
 # Straight rppd with 'bar 0' (CntB.h1). Magic leaves EXTBlock out of
 # rppd, so it is added as a mask hint over the pSD of the cell.
-load komid_scratch_bias_resistor -force
-box values 0 0 0 0
-magic::gencell sg13g2::rppd komid_bias_resistor w 0.5 l 91 m 1 nx 1 guard 0 bar 0 doports 0
-cellname rename [cellname list children komid_scratch_bias_resistor] komid_bias_resistor
-load komid_bias_resistor
+generate komid_bias_resistor rppd {w 0.5 l 91 m 1 nx 1 guard 0 bar 0}
 units microns
 box values -0.43um -46.11um 0.43um 46.11um
 property MASKHINTS_EXTBLOCK [join [box values] " "]
@@ -275,20 +271,15 @@ rect m2 [expr {$iref_trunk - 0.15}] 0 [expr {$iref_trunk + 0.15}] 1.0
 # Ports
 # ------------------------------------------------------------------
 
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name FreeSans 0.2um 0 0 0 c $layer
-}
-
 lassign $vbpm_y low high
-pin VBPM   m2 0 [expr {$top_row_y + $low}] 0.4 [expr {$top_row_y + $high}]
-pin RANGEB m2 0 [lindex $rangeb_y 0] 0.4 [lindex $rangeb_y 1]
-pin RANGEB m2 [expr {$width - 0.4}] [lindex $rangeb_y 0] $width [lindex $rangeb_y 1]
-pin IREF   m2 [expr {$width - 0.4}] [expr {$resistor_y - 0.15}] $width [expr {$resistor_y + 0.15}]
-pin IREF   m2 [expr {$iref_trunk - 0.15}] 0 [expr {$iref_trunk + 0.15}] 0.3
-pin RANGE  m2 [expr {$first - 0.15}] 0 [expr {$first + 0.15}] 0.3
-pin VDD    m1 0 $top 1.0 $height
-pin VSS    m1 0 0 1.0 $rail_width
+port_label VBPM   m2 0 [expr {$top_row_y + $low}] 0.4 [expr {$top_row_y + $high}]
+port_label RANGEB m2 0 [lindex $rangeb_y 0] 0.4 [lindex $rangeb_y 1]
+port_label RANGEB m2 [expr {$width - 0.4}] [lindex $rangeb_y 0] $width [lindex $rangeb_y 1]
+port_label IREF   m2 [expr {$width - 0.4}] [expr {$resistor_y - 0.15}] $width [expr {$resistor_y + 0.15}]
+port_label IREF   m2 [expr {$iref_trunk - 0.15}] 0 [expr {$iref_trunk + 0.15}] 0.3
+port_label RANGE  m2 [expr {$first - 0.15}] 0 [expr {$first + 0.15}] 0.3
+port_label VDD    m1 0 $top 1.0 $height
+port_label VSS    m1 0 0 1.0 $rail_width
 
 # ------------------------------------------------------------------
 # Output

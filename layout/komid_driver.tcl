@@ -57,11 +57,6 @@ set output_dir   build/layout
 # Helpers
 # ------------------------------------------------------------------
 
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name FreeSans 0.2um 0 0 0 c $layer
-}
-
 # device name from type, width and gate-contact sides
 proc transistor {type width top bottom} {
     global made
@@ -187,7 +182,7 @@ proc driver {cell k} {
     # D from the top edge to the first gate
     gate_via $x(first) $gate_y
     rect m2 [expr {$x(first) - 0.15}] $gate_y [expr {$x(first) + 0.15}] $height
-    pin D m2 [expr {$x(first) - 0.15}] [expr {$height - 0.3}] [expr {$x(first) + 0.15}] $height
+    port_label D m2 [expr {$x(first) - 0.15}] [expr {$height - 0.3}] [expr {$x(first) + 0.15}] $height
 
     # DY: pass gate to the GP stage
     set left  [expr {$x(pass) + $strap_via_x}]
@@ -217,7 +212,7 @@ proc driver {cell k} {
         set yd [expr {$nmos_top - $k / 2.0}]
         strap_via $xd $yd
         rect m2 [expr {$xd - 0.15}] 0 [expr {$xd + 0.15}] $yd
-        pin $name m2 [expr {$xd - 0.15}] 0 [expr {$xd + 0.15}] 0.3
+        port_label $name m2 [expr {$xd - 0.15}] 0 [expr {$xd + 0.15}] 0.3
     }
 
     # Pass gate held on. Its PMOS gate goes left and down to VSS and its
@@ -251,8 +246,8 @@ proc driver {cell k} {
 
     rect m1 0 0 $width $rail_width
     rect m1 0 $top $width $height
-    pin VSS m1 0 0 $width $rail_width
-    pin VDD m1 0 $top $width $height
+    port_label VSS m1 0 0 $width $rail_width
+    port_label VDD m1 0 $top $width $height
 
     select top cell
     port makeall

@@ -63,40 +63,6 @@ set shield_half  2.6
 set strap        {1.2 2.4}
 
 # ------------------------------------------------------------------
-# Helpers
-# ------------------------------------------------------------------
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name FreeSans 0.2um 0 0 0 c $layer
-}
-
-# Via stack from metal 1 to metal 4 through a hole in a metal-3 plate.
-# Erasing the hole takes the pads of the vias in it, so the stack is
-# drawn after it.
-proc stack_in_hole {x y} {
-    box values [expr {$x - 0.45}]um [expr {$y - 0.45}]um [expr {$x + 0.45}]um [expr {$y + 0.45}]um
-    erase m3
-    stack $x $y 1 4
-}
-
-# Magic writes rppd without EXTBlock, which the kit's LVS and Magic's
-# own GDS reader need to see the resistor. A mask hint on the resistor
-# cell adds it over the p+ implant, 0.18 um around the poly.
-proc extblock {name} {
-    load $name
-    units internal
-    box values -100000 -100000 100000 100000
-    select area poly
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    set grow 36
-    property MASKHINTS_EXTBLOCK [list [expr {$x1 - $grow}] [expr {$y1 - $grow}] \
-        [expr {$x2 + $grow}] [expr {$y2 + $grow}]]
-    units microns
-}
-
-# ------------------------------------------------------------------
 # Devices from the kit's generator
 # ------------------------------------------------------------------
 
@@ -165,7 +131,7 @@ foreach {cell side length} $sizes {
     via via1 $tap_x $tap_mid
     rect m2 [expr {$tap_x - 0.2}] [expr {$in_track - $track_width / 2.0}] [expr {$tap_x + 0.2}] $tap_mid
     rect m2 [expr {$tap_x - 0.2}] [expr {$in_track - $track_width / 2.0}] $width [expr {$in_track + $track_width / 2.0}]
-    pin IN m2 [expr {$width - 0.4}] [expr {$in_track - $track_width / 2.0}] $width [expr {$in_track + $track_width / 2.0}]
+    port_label IN m2 [expr {$width - 0.4}] [expr {$in_track - $track_width / 2.0}] $width [expr {$in_track + $track_width / 2.0}]
 
     # BYPASSB from the bypass gate to the right edge
     set bypass_track [expr {$diffusion_y + $bypass_y}]
@@ -173,7 +139,7 @@ foreach {cell side length} $sizes {
     rect m1 [expr {$bypass_x - 0.13}] $bypass_track [expr {$bypass_x + 0.13}] [expr {$diffusion_y + $pad_high}]
     via via1 $bypass_x $bypass_track
     rect m2 [expr {$bypass_x - 0.2}] [expr {$bypass_track - $track_width / 2.0}] $width [expr {$bypass_track + $track_width / 2.0}]
-    pin BYPASSB m2 [expr {$width - 0.4}] [expr {$bypass_track - $track_width / 2.0}] $width [expr {$bypass_track + $track_width / 2.0}]
+    port_label BYPASSB m2 [expr {$width - 0.4}] [expr {$bypass_track - $track_width / 2.0}] $width [expr {$bypass_track + $track_width / 2.0}]
 
     # series gate down to the VSS rail
     rect m1 [expr {$series_x - 0.18}] [expr {$diffusion_y + $pad_low}] [expr {$series_x + 0.18}] [expr {$diffusion_y + $pad_high}]
@@ -209,11 +175,11 @@ foreach {cell side length} $sizes {
     }
 
     # OUT stack at the resistor's end, metal 4 up to the top edge
-    stack_in_hole $resistor_x $out_y
+    stack_in_hole $resistor_x $out_y 1
     set out_left  [expr {$resistor_x - $out_width / 2.0}]
     set out_right [expr {$resistor_x + $out_width / 2.0}]
     rect m4 $out_left [expr {$out_y - 0.2}] $out_right $height
-    pin OUT m4 $out_left [expr {$height - 0.4}] $out_right $height
+    port_label OUT m4 $out_left [expr {$height - 0.4}] $out_right $height
 
     # metal-4 VDD lines beside OUT, plate to plate
     lassign $strap near far
@@ -264,9 +230,9 @@ foreach {cell side length} $sizes {
     rect hvpsd 0.5 0.3 [expr {$width - 0.5}] 0.62
     rect m1 0 0 $width $rail
     rect hvpsc 0.57 0.38 [expr {$width - 0.57}] 0.54
-    pin VSS m1 0 0 0.4 $rail
+    port_label VSS m1 0 0 0.4 $rail
     rect m1 0 [expr {$height - $rail}] $width $height
-    pin VDD m1 0 [expr {$height - $rail}] 0.4 $height
+    port_label VDD m1 0 [expr {$height - $rail}] 0.4 $height
 
     select top cell
     port makeall

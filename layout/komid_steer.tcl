@@ -76,11 +76,6 @@ proc gate {x half_span} {
     rect m2 [expr {$x - 0.15}] $bottom_y [expr {$x + 0.15}] $gate_via_y
 }
 
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name FreeSans 0.2um 0 0 0 c $layer
-}
-
 set x_left 0.0
 set x 0.0
 
@@ -117,7 +112,7 @@ for {set bit 0} {$bit < 6} {incr bit} {
     rect m2 $p_source [expr {$join_y - 0.15}] $n_source [expr {$join_y + 0.15}]
     set c_x [expr {($p_source + $n_source) / 2.0}]
     rect m2 [expr {$c_x - 0.15}] $join_y [expr {$c_x + 0.15}] $top_y
-    pin C$bit m2 [expr {$c_x - 0.15}] [expr {$top_y - 0.3}] [expr {$c_x + 0.15}] $top_y
+    port_label C$bit m2 [expr {$c_x - 0.15}] [expr {$top_y - 0.3}] [expr {$c_x + 0.15}] $top_y
 
     # drains up to the tracks
     foreach drain $p_drains {
@@ -131,8 +126,8 @@ for {set bit 0} {$bit < 6} {incr bit} {
 
     gate $p_x $gate_span
     gate $n_x $gate_span
-    pin GP$bit m2 [expr {$p_x - 0.15}] $bottom_y [expr {$p_x + 0.15}] [expr {$bottom_y + 0.3}]
-    pin GN$bit m2 [expr {$n_x - 0.15}] $bottom_y [expr {$n_x + 0.15}] [expr {$bottom_y + 0.3}]
+    port_label GP$bit m2 [expr {$p_x - 0.15}] $bottom_y [expr {$p_x + 0.15}] [expr {$bottom_y + 0.3}]
+    port_label GN$bit m2 [expr {$n_x - 0.15}] $bottom_y [expr {$n_x + 0.15}] [expr {$bottom_y + 0.3}]
 
     set x [expr {$n_x + $half + $bit_gap}]
 }
@@ -151,13 +146,13 @@ rect nwell $well_left [expr {$tap_low - $well_margin}] $well_right [expr {$row_t
 rect hvnsd $x_left $tap_low $x_right $tap_high
 rect m1    [expr {$x_left + 0.02}] [expr {$tap_low - 0.03}] [expr {$x_right - 0.02}] [expr {$tap_high + 0.03}]
 rect hvnsc [expr {$x_left + 0.07}] [expr {$tap_low + 0.07}] [expr {$x_right - 0.07}] [expr {$tap_high - 0.07}]
-pin VDD m1 [expr {$x_left + 0.02}] [expr {$tap_low - 0.03}] [expr {$x_left + 0.42}] [expr {$tap_high + 0.03}]
+port_label VDD m1 [expr {$x_left + 0.02}] [expr {$tap_low - 0.03}] [expr {$x_left + 0.42}] [expr {$tap_high + 0.03}]
 
 foreach {name y} [list IOUT $iout_y DUMP $dump_y] {
     set low  [expr {$y - $track_width / 2.0}]
     set high [expr {$y + $track_width / 2.0}]
     rect m3 $well_left $low $well_right $high
-    pin $name m3 $well_left $low [expr {$well_left + 0.4}] $high
+    port_label $name m3 $well_left $low [expr {$well_left + 0.4}] $high
 }
 
 # ------------------------------------------------------------------

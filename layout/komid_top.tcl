@@ -126,11 +126,6 @@ proc horizontal {layer y x1 x2 width} {
     rect $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]
 }
 
-proc port_label {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name FreeSans 0.2um 0 0 0 c $layer
-}
-
 # ------------------------------------------------------------------
 # Floor plan, um
 # ------------------------------------------------------------------
