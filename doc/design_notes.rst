@@ -1710,7 +1710,13 @@ the drivers' n-wells stood closer than the same-net notch rule allows
 0.14 um notch against the array's bus (TM1.b) and now covers it. The
 filters' places are rounded up to the next column window, after the
 first script rounded to the nearest and put the VBP filter 2.7 um
-outside the left margin.
+outside the left margin. The VSS straps first stood 0.3 um inside the outline,
+so the VSS pins did not reach the macro's edge, and they now start at
+it. signoff/komid_top.toml first held the area row alone, and sign-off
+refused a configuration of kind analog whose rows no bench measures, so
+the area row moved to the project rows of signoff/komid.toml and the
+macro's configuration runs the array bench on the macro's extraction
+(row bit_weight, 0.25 LSB, no mismatch).
 
 signoff/komid.toml lists komid_top alone with its layout key, so every
 row of the specification and the project's rows run on the macro's flat
