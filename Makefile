@@ -51,7 +51,9 @@ LEAVES  := build/layout/komid_array.gds build/layout/komid_steer.gds build/layou
            $(FILTERS) $(DRIVERS)
 TOP     := build/layout/komid_top.gds build/lef/komid_top.lef
 
-all: build/spice/komid_array.spice build/spice/sizes.stamp $(LEAVES) $(TOP) build/model/komid.osdi
+KOMID8_SPICE := build/spice/komid8_array.spice build/spice/komid8_bias.spice
+
+all: build/spice/komid_array.spice build/spice/sizes.stamp $(KOMID8_SPICE) $(LEAVES) $(TOP) build/model/komid.osdi
 
 build/spice/komid_array.spice: spice/komid_array.tcl spice/komid_map.tcl
 	mkdir -p build/spice
@@ -62,10 +64,16 @@ build/spice/sizes.stamp: spice/komid_sizes.tcl spice/komid_filter.spice spice/ko
 	$(TCLSH) spice/komid_sizes.tcl build/spice
 	touch $@
 
+build/spice/komid8_%.spice: spice/komid8_%.tcl spice/komid8_map.tcl
+	mkdir -p build/spice
+	$(TCLSH) $< $@
+
 # rewrite the committed netlists after editing their scripts or templates
 array:
 	$(TCLSH) spice/komid_array.tcl spice/komid_array.spice
 	$(TCLSH) spice/komid_sizes.tcl spice
+	$(TCLSH) spice/komid8_array.tcl spice/komid8_array.spice
+	$(TCLSH) spice/komid8_bias.tcl spice/komid8_bias.spice
 
 # ------------------------------------------------------------------
 # Layout

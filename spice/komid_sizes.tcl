@@ -19,6 +19,8 @@ set sizes {
     komid_driver_1  komid_driver {k 1}                  "driver of bits 0 to 3"
     komid_driver_2  komid_driver {k 2}                  "driver of bit 4"
     komid_driver_4  komid_driver {k 4}                  "driver of bit 5"
+    komid8_filter_bp komid_filter {cw 46u cl 46u rl 40u} "KOMID8 VBP filter"
+    komid8_filter_cp komid_filter {cw 78u cl 78u rl 10u} "KOMID8 VCP filter"
 }
 
 # SPICE number to a Tcl double, and back with a micro suffix

@@ -1,0 +1,55 @@
+# ------------------------------------------------------------------
+# komid8_bias.tcl    types out the KOMID8 bias master
+# ------------------------------------------------------------------
+#
+# usage: tclsh spice/komid8_bias.tcl ?OUTPUT?
+
+source [file join [file dirname [info script]] komid8_map.tcl]
+
+# self-bias resistor, rppd 0.5 um wide
+set rb_length 64u
+
+set output [expr {$argc > 0 ? [lindex $argv 0] : "spice/komid8_bias.spice"}]
+set file [open $output w]
+puts $file "* ------------------------------------------------------------------"
+puts $file "* komid8_bias.spice    KOMID8 master, typed out by komid8_bias.tcl"
+puts $file "* ------------------------------------------------------------------"
+puts $file "* Generated file: edit spice/komid8_map.tcl or spice/komid8_bias.tcl"
+puts $file "* and rerun. 80 slices of the array's own size, 20 fixed and 60"
+puts $file "* switched, so the range ratio and the unit currents are set by"
+puts $file "* counting. Fixed slices carry IREF alone in the high range, and all"
+puts $file "* 80 share it in the low range."
+puts $file ""
+puts $file ".subckt komid8_bias VDD VSS IREF RANGE VBPM RANGEB"
+
+for {set row 0} {$row < $master_rows} {incr row} {
+    puts $file ""
+    puts $file "* row $row"
+    for {set column 0} {$column < $master_columns} {incr column} {
+        set name r${row}c${column}
+        set drain [expr {$master($row,$column) eq "fixed" ? "VBPM" : "SW"}]
+        puts $file "XS$name N$name VBPM VDD VDD sg13_hv_pmos $source"
+        puts $file "XC$name $drain IREF N$name VDD sg13_hv_pmos $cascode"
+    }
+}
+
+puts $file ""
+puts $file "* range switch, on while RANGE is low"
+puts $file "* 3u/0.4u: 7.5 uA of switched slices, as in KOMID's master"
+puts $file "XRS SW RSEL VBPM VDD sg13_hv_pmos w=3u l=0.4u ng=1"
+puts $file ""
+puts $file "* self-bias resistor over a VDD n-well"
+puts $file "* 0.5u x $rb_length of rppd: about 33 kOhm, IREF x R_b near 0.33 V, because"
+puts $file "* at a quarter of KOMID's slice current the cascode's gate-source"
+puts $file "* voltage falls further than its saturation voltage"
+puts $file "XRB VBPM IREF VDD rppd w=0.5u l=$rb_length b=0"
+puts $file ""
+puts $file "* RANGE buffer"
+puts $file "* minimum hv devices: one gate load, no timing need"
+puts $file "XI0N RANGEB RANGE VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1"
+puts $file "XI0P RANGEB RANGE VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1"
+puts $file "XI1N RSEL RANGEB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1"
+puts $file "XI1P RSEL RANGEB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1"
+puts $file ""
+puts $file ".ends komid8_bias"
+close $file

@@ -1,0 +1,58 @@
+* ------------------------------------------------------------------
+* komid8_top.spice    KOMID8 segmented 8-bit DAC, top level
+* ------------------------------------------------------------------
+
+.include spice/komid8_bias.spice
+.include spice/komid8_filter_bp.spice
+.include spice/komid8_filter_cp.spice
+.include spice/komid8_array.spice
+.include spice/komid8_steer.spice
+.include spice/komid8_decoder.spice
+.include spice/komid8_delay.spice
+.include spice/komid_driver_1.spice
+
+.subckt komid8_top VDD VSS IREF RANGE D0 D1 D2 D3 D4 D5 D6 D7 IOUT
+
+* bias master and gate filters
+XBIAS  VDD VSS IREF RANGE VBPM RANGEB komid8_bias
+XFBP   VDD VSS VBPM VBP RANGEB komid8_filter_bp
+XFCP   VDD VSS IREF VCP RANGEB komid8_filter_cp
+
+* array and switches, dump node at VSS
+XARRAY VDD VSS VBP VCP C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15
++      B0 B1 B2 B3 komid8_array
+XSTEER VDD C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 B0 B1 B2 B3
++      GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15
++      GPB0 GPB1 GPB2 GPB3
++      GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15
++      GNB0 GNB1 GNB2 GNB3 IOUT VSS komid8_steer
+
+* thermometer decoder and the binary bits' matching delay
+XDEC   VDD VSS D4 D5 D6 D7 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++      komid8_decoder
+XDLY   VDD VSS D0 D1 D2 D3 E0 E1 E2 E3 komid8_delay
+
+* switch drivers, all of KOMID's weakest strength
+* A segment's switch is as wide as that of KOMID's bit 2, whose driver
+* is the strength-1 cell.
+XDRVS1  VDD VSS T1  GP1  GN1  komid_driver_1
+XDRVS2  VDD VSS T2  GP2  GN2  komid_driver_1
+XDRVS3  VDD VSS T3  GP3  GN3  komid_driver_1
+XDRVS4  VDD VSS T4  GP4  GN4  komid_driver_1
+XDRVS5  VDD VSS T5  GP5  GN5  komid_driver_1
+XDRVS6  VDD VSS T6  GP6  GN6  komid_driver_1
+XDRVS7  VDD VSS T7  GP7  GN7  komid_driver_1
+XDRVS8  VDD VSS T8  GP8  GN8  komid_driver_1
+XDRVS9  VDD VSS T9  GP9  GN9  komid_driver_1
+XDRVS10 VDD VSS T10 GP10 GN10 komid_driver_1
+XDRVS11 VDD VSS T11 GP11 GN11 komid_driver_1
+XDRVS12 VDD VSS T12 GP12 GN12 komid_driver_1
+XDRVS13 VDD VSS T13 GP13 GN13 komid_driver_1
+XDRVS14 VDD VSS T14 GP14 GN14 komid_driver_1
+XDRVS15 VDD VSS T15 GP15 GN15 komid_driver_1
+XDRVB0  VDD VSS E0  GPB0 GNB0 komid_driver_1
+XDRVB1  VDD VSS E1  GPB1 GNB1 komid_driver_1
+XDRVB2  VDD VSS E2  GPB2 GNB2 komid_driver_1
+XDRVB3  VDD VSS E3  GPB3 GNB3 komid_driver_1
+
+.ends komid8_top
