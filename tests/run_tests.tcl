@@ -256,6 +256,104 @@ check_failure codes_truncated [list --figures codes [case truncated]] \
 unset env(SIGNOFF_DIR)
 check_failure no_signoff_dir {} "dnl_inl: *SIGNOFF_DIR*"
 
+# ------------------------------------------------------------------
+# 8-bit sweeps
+# ------------------------------------------------------------------
+
+check_figures ideal8 [list --bits 8 [case ideal8]] $ideal
+
+# Low c + 0.3 [c >= 128] + 1e-5 c (255 - c) LSB, high c - 0.25 [c >= 64]
+# - 5e-6 c (255 - c) LSB. With k = 255 / (255 + s), DNL at the carry m
+# is k (1 + s + b (256 - 2m)) - 1 and INL there s (255 - m) / (255 + s)
+# + k b m (255 - m); each bow is too shallow to move either off the carry.
+proc carry_dnl {step bow carry} {
+    expr {abs(255.0 / (255 + $step) * (1 + $step + $bow * (256 - 2 * $carry)) - 1)}
+}
+proc carry_inl {step bow carry} {
+    expr {abs($step * (255 - $carry) / (255 + $step)
+              + 255.0 / (255 + $step) * $bow * $carry * (255 - $carry))}
+}
+check_figures step_bow8 [list --bits 8 [case step_bow8]] [dict create \
+    dnl_low_lsb     [carry_dnl 0.3 1e-5 128] \
+    dnl_high_lsb    [carry_dnl -0.25 -5e-6 64] \
+    inl_low_lsb     [carry_inl 0.3 1e-5 128] \
+    inl_high_lsb    [carry_inl -0.25 -5e-6 64] \
+    fs_low_err_pct  [expr {100 * (255.3 / 255 - 1)}] \
+    fs_high_err_pct [expr {100 * (254.75 / 255 - 1)}] \
+    range_ratio     [expr {4 * 254.75 / 255.3}]]
+
+# Worst code against code x 0.025 IREF (low) and code x 0.1 IREF (high):
+# low code 128 is 0.3 + 1e-5 x 128 x 127 off, above the high range's
+# 0.25 + 5e-6 x 128 x 127 at code 128
+check_figures function_step_bow8 [list --bits 8 --figures function [case step_bow8]] \
+    [dict create worst_error_lsb [expr {0.3 + 1e-5 * 128 * 127}]]
+check_figures function_code8_low  [list --bits 8 --figures function [case worst_code8_low]] \
+    {worst_error_lsb 0.4}
+check_figures function_code8_high [list --figures function --bits 8 [case worst_code8_high]] \
+    {worst_error_lsb 0.4}
+
+# Reduced set, 46 codes a range, codes written with three digits
+check_figures reduced_ideal [list --bits 8 --set reduced --figures function [case reduced_ideal]] \
+    {worst_error_lsb 0}
+check_figures reduced_low_worst [list --bits 8 --set reduced --figures function [case reduced_low_worst]] \
+    {worst_error_lsb 0.4}
+check_figures reduced_high_worst [list --set reduced --figures function --bits 8 [case reduced_high_worst]] \
+    {worst_error_lsb 0.4}
+check_figures reduced_model_same \
+    [list --bits 8 --set reduced --figures model [case reduced_ideal] [case reduced_ideal]] {max_error_lsb 0}
+check_figures reduced_model_low \
+    [list --bits 8 --set reduced --figures model [case reduced_ideal] [case reduced_low_worst]] {max_error_lsb 0.4}
+check_figures reduced_model_reversed \
+    [list --bits 8 --set reduced --figures model [case reduced_high_worst] [case reduced_ideal]] {max_error_lsb 0.4}
+check_figures model8_full \
+    [list --bits 8 --figures model [case ideal8] [case worst_code8_high]] {max_error_lsb 0.4}
+
+# Per-code table, code 128 of the low range carries the step
+set run [run_tool [list --bits 8 --figures codes [case step_bow8]]]
+set lines [split [string trim [dict get $run stdout]] \n]
+set problem ""
+set low_128 [format "low  128 %+.6f %+.6f" [carry_dnl 0.3 1e-5 128] [carry_inl 0.3 1e-5 128]]
+set high_64 [format "high  64 %+.6f %+.6f" -[carry_dnl -0.25 -5e-6 64] -[carry_inl -0.25 -5e-6 64]]
+if {[dict get $run status] != 0} {
+    set problem "exit status [dict get $run status]"
+} elseif {[llength $lines] != 513} {
+    set problem "[llength $lines] lines, expected 513"
+} elseif {[lindex $lines 129] ne $low_128} {
+    set problem "low code 128 reads \"[lindex $lines 129]\", expected \"$low_128\""
+} elseif {[lindex $lines 321] ne $high_64} {
+    set problem "high code 64 reads \"[lindex $lines 321]\", expected \"$high_64\""
+}
+report codes_step_bow8 $problem
+
+check_failure truncated8 [list --bits 8 [case truncated8]] \
+    "dnl_inl: [case truncated8]: range high has 200 of 256 codes, missing 200..255"
+check_failure truncated8_function [list --bits 8 --figures function [case truncated8]] \
+    "dnl_inl: [case truncated8]: range high has 200 of 256 codes, missing 200..255"
+check_failure code_out_of_range8 [list --bits 8 [case code_out_of_range8]] \
+    "dnl_inl: [case code_out_of_range8]: line 259: *code*256*"
+check_failure eight_bits_read_as_six [list [case ideal8]] \
+    "dnl_inl: [case ideal8]: line 68: *code*64*"
+check_failure six_bits_read_as_eight [list --bits 8 [case ideal]] \
+    "dnl_inl: [case ideal]: range low has 64 of 256 codes, missing 64..255"
+check_failure reduced_missing [list --bits 8 --set reduced --figures function [case reduced_missing]] \
+    "dnl_inl: [case reduced_missing]: range high has 45 of 46 codes, missing 64"
+check_failure reduced_model_missing \
+    [list --bits 8 --set reduced --figures model [case reduced_ideal] [case reduced_missing]] \
+    "dnl_inl: [case reduced_missing]: range high has 45 of 46 codes, missing 64"
+check_failure reduced_extra [list --bits 8 --set reduced --figures function [case reduced_extra]] \
+    "dnl_inl: [case reduced_extra]: line 11: code 50 of range low is not in the reduced code set"
+check_failure full_read_as_reduced [list --bits 8 --set reduced --figures function [case ideal8]] \
+    "dnl_inl: [case ideal8]: line 5: code 1 of range low is not in the reduced code set"
+check_failure reduced_read_as_full [list --bits 8 --figures function [case reduced_ideal]] \
+    "dnl_inl: [case reduced_ideal]: range low has 46 of 256 codes, missing 1..14, 17..30, *"
+check_failure reduced_linearity [list --bits 8 --set reduced [case reduced_ideal]] \
+    "dnl_inl: the reduced code set *function and model*"
+check_failure reduced_six_bits [list --set reduced --figures function [case reduced_ideal]] \
+    "dnl_inl: the reduced code set *"
+check_failure unknown_bits [list --bits 7 [case ideal8]] "dnl_inl: unknown resolution \"7\"*"
+check_failure unknown_set [list --bits 8 --set half [case ideal8]] "dnl_inl: unknown code set \"half\"*"
+check_failure bits_twice [list --bits 8 --bits 8 [case ideal8]] "dnl_inl: usage: *"
+
 file delete -force $scratch
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -2,13 +2,13 @@
 # dnl_inl.tcl    DNL, INL and full-scale extraction of a code sweep
 # ------------------------------------------------------------------
 
-set usage "usage: tclsh dnl_inl.tcl ?--figures linearity|function|codes? ?FILE?, or --figures model REFERENCE FILE"
+set usage "usage: tclsh dnl_inl.tcl ?--bits 6|8? ?--set full|reduced? ?--figures linearity|function|codes? ?FILE?, or ?--bits 8 --set reduced? --figures model REFERENCE FILE"
 
-set last_code 63
-set ranges    {low high}
+set ranges {low high}
 
-# Nominal LSB over IREF, so full scale is 6.3 and 25.2 x IREF
-set lsb_ratio {low 0.1 high 0.4}
+# Nominal LSB over IREF of the 6-bit DAC, full scale 6.3 and 25.2 x
+# IREF. Each further bit halves it.
+set lsb_ratio_6 {low 0.1 high 0.4}
 
 # Decimal only, so that NaN, Inf and hexadecimal are refused
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -47,10 +47,13 @@ proc read_sweep {path} {
         if {$range ni $::ranges} {
             fail "$where: unknown range \"$range\""
         }
-        if {![regexp {^0*[0-9]{1,2}$} $code] || [scan $code %d] > $::last_code} {
+        if {![regexp {^0*[0-9]{1,3}$} $code] || [scan $code %d] > $::last_code} {
             fail "$where: code \"$code\" is not an integer from 0 to $::last_code"
         }
         set code [scan $code %d]
+        if {$code ni $::codes} {
+            fail "$where: code $code of range $range is not in the $::code_set code set"
+        }
         foreach {name value} [list output $output reference $reference] {
             if {![regexp $::number_pattern $value]} {
                 fail "$where: $name current \"$value\" is not a number"
@@ -96,7 +99,7 @@ proc range_currents {path sweep range} {
     }
     set missing {}
     set currents {}
-    for {set code 0} {$code <= $::last_code} {incr code} {
+    foreach code $::codes {
         if {[dict exists $sweep $range $code]} {
             lappend currents [dict get $sweep $range $code current]
         } else {
@@ -104,7 +107,7 @@ proc range_currents {path sweep range} {
         }
     }
     if {[llength $missing] > 0} {
-        set total [expr {$::last_code + 1}]
+        set total [llength $::codes]
         set found [expr {$total - [llength $missing]}]
         fail "$path: range $range has $found of $total codes, missing [spans $missing]"
     }
@@ -150,17 +153,21 @@ proc range_figures {path sweep range} {
         set inl [expr {max($inl, abs([lindex $inl_codes end]))}]
     }
 
-    # Worst code off code x nominal LSB, each code against its own IREF
-    set worst 0.0
-    for {set code 0} {$code <= $::last_code} {incr code} {
-        set nominal [nominal_lsb $path $sweep $range $code]
-        set worst [expr {max($worst, abs([lindex $currents $code] / $nominal - $code))}]
-    }
-
     set ideal [expr {$::last_code * [dict get $::lsb_ratio $range] * $reference}]
-    dict create dnl $dnl inl $inl full $full worst_error $worst \
+    dict create dnl $dnl inl $inl full $full worst_error [worst_error $path $sweep $range] \
         full_scale_error [expr {100 * ($full / $ideal - 1)}] \
         dnl_codes $dnl_codes inl_codes $inl_codes
+}
+
+# Worst code off code x nominal LSB, each code against its own IREF
+proc worst_error {path sweep range} {
+    set currents [range_currents $path $sweep $range]
+    set worst 0.0
+    foreach code $::codes current $currents {
+        set nominal [nominal_lsb $path $sweep $range $code]
+        set worst [expr {max($worst, abs($current / $nominal - $code))}]
+    }
+    return $worst
 }
 
 # Worst code of FILE off REFERENCE, in the reference's nominal LSB
@@ -168,10 +175,9 @@ proc model_error {reference_path reference path sweep range} {
     set expected [range_currents $reference_path $reference $range]
     set currents [range_currents $path $sweep $range]
     set worst 0.0
-    for {set code 0} {$code <= $::last_code} {incr code} {
+    foreach code $::codes current $currents expected_current $expected {
         set nominal [nominal_lsb $reference_path $reference $range $code]
-        set error [expr {abs([lindex $currents $code] - [lindex $expected $code]) / $nominal}]
-        set worst [expr {max($worst, $error)}]
+        set worst [expr {max($worst, abs($current - $expected_current) / $nominal)}]
     }
     return $worst
 }
@@ -181,22 +187,38 @@ proc model_error {reference_path reference path sweep range} {
 # ------------------------------------------------------------------
 
 proc parse_arguments {arguments} {
-    set figures linearity
-    if {[lindex $arguments 0] eq "--figures"} {
-        if {[llength $arguments] < 2} {
+    set options [dict create --figures linearity --bits 6 --set full]
+    set given {}
+    while {[string match --* [lindex $arguments 0]]} {
+        set option [lindex $arguments 0]
+        if {![dict exists $options $option] || $option in $given || [llength $arguments] < 2} {
             fail $::usage
         }
-        set figures   [lindex $arguments 1]
+        lappend given $option
+        dict set options $option [lindex $arguments 1]
         set arguments [lrange $arguments 2 end]
-        if {$figures ni {linearity function codes model}} {
-            fail "unknown figure set \"$figures\"; $::usage"
-        }
     }
+    set figures [dict get $options --figures]
+    set bits    [dict get $options --bits]
+    set set     [dict get $options --set]
+    if {$figures ni {linearity function codes model}} {
+        fail "unknown figure set \"$figures\"; $::usage"
+    }
+    if {$bits ni {6 8}} {
+        fail "unknown resolution \"$bits\"; $::usage"
+    }
+    if {$set ni {full reduced}} {
+        fail "unknown code set \"$set\"; $::usage"
+    }
+    if {$set eq "reduced" && ($bits != 8 || $figures ni {function model})} {
+        fail "the reduced code set is 8-bit and gives the function and model figures only; $::usage"
+    }
+
     if {$figures eq "model"} {
         if {[llength $arguments] != 2 || [string match -* [lindex $arguments 0]]} {
             fail $::usage
         }
-        return [list $figures {*}$arguments]
+        return [list $bits $set $figures {*}$arguments]
     }
     if {[llength $arguments] > 1 || [string match -* [lindex $arguments 0]]} {
         fail $::usage
@@ -208,7 +230,27 @@ proc parse_arguments {arguments} {
     } else {
         fail "no sweep file given and SIGNOFF_DIR is not set"
     }
-    list $figures $path
+    list $bits $set $figures $path
+}
+
+# Codes, nominal LSB and code set of the resolution
+proc set_resolution {bits set} {
+    set ::last_code [expr {2 ** $bits - 1}]
+    set ::lsb_ratio [dict create]
+    dict for {range ratio} $::lsb_ratio_6 {
+        dict set ::lsb_ratio $range [expr {$ratio / 2 ** ($bits - 6)}]
+    }
+
+    # Reduced set: both ends, every segment carry 16k - 1 to 16k, and
+    # the binary codes under segment 7
+    set ::code_set $set
+    set ::codes {}
+    for {set code 0} {$code <= $::last_code} {incr code} {
+        if {$set eq "full" || $code == 0 || $code == $::last_code
+                || $code % 16 == 0 || $code % 16 == 15 || ($code >= 112 && $code <= 127)} {
+            lappend ::codes $code
+        }
+    }
 }
 
 proc print_figure {name value} {
@@ -217,7 +259,8 @@ proc print_figure {name value} {
 
 # Every check runs before the first figure is printed
 proc main {arguments} {
-    lassign [parse_arguments $arguments] figures path model_path
+    lassign [parse_arguments $arguments] bits set figures path model_path
+    set_resolution $bits $set
     set sweep [read_sweep $path]
 
     if {$figures eq "model"} {
@@ -230,16 +273,22 @@ proc main {arguments} {
         return
     }
 
+    # the reduced set has no DNL or INL, only each code's own error
     foreach range $::ranges {
-        set result($range) [range_figures $path $sweep $range]
+        if {$set eq "full"} {
+            set result($range) [range_figures $path $sweep $range]
+        } else {
+            set result($range) [dict create worst_error [worst_error $path $sweep $range]]
+        }
     }
 
     if {$figures eq "codes"} {
         puts "# range code dnl_lsb inl_lsb"
+        set width [string length $::last_code]
         foreach range $::ranges {
             set code 0
             foreach dnl [dict get $result($range) dnl_codes] inl [dict get $result($range) inl_codes] {
-                puts [format "%-4s %2d %+.6f %+.6f" $range $code $dnl $inl]
+                puts [format "%-4s %*d %+.6f %+.6f" $range $width $code $dnl $inl]
                 incr code
             }
         }

@@ -180,3 +180,84 @@ write_case reversed_sign "High range currents with reversed sign" [concat $low [
 set lines [concat $low $high]
 write_case joined_lines "Low range codes 17 and 18 on one line" \
     [lreplace $lines 17 18 "[lindex $lines 17] [lindex $lines 18]"]
+
+# ------------------------------------------------------------------
+# 8-bit sweeps, 0.25 uA and 1 uA a code
+# ------------------------------------------------------------------
+
+proc unit8 {range} {
+    expr {$range eq "low" ? 0.25 : 1.0}
+}
+
+# Code c at c + step from code carry on, bowed by bow x c (255 - c), in LSB
+proc staircase8 {range {carry 256} {step 0.0} {bow 0.0}} {
+    set currents {}
+    for {set code 0} {$code < 256} {incr code} {
+        set lsb [expr {$code + ($code >= $carry ? $step : 0.0) + $bow * $code * (255 - $code)}]
+        lappend currents [expr {[unit8 $range] * $lsb}]
+    }
+    return $currents
+}
+
+proc single_code8 {range code error} {
+    set currents [staircase8 $range]
+    lset currents $code [expr {[unit8 $range] * ($code + $error)}]
+    return $currents
+}
+
+# Lines of the codes in keep alone, codes written with three digits
+proc reduced_lines {range currents keep} {
+    set lines {}
+    foreach code $keep {
+        lappend lines [format "%s %03d %.10g %.10g" $range $code \
+            [expr {[lindex $currents $code] * 1e-6}] 1e-05]
+    }
+    return $lines
+}
+
+set reduced {0 255}
+for {set k 1} {$k <= 15} {incr k} {
+    lappend reduced [expr {16 * $k - 1}] [expr {16 * $k}]
+}
+for {set code 112} {$code <= 127} {incr code} {
+    if {$code ni $reduced} {
+        lappend reduced $code
+    }
+}
+set reduced [lsort -integer $reduced]
+
+set low8  [sweep_lines low [staircase8 low]]
+set high8 [sweep_lines high [staircase8 high]]
+write_case ideal8 "8-bit ideal staircase, 0.25 uA and 1 uA per code" [concat $low8 $high8]
+
+write_case step_bow8 "8-bit, low +0.3 LSB at carry 128 bowed up, high -0.25 LSB at carry 64 bowed down" \
+    [concat [sweep_lines low [staircase8 low 128 0.3 1e-5]] \
+            [sweep_lines high [staircase8 high 64 -0.25 -5e-6]]]
+
+write_case worst_code8_low "8-bit, low code 143 off by +0.4 LSB, high code 120 by -0.25 LSB" \
+    [concat [sweep_lines low [single_code8 low 143 0.4]] [sweep_lines high [single_code8 high 120 -0.25]]]
+write_case worst_code8_high "8-bit, low code 143 off by -0.25 LSB, high code 120 by +0.4 LSB" \
+    [concat [sweep_lines low [single_code8 low 143 -0.25]] [sweep_lines high [single_code8 high 120 0.4]]]
+
+write_case reduced_ideal "Reduced 8-bit code set, ideal" \
+    [concat [reduced_lines low [staircase8 low] $reduced] [reduced_lines high [staircase8 high] $reduced]]
+write_case reduced_low_worst "Reduced set, low code 143 off by +0.4 LSB, high code 120 by -0.25 LSB" \
+    [concat [reduced_lines low [single_code8 low 143 0.4] $reduced] \
+            [reduced_lines high [single_code8 high 120 -0.25] $reduced]]
+write_case reduced_high_worst "Reduced set, low code 143 off by -0.25 LSB, high code 120 by +0.4 LSB" \
+    [concat [reduced_lines low [single_code8 low 143 -0.25] $reduced] \
+            [reduced_lines high [single_code8 high 120 0.4] $reduced]]
+
+# ------------------------------------------------------------------
+# 8-bit inputs that must fail
+# ------------------------------------------------------------------
+
+write_case truncated8 "8-bit sweep cut after high range code 199" [concat $low8 [lrange $high8 0 199]]
+write_case reduced_missing "Reduced set, high range code 64 absent" \
+    [concat [reduced_lines low [staircase8 low] $reduced] \
+            [reduced_lines high [staircase8 high] [lsearch -all -inline -not $reduced 64]]]
+write_case reduced_extra "Reduced set, low range code 50 added" \
+    [concat [reduced_lines low [staircase8 low] [lsort -integer [concat $reduced 50]]] \
+            [reduced_lines high [staircase8 high] $reduced]]
+write_case code_out_of_range8 "8-bit low range code 256 in place of 255" \
+    [lreplace [concat $low8 $high8] 255 255 [string map {"low 255 " "low 256 "} [lindex $low8 255]]]
