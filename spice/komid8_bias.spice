@@ -190,10 +190,12 @@ XCr7c9 VBPM IREF Nr7c9 VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XRS SW RSEL VBPM VDD sg13_hv_pmos w=3u l=0.4u ng=1
 
 * self-bias resistor over a VDD n-well
-* 0.5u x 64u of rppd: about 33 kOhm, IREF x R_b near 0.33 V, because
-* at a quarter of KOMID's slice current the cascode's gate-source
-* voltage falls further than its saturation voltage
-XRB VBPM IREF VDD rppd w=0.5u l=64u b=0
+* 0.5u x 58.5u of rppd: about 30 kOhm, IREF x R_b near 0.30 V, which
+* splits the drain margin evenly between the switched cascodes at ff,
+* 125 C, wcs and the source devices at ss, 125 C, bcs. The drop is below
+* KOMID's 0.47 V because at a quarter of the slice current the cascode's
+* gate-source voltage falls further than its saturation voltage.
+XRB VBPM IREF VDD rppd w=0.5u l=58.5u b=0
 
 * RANGE buffer
 * minimum hv devices: one gate load, no timing need

@@ -6,8 +6,12 @@
 
 source [file join [file dirname [info script]] komid8_map.tcl]
 
-# self-bias resistor, rppd 0.5 um wide
-set rb_length 64u
+# Self-bias resistor, rppd 0.5 um wide. At 58.5 um the switched
+# cascodes (ff, 125 C, wcs resistors, 3.0 V) and the source devices
+# (ss, 125 C, bcs resistors, 3.0 V) keep the same least drain margin
+# over 30 mismatch samples, 52 mV each. Each micrometre longer costs
+# the cascodes 4.0 mV and gives the source devices 3.2 mV.
+set rb_length 58.5u
 
 set output [expr {$argc > 0 ? [lindex $argv 0] : "spice/komid8_bias.spice"}]
 set file [open $output w]
@@ -39,9 +43,11 @@ puts $file "* 3u/0.4u: 7.5 uA of switched slices, as in KOMID's master"
 puts $file "XRS SW RSEL VBPM VDD sg13_hv_pmos w=3u l=0.4u ng=1"
 puts $file ""
 puts $file "* self-bias resistor over a VDD n-well"
-puts $file "* 0.5u x $rb_length of rppd: about 33 kOhm, IREF x R_b near 0.33 V, because"
-puts $file "* at a quarter of KOMID's slice current the cascode's gate-source"
-puts $file "* voltage falls further than its saturation voltage"
+puts $file "* 0.5u x $rb_length of rppd: about 30 kOhm, IREF x R_b near 0.30 V, which"
+puts $file "* splits the drain margin evenly between the switched cascodes at ff,"
+puts $file "* 125 C, wcs and the source devices at ss, 125 C, bcs. The drop is below"
+puts $file "* KOMID's 0.47 V because at a quarter of the slice current the cascode's"
+puts $file "* gate-source voltage falls further than its saturation voltage."
 puts $file "XRB VBPM IREF VDD rppd w=0.5u l=$rb_length b=0"
 puts $file ""
 puts $file "* RANGE buffer"
