@@ -9,6 +9,12 @@
 
 .option num_threads=1 method=gear reltol=1e-4
 
+* 1 TOhm from every node to ground. Without it the operating point of
+* any code with a decoder output high stalls: gmin and source stepping
+* fail and the transient operating point stops on a time step too
+* small. It moves no current by more than a few pA.
+.option rshunt=1e12
+
 VDD   VDD 0 {vdd}
 XDUT  VDD 0 PIN_IREF PIN_RANGE PIN_D0 PIN_D1 PIN_D2 PIN_D3 PIN_D4 PIN_D5 PIN_D6 PIN_D7
 +     IOUT komid8_top
