@@ -19,7 +19,8 @@ XICP NC D5 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XIDN ND D4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XIDP ND D4 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
-* second inverters four times wider: each drives 12 to 15 gates
+* second inverters four times wider: each drives 8 to 15 gates,
+* 30u to 45u of gate width
 XBAN A NA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XBAP A NA VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
 XBBN B NB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
@@ -34,8 +35,9 @@ XBDP D ND VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1
 * ------------------------------------------------------------------
 
 * Code A B C D (A the MSB). Gate k pulls its node Zk low exactly when
-* the code is k or more. Devices in a series stack of n are n times the
-* minimum width, so every gate drives about as hard as an inverter.
+* the code is k or more. A device in a series stack of n is n times as
+* wide as in the 0.5u/1u inverter, so every gate drives about as hard
+* as that inverter.
 
 * Z1 = not (A + B + C + D)
 XG1NA Z1 A VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
