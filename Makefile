@@ -187,6 +187,7 @@ datasheet: transfer
 
 test: | $(PYTHON_DEP)
 	$(TCLSH) tests/run_tests.tcl
+	$(TCLSH) tests/rtl_tests.tcl
 	$(PYTHON) tests/kit_rules_tests.py
 	$(PYTHON) tests/test_yield.py
 
