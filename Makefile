@@ -25,7 +25,7 @@ DATASHEET  := build/datasheet
 CORNERS    := tt,slow_cold,fast_hot
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all array layout layout-png kit-rules sim transfer test check model yield crossings datasheet venv
+.PHONY: all array layout layout-png kit-rules sim transfer test check model yield crossings datasheet venv komid8-walk
 
 # ------------------------------------------------------------------
 # Python venv
@@ -216,3 +216,17 @@ yield: all | $(PYTHON_DEP)
 	done
 	$(PYTHON) tools/yield_run.py --corners $(YIELD_CORNERS) --samples 30 --sets 500 --seed 1 -j 2 \
 	    > build/yield/summary.txt; status=$$?; cat build/yield/summary.txt; exit $$status
+
+# ------------------------------------------------------------------
+# KOMID8 walk outside CI, about an hour on one core
+# ------------------------------------------------------------------
+
+# All 512 states of the whole DAC at tt without mismatch, each code
+# against the element sums of the linearity bench
+WALK := build/komid8_walk
+
+komid8-walk: all
+	$(SIGNOFF) sim signoff/komid8.toml linearity --corner tt --samples 0 -j 1 --out $(WALK)/sums
+	$(SIGNOFF) sim crossings/komid8_crossings.toml walk --corner tt -j 1 --out $(WALK)/walk
+	$(TCLSH) tools/komid8_walk.tcl $(WALK)/sums/spec/linearity/tt/sweep.txt \
+	    $(WALK)/walk/spec/walk/tt/sweep.txt $(WALK)/table.txt

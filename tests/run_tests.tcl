@@ -354,6 +354,51 @@ check_failure unknown_bits [list --bits 7 [case ideal8]] "dnl_inl: unknown resol
 check_failure unknown_set [list --bits 8 --set half [case ideal8]] "dnl_inl: unknown code set \"half\"*"
 check_failure bits_twice [list --bits 8 --bits 8 [case ideal8]] "dnl_inl: usage: *"
 
+# ------------------------------------------------------------------
+# KOMID8 walk against the element sums
+# ------------------------------------------------------------------
+
+proc run_walk {sums walk} {
+    set table [file join $::scratch walk_table.txt]
+    set status 0
+    if {[catch {exec tclsh tools/komid8_walk.tcl $sums $walk $table 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    list $status $output $table
+}
+
+proc walk_problem {run expected_status expected} {
+    lassign $run status output table
+    if {$status != $expected_status} {
+        return "exit status $status, expected $expected_status ($output)"
+    }
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
+            dict set figures $figure $value
+        }
+    }
+    dict for {figure value} $expected {
+        if {![info exists figures] || ![dict exists $figures $figure]} {
+            return "no $figure in \"$output\""
+        }
+        if {abs([dict get $figures $figure] - $value) > $::relative * abs($value) + $::floor} {
+            return "$figure = [dict get $figures $figure], expected $value"
+        }
+    }
+    return ""
+}
+
+report walk_same [walk_problem [run_walk [case ideal8] [case ideal8]] 0 \
+    {walk_low_lsb 0 walk_high_lsb 0}]
+report walk_low_worst [walk_problem [run_walk [case ideal8] [case worst_code8_low]] 1 \
+    {walk_low_lsb 0.4 walk_low_code 143 walk_high_lsb 0.25 walk_high_code 120}]
+report walk_high_worst [walk_problem [run_walk [case worst_code8_high] [case ideal8]] 1 \
+    {walk_low_lsb 0.25 walk_low_code 143 walk_high_lsb 0.4 walk_high_code 120}]
+
+set run [run_walk [case ideal8] [case truncated8]]
+report walk_truncated [expr {[lindex $run 0] == 1
+    && [string match "*range high has 200 of 256 codes*" [lindex $run 1]] ? "" : "read [lindex $run 1]"}]
+
 file delete -force $scratch
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -309,4 +309,7 @@ proc main {arguments} {
     print_figure range_ratio     [expr {[dict get $result(high) full] / [dict get $result(low) full]}]
 }
 
-main $argv
+# komid8_walk.tcl sources this file for its reader alone
+if {[file normalize [info script]] eq [file normalize $argv0]} {
+    main $argv
+}
