@@ -41,9 +41,9 @@ RRANGE SRC_RANGE RANGE 1k
 * low range and 1.64 to 1.73 V in the high range over the three corners,
 * whether steered to IOUT or to the dump, and the load's 0 to 1.38 V
 * moves them by at most 0.05 V. Each range's hold is therefore its
-* segments' voltage. At 0.014 to 0.021 LSB of full scale a volt, a
-* 1.0 V hold would read full scale 0.01 LSB high. The hold is 1.45 V
-* for the low range and is raised to 1.70 V for the high range.
+* segments' voltage, 1.45 V in the low range and 1.70 V in the high
+* range. Full scale moves by 0.013 to 0.024 LSB a volt of hold, so a
+* 1.0 V hold would read it about 0.01 LSB high.
 VHOLD  HOLD 0 1.45
 VC1    C1  HOLD 0
 VC2    C2  HOLD 0
