@@ -124,7 +124,8 @@ foreach range low high
   wrdata sums_{$range}.txt current reference
   shell tclsh $ROOT/benches/komid8_sweep.tcl $range sums_{$range}.txt sweep.txt
 
-  * element errors in the endpoint LSB, for reading
+  * element errors in the endpoint LSB, for reading, and the unit
+  * sigma from the spread of the 15 segments of 16 units each
   let unit = current[255] / 255
   let mean = current[240] / 15
   let worst = 0
