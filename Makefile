@@ -218,7 +218,7 @@ yield: all | $(PYTHON_DEP)
 	    > build/yield/summary.txt; status=$$?; cat build/yield/summary.txt; exit $$status
 
 # ------------------------------------------------------------------
-# KOMID8 walk outside CI, about an hour on one core
+# KOMID8 walk outside CI, 40 minutes on one core
 # ------------------------------------------------------------------
 
 # All 512 states of the whole DAC at tt without mismatch, each code
