@@ -2,7 +2,7 @@
 * komid8_filter_bp.spice    KOMID8 VBP filter, typed out by komid_sizes.tcl
 * ------------------------------------------------------------------
 * Generated file: edit spice/komid_filter.spice or spice/komid_sizes.tcl
-* and rerun the script. Sizes: cw 46u cl 46u rl 40u
+* and rerun the script. Sizes: cw 12u cl 12u rl 12u
 
 .subckt komid8_filter_bp VDD VSS IN OUT BYPASSB
 
@@ -12,7 +12,7 @@
 XMS MID VSS IN IN sg13_hv_pmos w=1u l=0.5u ng=1
 
 * series resistor over a VDD n-well
-XRF MID OUT VDD rppd w=0.5u l=40u b=0
+XRF MID OUT VDD rppd w=0.5u l=12u b=0
 
 * bypass of the series path, on while BYPASSB is low
 * shares the n-well of XMS
@@ -20,6 +20,6 @@ XRF MID OUT VDD rppd w=0.5u l=40u b=0
 XMB OUT BYPASSB IN IN sg13_hv_pmos w=4u l=0.5u ng=1
 
 * hold capacitor returned to VDD
-XCF OUT VDD cap_cmim w=46u l=46u
+XCF OUT VDD cap_cmim w=12u l=12u
 
 .ends komid8_filter_bp

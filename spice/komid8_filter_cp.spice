@@ -2,7 +2,7 @@
 * komid8_filter_cp.spice    KOMID8 VCP filter, typed out by komid_sizes.tcl
 * ------------------------------------------------------------------
 * Generated file: edit spice/komid_filter.spice or spice/komid_sizes.tcl
-* and rerun the script. Sizes: cw 78u cl 78u rl 10u
+* and rerun the script. Sizes: cw 62u cl 62u rl 2u
 
 .subckt komid8_filter_cp VDD VSS IN OUT BYPASSB
 
@@ -12,7 +12,7 @@
 XMS MID VSS IN IN sg13_hv_pmos w=1u l=0.5u ng=1
 
 * series resistor over a VDD n-well
-XRF MID OUT VDD rppd w=0.5u l=10u b=0
+XRF MID OUT VDD rppd w=0.5u l=2u b=0
 
 * bypass of the series path, on while BYPASSB is low
 * shares the n-well of XMS
@@ -20,6 +20,6 @@ XRF MID OUT VDD rppd w=0.5u l=10u b=0
 XMB OUT BYPASSB IN IN sg13_hv_pmos w=4u l=0.5u ng=1
 
 * hold capacitor returned to VDD
-XCF OUT VDD cap_cmim w=78u l=78u
+XCF OUT VDD cap_cmim w=62u l=62u
 
 .ends komid8_filter_cp

@@ -19,9 +19,22 @@ set sizes {
     komid_driver_1  komid_driver {k 1}                  "driver of bits 0 to 3"
     komid_driver_2  komid_driver {k 2}                  "driver of bit 4"
     komid_driver_4  komid_driver {k 4}                  "driver of bit 5"
-    komid8_filter_bp komid_filter {cw 46u cl 46u rl 40u} "KOMID8 VBP filter"
-    komid8_filter_cp komid_filter {cw 78u cl 78u rl 10u} "KOMID8 VCP filter"
 }
+
+# KOMID8 filters
+# VBP: the 510 array gates hold the line, so the capacitor stays small.
+# The rppd sets the low-range time constant (0.29 us at tt), which the
+# range change from high to low settles through. A 16 um rppd took that
+# change to 3.73 us at slow_cold for 0.03 LSB less supply step.
+lappend sizes komid8_filter_bp komid_filter {cw 12u cl 12u rl 12u} "KOMID8 VBP filter"
+
+# VCP: the cascodes' overlap to the bit nets pulls VCP during a supply
+# step. A larger capacitor lowers the step but slows the range change
+# from low to high, which the bypass puts the capacitor in: 73 um gave
+# 0.07 LSB less step and 0.3 us more change at the worst corners. One
+# cap_cmim holds at most 8 pF, so four times KOMID's 2.4 pF is out of
+# reach. The short rppd lets the capacitor hold the IREF pin to VDD.
+lappend sizes komid8_filter_cp komid_filter {cw 62u cl 62u rl 2u} "KOMID8 VCP filter"
 
 # SPICE number to a Tcl double, and back with a micro suffix
 proc value {text} {

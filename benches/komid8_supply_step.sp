@@ -1,0 +1,76 @@
+* KOMID8 supply step: low range full scale, VDD 3.0 V to 3.3 V and back
+
+* ------------------------------------------------------------------
+* komid8_supply_step.sp    output disturbance from a 0.3 V supply step
+* ------------------------------------------------------------------
+
+.include spice/komid8_top.spice
+.include benches/komid_fixture.spice
+
+* KLU in place of ngspice's default sparse solver gives the same
+* solution with a third of the factor time.
+.option num_threads=1 method=gear reltol=1e-4 klu
+
+* 1 TOhm from every node to ground, without which the operating point
+* stalls once a decoder output is high. It moves no current by more
+* than a few pA.
+.option rshunt=1e12
+
+* the step is fixed by the specification, whatever the corner's supply
+VDD   VDD 0 PWL(0 3.0 2u 3.0 2.1u 3.3 7u 3.3 7.1u 3.0)
+XDUT  VDD 0 PIN_IREF PIN_RANGE PIN_D0 PIN_D1 PIN_D2 PIN_D3 PIN_D4 PIN_D5 PIN_D6 PIN_D7
++     IOUT komid8_top
+
+* reference, current measured out of the pin
+VIREF PIN_IREF REF 0
+XREF  REF 0 komid_reference
+
+* load, current measured in the resistor
+VLOAD IOUT SENSE 0
+XLOAD IOUT SENSE 0 komid_load
+
+* low range, code 255, pins through 1 kOhm from VDD and VSS
+RRANGE 0 PIN_RANGE 1k
+RD0    VDD PIN_D0 1k
+RD1    VDD PIN_D1 1k
+RD2    VDD PIN_D2 1k
+RD3    VDD PIN_D3 1k
+RD4    VDD PIN_D4 1k
+RD5    VDD PIN_D5 1k
+RD6    VDD PIN_D6 1k
+RD7    VDD PIN_D7 1k
+
+.control
+set num_threads=1
+save i(vload) i(viref) v(vdd)
+tran 1n 12u 0 10n
+
+* waveforms for the datasheet
+set wr_singlescale wr_vecnames
+wrdata supply_step.txt i(vload) i(viref) v(vdd)
+
+* A failed meas keeps the value it had, so each starts from zero.
+let before = 0
+let reference = 0
+let highest = 0
+let lowest = 0
+meas tran before avg i(vload) from = 1.8u to = 2u
+meas tran reference avg i(viref) from = 1.8u to = 2u
+meas tran highest max i(vload) from = 2u to = 12u
+meas tran lowest min i(vload) from = 2u to = 12u
+if before <= 0 | reference <= 0 | highest <= 0 | lowest <= 0
+  echo "ERROR: supply_step: a measure failed"
+  quit 1
+end
+
+let lsb = 0.025 * reference
+let rise = (highest - before) / lsb
+let fall = (before - lowest) / lsb
+let peak_lsb = rise
+if fall > rise
+  let peak_lsb = fall
+end
+echo "peak_lsb = $&peak_lsb"
+.endc
+
+.end
