@@ -614,3 +614,38 @@ The following were not run at the crossings:
   section 3.7.4);
 - a verdict by ``signoff sim`` on the linearity rows, whose figures
   are compared with their limits in section 2.2.
+
+5. KOMID8 master margins
+========================
+
+KOMID8's master holds 80 slices at a quarter of KOMID's slice current,
+with R_b of 58.5 um of rppd (about 30 kOhm). The master-margin deck
+crossings/komid8_master.sp solves the schematic master alone with the
+bench reference and prints VDS - VDSAT of the cascode and the source
+device of a fixed slice in both ranges and of a switched slice in the
+low range. crossings/komid8_crossings.toml includes signoff/komid8.toml
+and adds the two crossings of section 1.2 that close R_b's window from
+either side: ss, 3.0 V, 125 C with bcs resistors (ss_bcs_hot) and ff,
+3.0 V, 125 C with wcs resistors (ff_wcs_hot). The following table gives
+the least margin of 30 mismatch samples at each corner, from ``signoff
+sim crossings/komid8_crossings.toml master --corner
+ss_bcs_hot,ff_wcs_hot --samples 30 --schematic -j 2`` and the same
+command with ``--corner tt,slow_cold,fast_hot``, both at commit
+3922880.
+
+==================================  ==========  ==========  ======  =========  ========
+Margin (V), least of 30 samples     ss_bcs_hot  ff_wcs_hot  tt      slow_cold  fast_hot
+==================================  ==========  ==========  ======  =========  ========
+Fixed cascode, high range           0.331       0.162       0.382   0.503      0.204
+Fixed source device, high range     0.052       0.120       0.121   0.153      0.078
+Fixed cascode, low range            0.236       0.072       0.312   0.446      0.113
+Fixed source device, low range      0.074       0.140       0.143   0.175      0.099
+Switched cascode, low range         0.209       0.052       0.292   0.422      0.097
+Switched source device, low range   0.071       0.137       0.140   0.172      0.096
+==================================  ==========  ==========  ======  =========  ========
+
+Every margin is positive in every sample. The least, 0.052 V, is shared
+by the switched cascodes at ff_wcs_hot and the fixed source devices at
+ss_bcs_hot, where IREF x R_b reads 0.336 to 0.341 V and 0.275 to
+0.279 V. The spread of each margin over the samples has a sigma of 4.6
+to 5.2 mV. KOMID8's other benches were not run at these crossings.

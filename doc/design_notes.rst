@@ -1876,3 +1876,221 @@ of commit 49efa82 read rout_high_mohm 26.87 MOhm with the cascode gate
 on VSS and 0.079 MOhm with the mirror gate on VSS, the figures of the
 schematic faults in note 4.2 to four digits, and both fail the 150 MOhm
 row.
+
+5. KOMID8
+=========
+
+KOMID8 is the segmented 8-bit member of the family. It reuses KOMID's
+slice, gate-filter template, drivers and bench fixture, and adds an
+array of 510 slices, a master of 80, a thermometer decoder and a delay
+cell for the binary bits. Every block is a schematic, so the notes below
+come from schematic runs of signoff/komid8.toml and of
+crossings/komid8_crossings.toml.
+
+5.1 Operating point of the whole DAC
+------------------------------------
+
+An operating point of komid8_top at any code that sets a decoder output
+high did not converge. Gmin stepping, source stepping and the transient
+operating point all failed at code 255 in the high range, at code 255 in
+the low range and at code 127 in the high range, after 2 to 4 minutes
+each. Code 0 converged in a few seconds, as did the analog blocks alone
+(4 s), the decoder with its drivers alone (3 s), and the whole DAC with
+the segment drivers fed from D7 in place of the decoder. With the
+decoder present but its outputs left unloaded the failure stayed, so
+it comes from the decoder's nodes in the large matrix, not from the
+switches. The most likely cause is the inner nodes of the gates' series
+stacks, which sit between devices that are all off at these codes. The
+pivot floor of 1e-18 is not the cause, because the point also failed
+without it.
+
+``.option rshunt=1e12`` (1 TOhm from every node to ground) lets the
+point converge in 13 s at tt, and every whole-DAC deck that starts from
+an operating point carries it. The shunt is not free. It draws 1.3 nA
+more through R_b, which lowers VBPM by 31 uV and raises every element's
+current by 0.030 %, 0.077 LSB at high-range full scale, and the shift
+scales with the shunt's conductance (0.31 uV of VBPM at 1e14). The
+figures of the settle, supply-step, range-step and compliance rows are
+changes of the output and do not see it, and the supply current reads
+0.08 uA high. The function bench starts from a VDD ramp with no
+operating point, and the code walk of note 5.6 starts from code 0, so
+neither carries the shunt. The cause of the failed operating point was
+not traced further.
+
+5.2 Decoder and matching delay
+------------------------------
+
+The decoder buffers D4 to D7 through two inverters, forms each T output
+in one complex CMOS gate, and ends in an output inverter, so every
+output is four stages from its pin. The first cut met the thermometer
+table at every corner, but its delay cell ran 0.29 ns ahead of the
+decoder at tt (t_dec_ns 0.711, t_delay_ns 0.419). The decoder's second
+inverters each drive 30 to 45 um of gate in eight to fifteen complex
+gates, while the delay cell's drove one small gate. Each bit of the
+delay cell now copies the decoder's path: the same input inverter and
+2u/4u buffer, a gate load on the buffer equal to a decoder input line,
+a three-high gate sized as the decoder's three-high stacks, and the same
+output inverter. The bits now switch at the late end of the segments in
+both directions.
+
+The decoder bench walks D7 to D4 through 0 15 1 14 2 13 3 12 4 11 5 10 6
+9 7 8 0, 10 ns a code, with D3 to D0 the complement of the upper nibble,
+and every output drives a komid_driver_1 and the switch pair it drives
+in the top level. The following table gives its figures (``signoff sim
+signoff/komid8.toml decoder --corner tt,slow_cold,fast_hot -j 2``,
+commit 4717ca3). Delays run from the first pin crossing to the output's
+50 % point.
+
+==========  =========  ========  ========  ===========  =======
+Corner      off_table  off_bits  t_dec_ns  t_delay_ns   skew_ns
+==========  =========  ========  ========  ===========  =======
+tt          0          0         0.705     0.672        0.033
+slow_cold   0          0         0.769     0.750        0.020
+fast_hot    0          0         0.698     0.672        0.026
+==========  =========  ========  ========  ===========  =======
+
+The first bench took 71 s at tt, most of it in 10 ps print steps.
+``tran 100p 170n 0 1n`` with the default reltol takes 14 to 17 s a
+corner and moves the edges by 20 ps at most against reltol=1e-4, which
+matters because fault_decoder_swap reruns the row at every corner. The
+decoder's own outputs spread over about 0.2 ns, which is left as it is.
+
+5.3 Linearity from element sums
+-------------------------------
+
+The linearity rows come from benches/komid8_linearity.sp: the master,
+both filters and the array, fed by the bench reference, with each of
+the 19 element nets held by its own source. One operating point a range
+gives every element's current, and the deck writes the 256 codes of
+each range as sums of their elements for tools/dnl_inl.tcl ``--bits
+8``. ``optran 1 1 1 0 1u 0`` stops a point that Newton, gmin and source
+stepping all miss, and the deck quits with status 1 unless each point's
+vectors hold a value (checked once with two conflicting sources in a
+copy of the run folder).
+
+The element nets are held at 1.45 V in the low range and 1.70 V in the
+high range. In the whole DAC each net is the source of the switch that
+conducts, whose gate is at VSS and whose n-well is at VDD, so the
+switch holds the net one body-affected VSG above VSS whether it steers
+to IOUT or to the dump: 1.40 to 1.48 V (low) and 1.64 to 1.73 V (high)
+over the corners, from a scratch deck of komid8_steer with ideal
+element currents. Full scale moves by 0.013 to 0.024 LSB a volt of hold
+(``signoff sim signoff/komid8.toml linearity --corner
+tt,slow_cold,fast_hot --samples 0 --at hold=1.0,1.3,1.5,1.7,1.9 -j 2``
+on a first version of the deck), so KOMID's 1.0 V would read about
+0.01 LSB high.
+
+The first deck echoed each sum, and ngspice prints an echoed vector to
+six digits whatever numdgt says. At high-range full scale that is 1 nA,
+and the deck read 0.0008 LSB of DNL from an array of equal elements.
+The sums are now written by wrdata and formatted by
+benches/komid8_sweep.tcl, and without mismatch the DNL reads 3e-10 LSB
+(low) and 1e-9 LSB (high).
+
+A sample takes 8.4 s at tt, 10.1 s at slow_cold and 11.0 s at fast_hot
+(2 to 4 s an operating point, against the 8 to 10 s that the plan
+feared). The following table gives the reading figures against the
+plan's budgets, from ``signoff sim signoff/komid8.toml linearity
+--corner tt,slow_cold,fast_hot --samples 30 -j 2`` at commit 3922880.
+The unit sigma is estimated from the spread of the 15 segments of each
+sample, and the carry figure is the sigma of the 127 to 128 DNL over
+the 30 samples.
+
+===========================  ======  =========  ========
+Figure                       tt      slow_cold  fast_hot
+===========================  ======  =========  ========
+Unit sigma, low range        1.18 %  1.39 %     0.94 %
+Unit sigma, high range       0.73 %  0.83 %     0.60 %
+Carry DNL sigma, low range   0.069   0.081      0.055
+Carry DNL sigma, high range  0.043   0.049      0.036
+===========================  ======  =========  ========
+
+The low range's unit sigma is within its 1.5 % budget at every corner,
+and at slow_cold the carry reaches the plan's 0.08 LSB.
+
+5.4 Master resistor
+-------------------
+
+IREF x R_b sets both drain margins of the master and moves them in
+opposite directions. crossings/komid8_master.sp solves the master alone
+and prints VDS - VDSAT of the cascode and source device of a fixed and
+a switched slice, and crossings/komid8_crossings.toml adds the
+crossings ss_bcs_hot (ss, 3.0 V, 125 C, bcs) and ff_wcs_hot (ff, 3.0 V,
+125 C, wcs). The first cut's 64 um of rppd (about 33 kOhm) left the
+switched cascodes 0.030 V at ff_wcs_hot over 30 samples. The following
+table gives the least of 30 samples for four lengths (``signoff sim
+crossings/komid8_crossings.toml master --corner ss_bcs_hot,ff_wcs_hot
+--samples 30 --schematic -j 2``).
+
+==============================================  =======  =======  =======  =======
+Least margin of 30 samples                      64 um    60 um    58.5 um  58 um
+==============================================  =======  =======  =======  =======
+Switched cascode, low range (ff_wcs_hot)        0.030 V  0.046 V  0.052 V  0.054 V
+Fixed cascode, low range (ff_wcs_hot)           0.050 V  0.066 V  0.072 V  0.074 V
+Fixed source device, high range (ss_bcs_hot)    0.070 V  0.057 V  0.052 V  0.051 V
+Switched source device, low range (ss_bcs_hot)  0.088 V  0.076 V  0.071 V  0.069 V
+==============================================  =======  =======  =======  =======
+
+R_b is now 58.5 um (about 30 kOhm, 0.300 V at tt), where the switched
+cascodes and the source devices keep the same least margin, 0.052 V, a
+little over ten sigma of the margins' 4.6 to 5.2 mV spread. Every
+margin at every corner is in the KOMID Crossings Record, section 5. DNL
+and INL moved by less than 0.0003 LSB between 64 um and 58.5 um.
+
+5.6 Walk of the whole DAC against the element sums
+--------------------------------------------------
+
+``make komid8-walk`` runs the linearity bench at tt without mismatch
+for the sums, then walks all 256 codes of each range on the whole DAC
+(crossings/komid8_walk.sp through crossings/komid8_crossings.toml,
+300 ns a code into the bench load from the operating point at code 0,
+with no shunt), and tools/komid8_walk.tcl compares each code with its
+sum in the nominal LSB of the sums' own IREF. It writes the per-code
+table to build/komid8_walk/table.txt and ends with status 1 when a code
+is more than 0.02 LSB off.
+
+A first walk of codes 120 to 135 with the 1 TOhm shunt read 0.036 to
+0.039 LSB above the sums, the shunt's static shift of note 5.1, which
+is why the walk starts each range from code 0 without it. Scratch walks
+around the 127 to 128 carry read within 0.0003 LSB of the sums at
+300 ns and at 1 us a code, so 300 ns is kept.
+
+The run at commit e746824 took 39 min 12 s on one core. The following
+table gives the largest difference of each range.
+
+==========  ===================  =====  =============================
+Range       Largest |walk-sums|  Code   Walk and sums at code 255
+==========  ===================  =====  =============================
+low         0.00058 LSB          255    64.4833 uA and 64.4834 uA
+high        0.0067 LSB           255    257.774 uA and 257.781 uA
+==========  ===================  =====  =============================
+
+Every code of both ranges is within the 0.02 LSB target, so the element
+sums stand for the settled codes of the whole DAC at tt. In the high
+range the walk falls below the sums as the output rises (-0.00044 LSB
+at code 127, -0.0029 LSB at 223, -0.0067 LSB at 255, where IOUT is at
+1.27 V). The on switches' sources rise only 8 mV at code 255, worth
+0.0001 LSB, and the rest of the cause was not traced.
+
+5.7 Decoder reference and planted fault
+---------------------------------------
+
+rtl/komid8_decoder.sv sets T[k] = D >= k for k from 1 to 15. The
+Icarus testbench takes the expected outputs from (1 << code) - 1 and
+compares with !==, so an x or z output counts as a mismatch.
+benches/komid8_yosys.tcl counts Yosys's own warnings and leaves out
+ABC's note that the network is combinational, which every logic-only
+design gives and which Yosys's closing count omits. Yosys maps the
+decoder to 22 cells (11 AND and 11 OR gates). The two RTL benches name
+no cell, because sign-off rejects a command bench with a cell whose
+command never reads the netlist. tests/rtl_tests.tcl checks both scripts
+on the reference, on a copy with T5 and T6 exchanged and T15 undriven
+(18 mismatches), on a copy with an implicitly declared net (one
+warning), and on a missing source, for which each script must exit 1.
+
+tests/faults/komid8_decoder_swap.patch makes the T5 and T6 output
+inverters drive each other's output. ``signoff sim signoff/komid8.toml
+decoder --corner tt`` on a patched copy prints off_table = 2 (T5 low
+and T6 high at code 5). That run was first voided, because T6 then
+never crosses on two edges and a failed measure voids a run, so the
+crossing measure t_out is the bench's one may_fail entry.
