@@ -2037,6 +2037,85 @@ little over ten sigma of the margins' 4.6 to 5.2 mV spread. Every
 margin at every corner is in the KOMID Crossings Record, section 5. DNL
 and INL moved by less than 0.0003 LSB between 64 um and 58.5 um.
 
+5.5 Gate filters, supply step and range change
+----------------------------------------------
+
+The first cut's filters (VBP 46 um square with 40 um of rppd, VCP
+78 um square with 10 um) gave a supply step of 2.699, 2.751 and
+2.637 LSB at tt, slow_cold and fast_hot, which meets the 4 LSB row and
+misses the 2 LSB stretch row, and a range change of 3.84 us from low to
+high and 6.17 us from high to low at tt, which misses the 4 us row
+(``signoff sim signoff/komid8.toml supply_step`` and ``range_step`` at
+commit 43ed63e). The VCP capacitor also broke the kit's limit for one
+device: the maximal deck's rule MIM.g allows 5625 um2 of MIM a device,
+and the kit's PCell stops at 8 pF, 73 um square.
+
+The plan took the gate path through the VBP filter for the largest part
+of the supply step. The waveforms say otherwise. In a scratch copy of
+the tt run the output peaks at the end of the 100 ns edge, 2.70 LSB
+above its level before, falls to 0.42 LSB within 50 ns once VDD stops,
+rises to 0.69 LSB at 3 us (the gate path) and settles at 0.41 LSB (the
+reference's 20 MOhm). VDD - VBP moves by less than 0.1 mV during the
+edge. The peak is displacement current. The element nets sit a switch's
+VSG above VSS and rise only 65 mV while VDD rises 0.3 V, so every
+capacitance from them to nodes that follow VDD feeds the output while
+VDD moves, and the 510 cascode drain junctions to the VDD n-well are
+the largest part. With their area and perimeter set to zero in a
+scratch copy at slow_cold the peak fell from 3.02 to 1.82 LSB. The VCP
+line is the second path: the cascodes' overlap pulls it behind VDD
+(3.1 mV with a 73 um capacitor, 7.7 mV with KOMID's 40 um).
+
+The VBP line carries the gates of the 510 slices, 22.4 pF to VDD at tt,
+so its low-range time constant is set by the filter's series path
+against the array, not by the filter's capacitor: 0.67 us with 40 um of
+rppd and 0.29 us with 12 um (AC runs in a scratch copy). Settling to
+0.5 LSB of the low range takes about 7 time constants, so the plan's
+0.8 to 1 us cannot meet the 4 us row, and the VBP filter is sized for
+the range change. From low to high the high range's own pole sets the
+time, and the VCP capacitor, hung on the IREF pin by the bypass, is the
+lever on it.
+
+The following table gives the trade, from scratch copies of
+``signoff sim signoff/komid8.toml supply_step --corner slow_cold`` and
+``range_step --corner fast_hot`` and ``--corner slow_cold``. Each
+filter is given as the capacitor's side and the rppd length, the supply
+step in LSB at slow_cold, its worst corner, and the range change in us.
+
+==================  ==================  =======  ========  ========  =========  =========
+VBP filter          VCP filter          Supply   Up        Down      Up         Down
+                                        step     fast_hot  fast_hot  slow_cold  slow_cold
+==================  ==================  =======  ========  ========  =========  =========
+46 um, 40 um        78 um, 10 um        2.751
+20 um, 10 um        73 um, 10 um        2.966    3.860     3.546     3.342      3.647
+20 um, 10 um        73 um, 2 um         2.942    3.858     3.505     3.339      3.579
+12 um, 10 um        73 um, 2 um         2.950    3.829     3.467     3.316      3.536
+30 um, 20 um        73 um, 2 um                  3.922     4.216     3.390      4.400
+30 um, 20 um        64 um, 2 um                  3.665     4.103     3.046      4.273
+12 um, 16 um        62 um, 2 um         2.994    3.523     3.660     2.902      3.735
+12 um, 12 um        62 um, 2 um         3.025    3.520     3.400     2.899      3.427
+==================  ==================  =======  ========  ========  =========  =========
+
+The VBP filter is now 12 um square with 12 um of rppd. The VCP filter
+is 62 um square (5.8 pF, 2.4 times KOMID's, not the four times of the
+plan) with 2 um of rppd, the largest capacitor that leaves the range
+change from low to high about 0.5 us inside its row at fast_hot, room
+for the drawn array's wiring. The short rppd lets the capacitor hold
+the IREF pin to VDD as well (2.94 against 3.01 LSB with 30 um). The
+supply step keeps about 1 LSB of margin to its 4 LSB row at every
+corner, and the range change 0.50 us at fast_hot.
+
+The 2 LSB stretch row was tried three ways, each recorded above: the
+first cut's large VBP filter (2.751 LSB at slow_cold), the largest VCP
+capacitor (2.94 to 2.97 LSB), and an extreme VBP filter of 73 um square
+with 200 um of rppd, outside the range change's row (2.63 LSB). No
+filter size reaches 2 LSB, because the peak is the drain junctions'
+displacement current, which no gate filter carries. Shared drains
+between pairs of slices in the drawn array would cut that junction
+area, and the row stays in signoff/pending with its figure at the
+chosen sizes, 3.033 LSB at slow_cold (``signoff run
+signoff/komid8.toml`` at commit 2049cbe, with R_b at 58.5 um, against
+3.025 LSB in the table above at 64 um).
+
 5.6 Walk of the whole DAC against the element sums
 --------------------------------------------------
 
@@ -2094,3 +2173,45 @@ decoder --corner tt`` on a patched copy prints off_table = 2 (T5 low
 and T6 high at code 5). That run was first voided, because T6 then
 never crosses on two edges and a failed measure voids a run, so the
 crossing measure t_out is the bench's one may_fail entry.
+
+5.8 Whole-DAC benches
+---------------------
+
+The whole-DAC benches follow KOMID's of the same name, with the same
+fixture, pins through 1 kOhm with 1 ns edges, the load current read in
+the resistor and IREF out of the pin. They solve with KLU, which gave
+the same figures (supply step 3.02458 against 3.02462 LSB at slow_cold,
+function readings equal to six digits at tt) with a third of the
+factor time. Each measure starts from a value that the circuit cannot
+give and is checked before a figure is printed.
+
+The settle bench runs 127 to 128 and back with the pins aligned, then
+the same pair with the MSB pins 0.2 ns apart. Every order of D4 to D7
+switches 15 segment edges, and what differs is how far the code swings.
+With D7 last the decoder passes through code 0 on the way up and
+through full scale on the way down. That order read 28.5 ns and a glitch
+of 7.09 LSB at tt against 24.4 ns and 5.15 LSB with D7 first, so the
+bench keeps D7 last. The waveforms at tt show the switches changing 1.3
+to 1.5 ns after the pin edge. With the pins aligned the load current
+overshoots by 0.16 LSB for about 1 ns and settles with the load's own
+10 ns. With the pins skewed, T1 falls to 0.86 V for the 0.6 ns through
+code 0, the segments only begin to switch, C1 dips 59 mV, VCP moves
+0.27 mV and VBP 2 uV, and the load current falls 7.85 LSB below its
+final value at 2 ns (about 74 fC). The glitch is the pins' skew seen
+through the decoder, not a disturbance of the gate lines.
+
+The function bench ramps VDD from zero in 10 us with no operating
+point, walks the reduced code set of the low range from 12 us at 250 ns
+a code, raises RANGE at 23.5 us, holds it 10 us and walks the high
+range, 45 us in all. Doubling the hold moved no reading by more than
+0.016 LSB at tt, so 250 ns is kept. The run's time goes into the code
+changes, about 90 time points each, not into the holds, and it takes
+about 9.5 minutes a corner. A 50 ns step limit stopped the power-up at
+slow_cold with a time step too small on a master slice's inner node,
+so the deck keeps 20 ns and reltol=1e-4.
+
+The compliance bench forces IOUT from 0 V to 1.5 V at code 255 in the
+high range and refuses a sweep of fewer than 16 points or a full scale
+outside 24 to 27 x IREF. KOMID's own deck reads the output as
+-i(vout), which is negative, and its spread figure does not care, so it
+is left as it is.

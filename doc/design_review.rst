@@ -254,3 +254,92 @@ unchanged (section 1.12, covered by the master runs of ``make
 crossings``). Three runs of the crossings record had been made outside
 make. They are now part of ``make crossings``, which also simulates the
 extracted array and switches.
+
+5. Review of the KOMID8 plan
+============================
+
+The plan of KOMID8, the segmented 8-bit member, was reviewed before
+design work by one reviewer who had no part in it and had only the
+specification and the plan. The reviewer worked concrete cases through
+it from the kit's model files and KOMID's measured figures, with no
+simulation. The plan was fixed before the first cut, and its five
+findings are listed below with the run that covers each. Every KOMID8
+figure named here is from the schematic, and from the run of
+``signoff run signoff/komid8.toml`` at commit 2049cbe unless another
+run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Supply step, slow_cold, low range, code 255: the gate path, the
+       reference's 20 MOhm and 510 drains on the element nets sum to
+       about 3.6 LSB against a 2 LSB row.
+     - serious
+     - The row is KOMID's own 1 uA, 4 LSB, with 2 LSB as a stretch
+       row. The VBP filter was to be sized for the supply step and the
+       VCP capacitor raised. The first cut showed the peak to be the
+       drain junctions' displacement current, which no filter carries,
+       so the filters were sized for the range change instead (KOMID
+       Design Notes, section 5.5).
+     - Rows supply_step (4 LSB) and supply_step_stretch (2 LSB) at
+       every corner: 2.989, 3.033 and 2.915 LSB at tt, slow_cold and
+       fast_hot. The stretch row is in signoff/pending.
+   * - K2
+     - CI time: 42 operating points a sample at 8 to 10 s each, and
+       function and model walks of 512 codes, 65 to 115 minutes on
+       8 cores.
+     - serious
+     - Linearity from the array block bench with the 19 element nets
+       held, two operating points a sample. Function rows on the
+       reduced code set at every corner. The full walk is the make
+       target ``komid8-walk`` outside CI.
+     - ``signoff run signoff/komid8.toml`` whole at commit 2049cbe:
+       9 min 21 s on 8 cores, of which the three function walks take
+       about 9 minutes side by side. The walk of all 512 states took
+       39 min on one core and stayed within 0.0067 LSB of the sums
+       (design notes, section 5.6).
+   * - K3
+     - ff, 125 C, wcs resistors, 3.0 V, low range: with KOMID's R_b the
+       switched master cascodes sit 40 to 60 mV in triode at a quarter
+       of the current.
+     - moderate
+     - R_b chosen again, 58.5 um of rppd (about 30 kOhm, 0.30 V),
+       where the least margins of the switched cascodes and of the
+       source devices are equal.
+     - The master-margin deck crossings/komid8_master.sp for a fixed
+       and a switched slice at ff, 125 C with wcs resistors and ss,
+       125 C with bcs resistors, 30 samples: least margin 0.052 V
+       (KOMID Crossings Record, section 5).
+   * - K4
+     - Range change: settling 8 bits takes 6.3 to 6.8 time constants
+       of a pole no filter changes, about 3 us against a 2 us row.
+     - moderate
+     - Row of 4 us. The VBP filter is sized for it, with a low-range
+       time constant of 0.29 us (section 5.5 of the design notes).
+     - Row range_settle at every corner: 3.279, 3.410 and 3.503 us at
+       tt, slow_cold and fast_hot.
+   * - K5
+     - Top level written from the plan's port table: the array had no
+       VSS port, and T1..T15 named both the decoder's outputs and the
+       segment current nets.
+     - moderate
+     - komid8_array has VSS, the segment nets are C1..C15 and the
+       decoder's outputs T1..T15.
+     - The netlists spice/komid8_array.spice, spice/komid8_decoder.spice
+       and spice/komid8_top.spice, and every whole-DAC bench, which
+       simulates that top level. LVS of the drawn array is not run
+       yet, because KOMID8 is not drawn.
+
+The reviewer's lesser items are in the plan too. The skewed MSB pins
+are a settle case of their own (row settle_skew, 31.88 ns at slow_cold),
+the missing OpenROAD flow is a row of signoff/pending with its reason,
+the decoder fault fault_decoder_swap is planted on the decoder row, and
+the segments' mean-square radii are equal to within 3.4 % in the
+placement map.

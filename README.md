@@ -110,8 +110,8 @@ section 3.8). The datasheet is doc/datasheet.rst.
 ## 2. Set-up
 
 The machine must have ngspice 45 with OSDI, the IHP SG13G2 kit under
-`$PDK_ROOT`, Magic 8.3, OpenVAF, tclsh, make and Python 3 with its venv
-module, and the sign-off command `signoff`, which judges every row of
+`$PDK_ROOT`, Magic 8.3, OpenVAF, Yosys, Icarus Verilog, tclsh, make and
+Python 3 with its venv module, and the sign-off command `signoff`, which judges every row of
 the specification. Only a last line of SIGNOFF PASS from `signoff run`
 is signed off. SIGNOFF OPEN means that all that failed is on the
 pending list. On a fresh clone two commands need no other step:
@@ -123,7 +123,7 @@ pending list. On a fresh clone two commands need no other step:
 prints the 64-code transfer table and plots it in
 doc/datasheet_transfer.png. `make test` runs the tests of the
 project's own measurement code and prints one line `N passed, N failed`
-for each of its three test scripts. Both make a venv under build/venv
+for each of its four test scripts. Both make a venv under build/venv
 from requirements.txt (numpy, matplotlib and klayout from PyPI) the
 first time they need it. A Python given as `make PYTHON=...` is used as
 it is, which is how CI runs with a venv of its own. The layout plots use
@@ -149,9 +149,11 @@ crossings outside CI (slow and cold at 3.0 V, fast and hot at 3.0 V,
 each MOS extreme against the opposite resistor and capacitor corner,
 and the supply step with a 2 MOhm reference) through
 crossings/komid_crossings.toml, in about 9 minutes on 2 cores.
-doc/crossings.rst records every figure with its command. None of these
-four targets runs in CI. The times are those of the three runs at
-commit 329968a, made side by side on the same machine.
+doc/crossings.rst records every figure with its command. The times are
+those of the three runs at commit 329968a, made side by side on the
+same machine. `make komid8-walk` walks all 512 states of KOMID8 at tt
+and compares each code with the element sums of its linearity bench
+(about 40 minutes on one core). None of these five targets runs in CI.
 
 ## 3. Layout
 
@@ -194,18 +196,123 @@ section 3.3). The master's 20 slices are drawn as the array's, with the
 5 fixed slices spread one a column about the centre of four rows. The
 datasheet shows every leaf.
 
-## 4. Contents
+## 4. KOMID8
+
+KOMID8 is the segmented 8-bit member of the family, with KOMID's two
+full scales at four times the resolution: 0 to 63.75 uA (0.25 uA LSB)
+or 0 to 255 uA (1 uA LSB), set by the same 10 uA reference sunk out of
+IREF. Its four MSBs (D4 to D7) are thermometer-decoded into 15 equal
+segments of 16 LSB, and its four LSBs (D0 to D3) steer binary elements
+of 1 to 8 LSB. It reuses KOMID's slice, its gate-filter template, its
+weakest switch driver and its bench fixture, and adds an array of 510
+slices, a master of 80 slices (20 fixed, 60 switched), a thermometer
+decoder and a delay cell that brings the binary bits through the
+decoder's depth. Every block is a schematic so far, and KOMID8 is not
+drawn.
+
+The array and the master are typed out from one placement map
+(spice/komid8_map.tcl). Each segment's 32 slices and each bit's slices
+lie in pairs about the array's centre, dealt ring by ring, so every
+element's centroid is the centre and the segments' mean-square radii
+agree within 3.4 %. The decoder and the delay cell are static 3.3 V
+CMOS from sg13_hv devices, because the kit's standard cells are 1.2 V
+only. The decoder's function is also written in SystemVerilog
+(rtl/komid8_decoder.sv), which Yosys synthesises without warning and
+Icarus checks over all 16 codes.
+
+```
+ IREF  RANGE           VDD
+   |     |
+ +-+-----+-----+ VBPM +----------------+ VBP  +--------------+ C1..C15 +--------------+
+ | komid8_bias |----->|komid8_filter_bp|----->|              | B0..B3  |              |--> IOUT
+ | 80 slices   | IREF +----------------+ VCP  | komid8_array |-------->| komid8_steer |
+ | R_b 30 kOhm |----->|komid8_filter_cp|----->| 510 slices   |         | 19 PMOS pairs|--> VSS
+ +-------------+      +----------------+      +--------------+         +------+-------+
+                                                                              | GP, GN
+ D4..D7 --> komid8_decoder --T1..T15--> komid_driver_1 x15 -------------------+
+ D0..D3 --> komid8_delay   --E0..E3---> komid_driver_1 x4  -------------------+
+```
+
+| block | content | file |
+|---|---|---|
+| komid8_bias | 80 master slices, R_b of 58.5 um of rppd (about 30 kOhm), range switch, RANGE buffer | spice/komid8_bias.spice, typed out by komid8_bias.tcl |
+| komid8_filter_bp, komid8_filter_cp | KOMID's filter at 12 um square with 12 um of rppd, and 62 um square (5.8 pF) with 2 um | typed out by spice/komid_sizes.tcl |
+| komid8_array | 510 slices, C1 to C15 of 32 slices each, B0 to B3 of 2 to 16 | spice/komid8_array.spice, typed out by komid8_array.tcl |
+| komid8_steer | 15 segment pairs of 1.28u/0.4u, bit pairs of 0.32u to 0.64u | spice/komid8_steer.spice |
+| komid8_decoder | input buffers, one complex gate a segment, output inverters | spice/komid8_decoder.spice |
+| komid8_delay | the decoder's path for each binary bit | spice/komid8_delay.spice |
+| komid_driver_1 | KOMID's driver, one a switch pair | spice/komid_driver_1.spice |
+
+### 4.1 Results
+
+signoff/komid8.toml holds KOMID8's own rows, each with its reason, at
+tt, slow_cold and fast_hot, with KOMID's bench reference and load.
+The linearity rows come from the element currents of an array block
+bench, two operating points a sample with 30 mismatch samples a corner,
+and the function rows walk a reduced code set (0, 255, every segment
+carry and the 16 codes from 112 to 127) on the whole DAC from a VDD
+ramp. The figures below come from the runs named in the last column,
+all on the schematic.
+
+| run | command |
+|---|---|
+| K | `signoff run signoff/komid8.toml` at commit 2049cbe (9 min 21 s on 8 cores) |
+| W | `make komid8-walk` at commit e746824 (39 min on one core) |
+| G | `signoff sim crossings/komid8_crossings.toml master --corner ss_bcs_hot,ff_wcs_hot --samples 30 --schematic -j 2` at commit 3922880 |
+
+The following table gives each row with its figure at the three
+corners. The linearity figures are the worst of 30 samples.
+
+| row | limit | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|---|
+| function_tt and function, worst code off its ideal | 0.5 LSB | 0.033 | 0.058 | 0.037 | K |
+| dnl_low | 0.5 LSB | 0.189 | 0.224 | 0.152 | K |
+| dnl_high | 0.5 LSB | 0.117 | 0.134 | 0.096 | K |
+| inl_low | 0.75 LSB | 0.286 | 0.339 | 0.228 | K |
+| inl_high | 0.75 LSB | 0.174 | 0.201 | 0.142 | K |
+| fs_low, against 6.375 x IREF | +-3 % | -0.48 to 0.43 | -0.57 to 0.50 | -0.37 to 0.35 | K |
+| fs_high, against 25.5 x IREF | +-3 % | -0.31 to 0.56 | -0.35 to 0.64 | -0.25 to 0.47 | K |
+| range_ratio | 3.92 to 4.08 | 3.987 to 4.013 | 3.985 to 4.016 | 3.988 to 4.009 | K |
+| decoder, outputs off the table | 0 | 0 | 0 | 0 | K |
+| rtl_synth_warnings, rtl_sim_mismatches | 0 | 0 and 0 (no corner) | | | K |
+| compliance (3.0 V, -40 C) | 0.5 LSB | 0.0020 | 0.0014 | 0.0028 | K |
+| settle, 127 to 128 and back | 100 ns | 6.9 | 8.6 | 5.3 | K |
+| settle_skew, MSB pins 0.2 ns apart | 100 ns | 28.0 | 31.9 | 25.0 | K |
+| supply_step | 4 LSB | 2.99 | 3.03 | 2.91 | K |
+| supply_step_stretch | 2 LSB | 2.99 | 3.03 | 2.91 | K, missed |
+| supply (3.3 V, 27 C) | 600 uA | 268.0 | 267.9 | 268.1 | K |
+| range_settle | 4 us | 3.28 | 3.41 | 3.50 | K |
+| model | 0.1 LSB | not built | | | |
+| walk of all 512 states against the element sums | 0.02 LSB | 0.0067 (high range, code 255) | not run | not run | W |
+| least master drain margin, 30 samples | positive | 0.052 V at ss, 125 C, bcs and at ff, 125 C, wcs | | | G |
+
+Every row is met except two. The 2 LSB stretch row of the supply step
+is missed at every corner, because the peak is the displacement current
+of the 510 cascode drain junctions, which no gate filter carries (KOMID
+Design Notes, section 5.5). The model row waits for KOMID8's Verilog-A
+model. Both stand in signoff/pending with the missing OpenROAD flow,
+which the kit's 1.2 V cells cannot serve, and the layout, which is not
+drawn. The supply step keeps 1.3 times its margin and the range change
+1.14 times, and the filters trade one against the other, so the drawn
+array's wiring will need both to be looked at again. The planted fault
+fault_decoder_swap (two thermometer outputs exchanged) is caught by the
+decoder row. The master margins at the crossings are in the KOMID
+Crossings Record, section 5, and the design choices in the design
+notes, section 5.
+
+## 5. Contents
 
 The repository is organised as follows.
 
 | path | content |
 |---|---|
-| spice/ | one hand-written subcircuit a block, the placement map komid_map.tcl, komid_array.tcl, which types out komid_array.spice, and komid_sizes.tcl, which types out the filter and driver of each size from the parameterised komid_filter.spice and komid_driver.spice |
+| spice/ | one hand-written subcircuit a block, the placement map komid_map.tcl, komid_array.tcl, which types out komid_array.spice, and komid_sizes.tcl, which types out the filter and driver of each size (KOMID8's filters too) from the parameterised komid_filter.spice and komid_driver.spice; KOMID8's blocks (komid8_*), with its placement map komid8_map.tcl and the scripts that type out its array and master |
+| rtl/ | KOMID8's decoder in SystemVerilog and its Icarus testbench |
 | layout/ | the Magic scripts that draw each leaf and place the macro, their shared drawing procedures, and the plot script |
 | model/ | the Verilog-A model of the DAC |
-| benches/ | one ngspice deck a row of the specification, the compliance-voltage and start-up decks, the block benches of the array, switches, master, filters and drivers, the model bench, and the bench reference, transistor sink and load |
-| tools/ | DNL, INL, full-scale, range-ratio, function and model-error extraction (dnl_inl.tcl), the kit-rule script, the yield draw and driver, and the datasheet plots |
-| tests/ | tests of the extraction on synthetic staircases in tests/cases/, of the kit-rule script on drawn test layouts, of the yield statistics, and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations (whole DAC on the extracted macro, the macro's layout and abstract, and each leaf), the locked limits and the pending list |
-| crossings/ | the crossings configuration, its driver, the master-margin deck, and the configuration and deck of the array's VDD drop with wire resistance |
+| benches/ | one ngspice deck a row of the specification, KOMID8's decks (komid8_*) with its Yosys and Icarus bench scripts, the compliance-voltage and start-up decks, the block benches of the array, switches, master, filters and drivers, the model bench, and the bench reference, transistor sink and load |
+| tools/ | DNL, INL, full-scale, range-ratio, function and model-error extraction of both DACs (dnl_inl.tcl), the KOMID8 walk's comparison (komid8_walk.tcl), the kit-rule script, the yield draw and driver, and the datasheet plots |
+| tests/ | tests of the extraction on synthetic staircases in tests/cases/, of the RTL bench scripts, of the kit-rule script on drawn test layouts, of the yield statistics, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations (whole DAC on the extracted macro, the macro's layout and abstract, each leaf, and KOMID8 on its schematic), the locked limits and the pending list |
+| crossings/ | the crossings configuration, its driver, the master-margin deck, KOMID8's crossings configuration with its master-margin and walk decks, and the configuration and deck of the array's VDD drop with wire resistance |
 | doc/ | the datasheet, the design review record, the design notes, the crossings record, the yield record and the plots |
