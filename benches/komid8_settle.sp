@@ -12,8 +12,9 @@
 .option num_threads=1 method=gear reltol=1e-4 klu
 
 * 1 TOhm from every node to ground, without which the operating point
-* stalls once a decoder output is high. It moves no current by more
-* than a few pA.
+* stalls once a decoder output is high. It draws 1.3 nA more through
+* R_b and raises every element's current by 0.03 %, which this bench's
+* figure, a change of the output, does not see.
 .option rshunt=1e12
 
 VDD   VDD 0 {vdd}
