@@ -13,7 +13,7 @@
 * any code with a decoder output high stalls: gmin and source stepping
 * fail and the transient operating point stops on a time step too
 * small. It draws 1.3 nA more through R_b and raises every element's
-current by 0.03 %, about 0.08 uA of the supply current.
+* current by 0.03 %, about 0.08 uA of the supply current.
 .option rshunt=1e12
 
 VDD   VDD 0 {vdd}
