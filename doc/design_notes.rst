@@ -1893,15 +1893,15 @@ crossings/komid8_crossings.toml.
 An operating point of komid8_top at any code that sets a decoder output
 high did not converge. Gmin stepping, source stepping and the transient
 operating point all failed at code 255 in the high range, at code 255 in
-the low range and at code 127 in the high range, after 2 to 4 minutes
-each. Code 0 converged in a few seconds, as did the analog blocks alone
+the low range and at code 127 in the high range, each after a minute
+or more of stepping. Code 0 converged, as did the analog blocks alone
 (4 s), the decoder with its drivers alone (3 s), and the whole DAC with
 the segment drivers fed from D7 in place of the decoder. With the
 decoder present but its outputs left unloaded the failure stayed, so
 it comes from the decoder's nodes in the large matrix, not from the
-switches. The most likely cause is the inner nodes of the gates' series
-stacks, which sit between devices that are all off at these codes. The
-pivot floor of 1e-18 is not the cause, because the point also failed
+switches. The inner nodes of the gates' series stacks, which sit
+between devices that are all off at these codes, are suspected but were
+not tested alone. The pivot floor of 1e-18 is not the cause, because the point also failed
 without it.
 
 ``.option rshunt=1e12`` (1 TOhm from every node to ground) lets the
@@ -2138,7 +2138,7 @@ The run at commit e746824 took 39 min 12 s on one core. The following
 table gives the largest difference of each range.
 
 ==========  ===================  =====  =============================
-Range       Largest |walk-sums|  Code   Walk and sums at code 255
+Range       Largest difference   Code   Walk and sums at code 255
 ==========  ===================  =====  =============================
 low         0.00058 LSB          255    64.4833 uA and 64.4834 uA
 high        0.0067 LSB           255    257.774 uA and 257.781 uA

@@ -233,6 +233,8 @@ Icarus checks over all 16 codes.
  D0..D3 --> komid8_delay   --E0..E3---> komid_driver_1 x4  -------------------+
 ```
 
+The blocks are listed in the following table with their files.
+
 | block | content | file |
 |---|---|---|
 | komid8_bias | 80 master slices, R_b of 58.5 um of rppd (about 30 kOhm), range switch, RANGE buffer | spice/komid8_bias.spice, typed out by komid8_bias.tcl |
