@@ -3,24 +3,12 @@
 # ------------------------------------------------------------------
 
 cd [file dirname [file dirname [file normalize [info script]]]]
-
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
-    rtl_tests_[pid]]
-file mkdir $scratch
-
-set passed 0
-set failed 0
+source tests/harness.tcl
+test_scratch rtl_tests
 
 # ------------------------------------------------------------------
 # Running and judging
 # ------------------------------------------------------------------
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Each run gets its own folder as SIGNOFF_DIR, as sign-off gives it.
 proc run_bench {name bench arguments} {
@@ -45,16 +33,6 @@ proc run_bench {name bench arguments} {
         }
     }
     dict create status $status figures $figures stderr [string trim [read_text $stderr]]
-}
-
-proc report {name problem} {
-    if {$problem eq ""} {
-        puts "ok $name"
-        incr ::passed
-    } else {
-        puts "FAIL $name: $problem"
-        incr ::failed
-    }
 }
 
 # $test is an expr on the figure's value, held in $value
@@ -101,6 +79,4 @@ check_figure icarus_wrong           komid8_icarus.tcl [list $wrong]   mismatches
 check_failure yosys_missing_source  komid8_yosys.tcl  [list tests/cases/nofile.sv]
 check_failure icarus_missing_source komid8_icarus.tcl [list tests/cases/nofile.sv]
 
-file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+test_finish

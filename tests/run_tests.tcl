@@ -3,13 +3,8 @@
 # ------------------------------------------------------------------
 
 cd [file dirname [file dirname [file normalize [info script]]]]
-
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
-    dnl_inl_tests_[pid]]
-file mkdir $scratch
-
-set passed 0
-set failed 0
+source tests/harness.tcl
+test_scratch dnl_inl_tests
 
 # Figure tolerance, relative, with a floor for figures of zero
 set relative 1e-6
@@ -21,13 +16,6 @@ set floor    1e-9
 
 proc case {name} {
     return tests/cases/$name.txt
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc run_tool {arguments} {
@@ -43,16 +31,6 @@ proc run_tool {arguments} {
         set status 0
     }
     dict create status $status stdout [read_text $stdout] stderr [read_text $stderr]
-}
-
-proc report {name problem} {
-    if {$problem eq ""} {
-        puts "ok $name"
-        incr ::passed
-    } else {
-        puts "FAIL $name: $problem"
-        incr ::failed
-    }
 }
 
 proc figure_problem {run expected} {
@@ -399,6 +377,4 @@ set run [run_walk [case ideal8] [case truncated8]]
 report walk_truncated [expr {[lindex $run 0] == 1
     && [string match "*range high has 200 of 256 codes*" [lindex $run 1]] ? "" : "read [lindex $run 1]"}]
 
-file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+test_finish
