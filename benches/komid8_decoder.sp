@@ -136,6 +136,46 @@ XNB1 0   GNB1 CS VDD sg13_hv_pmos w=0.32u l=0.4u ng=1
 XPB0 OUT GPB0 CS VDD sg13_hv_pmos w=0.32u l=0.4u ng=1
 XNB0 0   GNB0 CS VDD sg13_hv_pmos w=0.32u l=0.4u ng=1
 
+* gate routes, komid8_steer's estimates
+XWGP1   GP1   0 cparasitic c=3f
+XWGN1   GN1   0 cparasitic c=3f
+XWGP2   GP2   0 cparasitic c=3f
+XWGN2   GN2   0 cparasitic c=3f
+XWGP3   GP3   0 cparasitic c=3f
+XWGN3   GN3   0 cparasitic c=3f
+XWGP4   GP4   0 cparasitic c=3f
+XWGN4   GN4   0 cparasitic c=3f
+XWGP5   GP5   0 cparasitic c=3f
+XWGN5   GN5   0 cparasitic c=3f
+XWGP6   GP6   0 cparasitic c=3f
+XWGN6   GN6   0 cparasitic c=3f
+XWGP7   GP7   0 cparasitic c=3f
+XWGN7   GN7   0 cparasitic c=3f
+XWGP8   GP8   0 cparasitic c=3f
+XWGN8   GN8   0 cparasitic c=3f
+XWGP9   GP9   0 cparasitic c=3f
+XWGN9   GN9   0 cparasitic c=3f
+XWGP10  GP10  0 cparasitic c=3f
+XWGN10  GN10  0 cparasitic c=3f
+XWGP11  GP11  0 cparasitic c=3f
+XWGN11  GN11  0 cparasitic c=3f
+XWGP12  GP12  0 cparasitic c=3f
+XWGN12  GN12  0 cparasitic c=3f
+XWGP13  GP13  0 cparasitic c=3f
+XWGN13  GN13  0 cparasitic c=3f
+XWGP14  GP14  0 cparasitic c=3f
+XWGN14  GN14  0 cparasitic c=3f
+XWGP15  GP15  0 cparasitic c=3f
+XWGN15  GN15  0 cparasitic c=3f
+XWGPB0  GPB0  0 cparasitic c=3f
+XWGNB0  GNB0  0 cparasitic c=3f
+XWGPB1  GPB1  0 cparasitic c=3f
+XWGNB1  GNB1  0 cparasitic c=3f
+XWGPB2  GPB2  0 cparasitic c=3f
+XWGNB2  GNB2  0 cparasitic c=3f
+XWGPB3  GPB3  0 cparasitic c=3f
+XWGNB3  GNB3  0 cparasitic c=3f
+
 .control
 set num_threads=1
 save v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)

@@ -204,4 +204,17 @@ XI0P RANGEB RANGE VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XI1N RSEL RANGEB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XI1P RSEL RANGEB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
+* estimated wire loads
+* gate lines over a VDD plate as in the array: KOMID's 126 slices hold
+* 2.0 fF (VBP) and 3.5 fF (VCP) to VSS, so 80 slices about 1.3 and 2.2 fF
+XWBPM VBPM VSS cparasitic c=1.5f
+XWREF IREF VSS cparasitic c=2.5f
+* switched drains, a track down each of the 10 columns and a bus, about
+* 600 um over a VSS shield as the array's bit tracks
+XWSWS SW VSS cparasitic c=40f
+XWSWD SW VDD cparasitic c=15f
+* RANGE pin route and the buffer's short nets
+XWRA RANGE VSS cparasitic c=3f
+XWRS RSEL VSS cparasitic c=2f
+
 .ends komid8_bias

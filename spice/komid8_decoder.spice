@@ -203,4 +203,39 @@ XO14P T14 Z14 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 XO15N T15 Z15 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XO15P T15 Z15 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 
+* ------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------
+
+* pin routes, short: the code pins sit on the edge beside the decoder
+XWI4   D4   VSS cparasitic c=3f
+XWI5   D5   VSS cparasitic c=3f
+XWI6   D6   VSS cparasitic c=3f
+XWI7   D7   VSS cparasitic c=3f
+
+* input lines, each across the 15 gates, about 60 um at 0.1 fF/um
+XWLA   A    VSS cparasitic c=6f
+XWLB   B    VSS cparasitic c=6f
+XWLC   C    VSS cparasitic c=6f
+XWLD   D    VSS cparasitic c=6f
+
+* Output routes to the drivers. The decoder sits at the middle of a row
+* of 19 drivers 9 um wide, so the longest route is about 90 um; every
+* output takes that, so their skew stays the decoder's own.
+XWT1   T1   VSS cparasitic c=10f
+XWT2   T2   VSS cparasitic c=10f
+XWT3   T3   VSS cparasitic c=10f
+XWT4   T4   VSS cparasitic c=10f
+XWT5   T5   VSS cparasitic c=10f
+XWT6   T6   VSS cparasitic c=10f
+XWT7   T7   VSS cparasitic c=10f
+XWT8   T8   VSS cparasitic c=10f
+XWT9   T9   VSS cparasitic c=10f
+XWT10  T10  VSS cparasitic c=10f
+XWT11  T11  VSS cparasitic c=10f
+XWT12  T12  VSS cparasitic c=10f
+XWT13  T13  VSS cparasitic c=10f
+XWT14  T14  VSS cparasitic c=10f
+XWT15  T15  VSS cparasitic c=10f
+
 .ends komid8_decoder

@@ -77,4 +77,18 @@ XO2P  E2   Z2  VDD   VDD sg13_hv_pmos w=1u   l=0.4u  ng=1
 XO3N  E3   Z3  VSS   VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XO3P  E3   Z3  VDD   VDD sg13_hv_pmos w=1u   l=0.4u  ng=1
 
+* estimated wire loads, those of the decoder's nets of the same role
+XWI0  D0   VSS cparasitic c=3f
+XWI1  D1   VSS cparasitic c=3f
+XWI2  D2   VSS cparasitic c=3f
+XWI3  D3   VSS cparasitic c=3f
+XWL0  A0   VSS cparasitic c=6f
+XWL1  A1   VSS cparasitic c=6f
+XWL2  A2   VSS cparasitic c=6f
+XWL3  A3   VSS cparasitic c=6f
+XWE0  E0   VSS cparasitic c=10f
+XWE1  E1   VSS cparasitic c=10f
+XWE2  E2   VSS cparasitic c=10f
+XWE3  E3   VSS cparasitic c=10f
+
 .ends komid8_delay

@@ -22,4 +22,7 @@ XMB OUT BYPASSB IN IN sg13_hv_pmos w=4u l=0.5u ng=1
 * hold capacitor returned to VDD
 XCF OUT VDD cap_cmim w=12u l=12u
 
+* estimated wire load, a few um of metal 1
+XWMID MID VSS cparasitic c=1f
+
 .ends komid8_filter_bp

@@ -21,7 +21,7 @@ XFCP   VDD VSS IREF VCP RANGEB komid8_filter_cp
 * array and switches, dump node at VSS
 XARRAY VDD VSS VBP VCP C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15
 +      B0 B1 B2 B3 komid8_array
-XSTEER VDD C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 B0 B1 B2 B3
+XSTEER VDD VSS C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 B0 B1 B2 B3
 +      GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15
 +      GPB0 GPB1 GPB2 GPB3
 +      GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15
@@ -54,5 +54,49 @@ XDRVB0  VDD VSS E0  GPB0 GNB0 komid_driver_1
 XDRVB1  VDD VSS E1  GPB1 GNB1 komid_driver_1
 XDRVB2  VDD VSS E2  GPB2 GNB2 komid_driver_1
 XDRVB3  VDD VSS E3  GPB3 GNB3 komid_driver_1
+
+* ------------------------------------------------------------------
+* Estimated wire loads between blocks
+* ------------------------------------------------------------------
+
+* KOMID's own estimates before its macro was drawn, for runs of the
+* same kind and length; the blocks carry their inner wiring, the
+* decoder and delay cell their output routes, the switches their gate
+* routes
+
+* master to the VBP filter, and the IREF pin to the master
+XWBPM  VBPM   VSS cparasitic c=20f
+XWREF  IREF   VSS cparasitic c=10f
+
+* filters to the array's gate buses, rising over VDD as in KOMID's macro
+XWBP   VBP    VSS cparasitic c=5f
+XWCP   VCP    VSS cparasitic c=5f
+
+* RANGEB from the master's buffer to both filters' bypass gates
+XWRB   RANGEB VSS cparasitic c=10f
+
+* array's edge to the switch row, 50 um on metal 3 at 0.1 fF/um
+XWL1   C1     VSS cparasitic c=5f
+XWL2   C2     VSS cparasitic c=5f
+XWL3   C3     VSS cparasitic c=5f
+XWL4   C4     VSS cparasitic c=5f
+XWL5   C5     VSS cparasitic c=5f
+XWL6   C6     VSS cparasitic c=5f
+XWL7   C7     VSS cparasitic c=5f
+XWL8   C8     VSS cparasitic c=5f
+XWL9   C9     VSS cparasitic c=5f
+XWL10  C10    VSS cparasitic c=5f
+XWL11  C11    VSS cparasitic c=5f
+XWL12  C12    VSS cparasitic c=5f
+XWL13  C13    VSS cparasitic c=5f
+XWL14  C14    VSS cparasitic c=5f
+XWL15  C15    VSS cparasitic c=5f
+XWLB0  B0     VSS cparasitic c=5f
+XWLB1  B1     VSS cparasitic c=5f
+XWLB2  B2     VSS cparasitic c=5f
+XWLB3  B3     VSS cparasitic c=5f
+
+* output route to the pin
+XWOUT  IOUT   VSS cparasitic c=50f
 
 .ends komid8_top

@@ -36,6 +36,14 @@ lappend sizes komid8_filter_bp komid_filter {cw 12u cl 12u rl 12u} "KOMID8 VBP f
 # reach. The short rppd lets the capacitor hold the IREF pin to VDD.
 lappend sizes komid8_filter_cp komid_filter {cw 62u cl 62u rl 2u} "KOMID8 VCP filter"
 
+# Estimated wire loads of the KOMID8 filters, which are not drawn yet.
+# KOMID's drawn filters put MID between the series PMOS and the rppd
+# within a few um; IN and OUT carry the top level's route estimates.
+set loads {
+    komid8_filter_bp {"* estimated wire load, a few um of metal 1" "XWMID MID VSS cparasitic c=1f"}
+    komid8_filter_cp {"* estimated wire load, a few um of metal 1" "XWMID MID VSS cparasitic c=1f"}
+}
+
 # SPICE number to a Tcl double, and back with a micro suffix
 proc value {text} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
@@ -84,6 +92,9 @@ foreach {cell template parameters use} $sizes {
         }
         if {!$body} continue
         if {[regexp {^\.ends} $line]} {
+            if {[dict exists $loads $cell]} {
+                lappend output {*}[dict get $loads $cell] ""
+            }
             lappend output ".ends $cell"
             break
         }
