@@ -209,10 +209,11 @@ XI1P RSEL RANGEB VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
 * 2.0 fF (VBP) and 3.5 fF (VCP) to VSS, so 80 slices about 1.3 and 2.2 fF
 XWBPM VBPM VSS cparasitic c=1.5f
 XWREF IREF VSS cparasitic c=2.5f
-* switched drains, a track down each of the 10 columns and a bus, about
-* 600 um over a VSS shield as the array's bit tracks
-XWSWS SW VSS cparasitic c=40f
-XWSWD SW VDD cparasitic c=15f
+* switched drains, a track down each column and a bus over VDD metal:
+* KOMID's extracted SW holds 0.46 fF to VSS and 9.9 fF to VDD for 15
+* slices, so 60 slices about 2 fF and 40 fF
+XWSWS SW VSS cparasitic c=2f
+XWSWD SW VDD cparasitic c=40f
 * RANGE pin route and the buffer's short nets
 XWRA RANGE VSS cparasitic c=3f
 XWRS RSEL VSS cparasitic c=2f

@@ -59,21 +59,22 @@ XDRVB3  VDD VSS E3  GPB3 GNB3 komid_driver_1
 * Estimated wire loads between blocks
 * ------------------------------------------------------------------
 
-* KOMID's own estimates before its macro was drawn, for runs of the
-* same kind and length; the blocks carry their inner wiring, the
-* decoder and delay cell their output routes, the switches their gate
-* routes
+* Scaled from KOMID's extracted macro, whose floor plan this one
+* follows (``signoff run signoff/komid_top.toml``): VBPM 2.5 fF, IREF
+* 4.1 fF, VBP 3.0 fF, VCP 4.8 fF and RANGEB 7.4 fF to VSS. The blocks
+* carry their inner wiring, the decoder and delay cell their output
+* routes, the switches their gate routes.
 
-* master to the VBP filter, and the IREF pin to the master
-XWBPM  VBPM   VSS cparasitic c=20f
-XWREF  IREF   VSS cparasitic c=10f
+* master to the VBP filter beside it, and the IREF pin to the master
+XWBPM  VBPM   VSS cparasitic c=1f
+XWREF  IREF   VSS cparasitic c=3f
 
-* filters to the array's gate buses, rising over VDD as in KOMID's macro
-XWBP   VBP    VSS cparasitic c=5f
-XWCP   VCP    VSS cparasitic c=5f
+* filters to the array's gate buses, risers over VDD as in KOMID's
+XWBP   VBP    VSS cparasitic c=1f
+XWCP   VCP    VSS cparasitic c=1f
 
 * RANGEB from the master's buffer to both filters' bypass gates
-XWRB   RANGEB VSS cparasitic c=10f
+XWRB   RANGEB VSS cparasitic c=8f
 
 * array's edge to the switch row, 50 um on metal 3 at 0.1 fF/um
 XWL1   C1     VSS cparasitic c=5f
@@ -96,7 +97,7 @@ XWLB1  B1     VSS cparasitic c=5f
 XWLB2  B2     VSS cparasitic c=5f
 XWLB3  B3     VSS cparasitic c=5f
 
-* output route to the pin
-XWOUT  IOUT   VSS cparasitic c=50f
+* output route to the pin, KOMID's extracted IOUT less its switches' share
+XWOUT  IOUT   VSS cparasitic c=13f
 
 .ends komid8_top
