@@ -1,4 +1,4 @@
-* KOMID8 compliance: high range full scale against forced output
+* KOMID8 compliance: output current against forced output voltage
 
 * ------------------------------------------------------------------
 * komid8_compliance.sp    full-scale current over the output range
@@ -28,9 +28,12 @@ XREF  REF 0 komid_reference
 * output forced in place of the load
 VOUT  IOUT 0 0
 
-* high range, code 255, pins through 1 kOhm
+* High range and code 255 first, then low range and code 127 through
+* VSET. At the partial code the dump-side switches of segments 8 to 15
+* are off with IOUT on their drains. Pins through 1 kOhm.
 VHIGH  SRC_HIGH 0 {vdd}
-RRANGE SRC_HIGH PIN_RANGE 1k
+VSET   SRC_SET 0 {vdd}
+RRANGE SRC_SET PIN_RANGE 1k
 RD0    SRC_HIGH PIN_D0 1k
 RD1    SRC_HIGH PIN_D1 1k
 RD2    SRC_HIGH PIN_D2 1k
@@ -38,7 +41,7 @@ RD3    SRC_HIGH PIN_D3 1k
 RD4    SRC_HIGH PIN_D4 1k
 RD5    SRC_HIGH PIN_D5 1k
 RD6    SRC_HIGH PIN_D6 1k
-RD7    SRC_HIGH PIN_D7 1k
+RD7    SRC_SET PIN_D7 1k
 
 .control
 set num_threads=1
@@ -69,6 +72,30 @@ end
 let lsb = 0.1 * mean(iref)
 let fs_change_lsb = (vecmax(iout) - vecmin(iout)) / lsb
 echo "fs_change_lsb = $&fs_change_lsb"
+
+* low range, code 127
+alter vset dc = 0
+dc vout 0 1.5 0.1
+let iout = i(vout)
+let iref = i(viref)
+wrdata compliance_partial.txt iout iref
+
+let points = length(iout)
+if points < 16
+  echo "ERROR: compliance: the code 127 sweep stopped after $&points of 16 points"
+  quit 1
+end
+let ratio = iout / iref
+let ratio_low = vecmin(ratio)
+let ratio_high = vecmax(ratio)
+if ratio_low < 3.0 | ratio_high > 3.35
+  echo "ERROR: compliance: code 127 of $&ratio_low to $&ratio_high x IREF, not near 3.175"
+  quit 1
+end
+
+let lsb = 0.025 * mean(iref)
+let partial_change_lsb = (vecmax(iout) - vecmin(iout)) / lsb
+echo "partial_change_lsb = $&partial_change_lsb"
 .endc
 
 .end

@@ -8,20 +8,23 @@
 .include spice/komid8_filter_bp.spice
 .include spice/komid8_filter_cp.spice
 .include spice/komid8_array.spice
+.include spice/komid8_cascode.spice
 .include benches/komid_fixture.spice
 
 .option num_threads=1 method=gear reltol=1e-4
 
 * ------------------------------------------------------------------
-* Master, filters and array
+* Master, filters, array and element cascodes
 * ------------------------------------------------------------------
 
 VDD    VDD 0 {vdd}
 XBIAS  VDD 0 IREF RANGE VBPM RANGEB komid8_bias
 XFBP   VDD 0 VBPM VBP RANGEB komid8_filter_bp
 XFCP   VDD 0 IREF VCP RANGEB komid8_filter_cp
-XARRAY VDD 0 VBP VCP C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15
-+      B0 B1 B2 B3 komid8_array
+XARRAY VDD 0 VBP S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15
++      SB0 SB1 SB2 SB3 komid8_array
+XCAS   VDD 0 VCP S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 SB0 SB1 SB2 SB3
++      C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 B0 B1 B2 B3 komid8_cascode
 
 * reference, current measured out of the pin
 VIREF  IREF REF 0

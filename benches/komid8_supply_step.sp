@@ -1,4 +1,4 @@
-* KOMID8 supply step: low range full scale, VDD 3.0 V to 3.3 V and back
+* KOMID8 supply step: full scale, VDD 3.0 V to 3.3 V and back
 
 * ------------------------------------------------------------------
 * komid8_supply_step.sp    output disturbance from a 0.3 V supply step
@@ -30,8 +30,12 @@ XREF  REF 0 komid_reference
 VLOAD IOUT SENSE 0
 XLOAD IOUT SENSE 0 komid_load
 
-* low range, code 255, pins through 1 kOhm from VDD and VSS
-RRANGE 0 PIN_RANGE 1k
+* Code 255, pins through 1 kOhm from VDD and VSS. The row's range
+* parameter picks the range, 0 low and 1 high, and RANGE follows VDD
+* through the step as a pin driven from the same supply would.
+.param range=0
+ERANGE SRC_RANGE 0 VDD 0 {range}
+RRANGE SRC_RANGE PIN_RANGE 1k
 RD0    VDD PIN_D0 1k
 RD1    VDD PIN_D1 1k
 RD2    VDD PIN_D2 1k
@@ -64,7 +68,11 @@ if before <= 0 | reference <= 0 | highest <= 0 | lowest <= 0
   quit 1
 end
 
+* the range from full scale, 6.375 x IREF low and 25.5 x IREF high
 let lsb = 0.025 * reference
+if before > 16 * reference
+  let lsb = 0.1 * reference
+end
 let rise = (highest - before) / lsb
 let fall = (before - lowest) / lsb
 let peak_lsb = rise

@@ -21,10 +21,10 @@ XREF   REF 0 komid_reference
 VRANGE SRC_RANGE 0 {vdd}
 RRANGE SRC_RANGE PIN_RANGE 1k
 
-* Slice r0c0 is fixed (drain at VBPM) and slice r0c1 switched (drain at
-* SW, one range-switch drop above VBPM). Both are read in the low range,
-* and the fixed slice in the high range, where the switched slices are
-* off.
+* Slice r0c0 is fixed and slice r0c1 switched, with their group
+* cascodes XCF (drain at VBPM) and XCW (drain at SW, one range-switch
+* drop above VBPM). Both groups are read in the low range, and the fixed
+* group in the high range, where the switched slices are off.
 .control
 set num_threads=1
 optran 1 1 1 0 1u 0
@@ -38,7 +38,7 @@ if count <> 1
   quit 1
 end
 let rb_high_v = v(vbpm) - v(pin_iref)
-let fixed_cascode_margin_high_v = @n.xbias.xcr0c0.nsg13_hv_pmos[vds] - @n.xbias.xcr0c0.nsg13_hv_pmos[vdss]
+let fixed_cascode_margin_high_v = @n.xbias.xcf.nsg13_hv_pmos[vds] - @n.xbias.xcf.nsg13_hv_pmos[vdss]
 let fixed_source_margin_high_v = @n.xbias.xsr0c0.nsg13_hv_pmos[vds] - @n.xbias.xsr0c0.nsg13_hv_pmos[vdss]
 echo "rb_high_v = $&rb_high_v"
 echo "fixed_cascode_margin_high_v = $&fixed_cascode_margin_high_v"
@@ -55,9 +55,9 @@ if count <> 1
 end
 let rb_low_v = v(vbpm) - v(pin_iref)
 let switch_drop_low_v = v(xbias.sw) - v(vbpm)
-let fixed_cascode_margin_low_v = @n.xbias.xcr0c0.nsg13_hv_pmos[vds] - @n.xbias.xcr0c0.nsg13_hv_pmos[vdss]
+let fixed_cascode_margin_low_v = @n.xbias.xcf.nsg13_hv_pmos[vds] - @n.xbias.xcf.nsg13_hv_pmos[vdss]
 let fixed_source_margin_low_v = @n.xbias.xsr0c0.nsg13_hv_pmos[vds] - @n.xbias.xsr0c0.nsg13_hv_pmos[vdss]
-let switched_cascode_margin_low_v = @n.xbias.xcr0c1.nsg13_hv_pmos[vds] - @n.xbias.xcr0c1.nsg13_hv_pmos[vdss]
+let switched_cascode_margin_low_v = @n.xbias.xcw.nsg13_hv_pmos[vds] - @n.xbias.xcw.nsg13_hv_pmos[vdss]
 let switched_source_margin_low_v = @n.xbias.xsr0c1.nsg13_hv_pmos[vds] - @n.xbias.xsr0c1.nsg13_hv_pmos[vdss]
 echo "rb_low_v = $&rb_low_v"
 echo "switch_drop_low_v = $&switch_drop_low_v"

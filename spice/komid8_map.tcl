@@ -2,9 +2,8 @@
 # komid8_map.tcl    placement maps of the KOMID8 array and master
 # ------------------------------------------------------------------
 
-# slice sizes and pitch, as KOMID's
+# slice source and pitch, as KOMID's
 set source   "w=4u l=4u ng=1"
-set cascode  "w=1u l=0.5u ng=1"
 set pitch_x  12.5
 set pitch_y  6.0
 

@@ -1,10 +1,15 @@
 * ------------------------------------------------------------------
-* komid8_steer.spice    KOMID8 complementary PMOS steering pairs
+* komid8_steer.spice    KOMID8 element cascodes and PMOS steering pairs
 * ------------------------------------------------------------------
 
-.subckt komid8_steer VDD VSS C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 B0 B1 B2 B3
+.subckt komid8_steer VDD VSS VCP S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15
++ SB0 SB1 SB2 SB3
 + GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GPB0 GPB1 GPB2 GPB3
 + GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GNB0 GNB1 GNB2 GNB3 IOUT DUMP
+
+* element cascodes, each beside its switch pair
+XCAS VDD VSS VCP S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 SB0 SB1 SB2 SB3
++    C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 B0 B1 B2 B3 komid8_cascode
 
 * segments, 16 uA each in the high range
 * 1.28u: 0.32u of width per 4 uA, as KOMID's switches of its 16 uA bit
@@ -52,48 +57,9 @@ XNB0 DUMP GNB0 B0 VDD sg13_hv_pmos w=0.32u l=0.4u ng=1
 
 * estimated wire loads
 * KOMID's extracted switches hold 10.1 fF on IOUT (1.4 fF to VDD) for
-* six pairs and 1.6 fF on each element stub (0.35 fF to VDD); the 19
-* pairs here span about three times the width
+* six pairs; the 19 pairs here span about three times the width
 XWIOUTD IOUT VDD cparasitic c=4.3f
 XWIOUTS IOUT VSS cparasitic c=26f
-XWC1D  C1  VDD cparasitic c=0.35f
-XWC1S  C1  VSS cparasitic c=1.3f
-XWC2D  C2  VDD cparasitic c=0.35f
-XWC2S  C2  VSS cparasitic c=1.3f
-XWC3D  C3  VDD cparasitic c=0.35f
-XWC3S  C3  VSS cparasitic c=1.3f
-XWC4D  C4  VDD cparasitic c=0.35f
-XWC4S  C4  VSS cparasitic c=1.3f
-XWC5D  C5  VDD cparasitic c=0.35f
-XWC5S  C5  VSS cparasitic c=1.3f
-XWC6D  C6  VDD cparasitic c=0.35f
-XWC6S  C6  VSS cparasitic c=1.3f
-XWC7D  C7  VDD cparasitic c=0.35f
-XWC7S  C7  VSS cparasitic c=1.3f
-XWC8D  C8  VDD cparasitic c=0.35f
-XWC8S  C8  VSS cparasitic c=1.3f
-XWC9D  C9  VDD cparasitic c=0.35f
-XWC9S  C9  VSS cparasitic c=1.3f
-XWC10D C10 VDD cparasitic c=0.35f
-XWC10S C10 VSS cparasitic c=1.3f
-XWC11D C11 VDD cparasitic c=0.35f
-XWC11S C11 VSS cparasitic c=1.3f
-XWC12D C12 VDD cparasitic c=0.35f
-XWC12S C12 VSS cparasitic c=1.3f
-XWC13D C13 VDD cparasitic c=0.35f
-XWC13S C13 VSS cparasitic c=1.3f
-XWC14D C14 VDD cparasitic c=0.35f
-XWC14S C14 VSS cparasitic c=1.3f
-XWC15D C15 VDD cparasitic c=0.35f
-XWC15S C15 VSS cparasitic c=1.3f
-XWB0D  B0  VDD cparasitic c=0.35f
-XWB0S  B0  VSS cparasitic c=1.3f
-XWB1D  B1  VDD cparasitic c=0.35f
-XWB1S  B1  VSS cparasitic c=1.3f
-XWB2D  B2  VDD cparasitic c=0.35f
-XWB2S  B2  VSS cparasitic c=1.3f
-XWB3D  B3  VDD cparasitic c=0.35f
-XWB3S  B3  VSS cparasitic c=1.3f
 
 * gate routes from the drivers above each pair, about 25 um at 0.1 fF/um
 XWGP1   GP1   VSS cparasitic c=3f

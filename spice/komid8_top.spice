@@ -6,6 +6,7 @@
 .include spice/komid8_filter_bp.spice
 .include spice/komid8_filter_cp.spice
 .include spice/komid8_array.spice
+.include spice/komid8_cascode.spice
 .include spice/komid8_steer.spice
 .include spice/komid8_decoder.spice
 .include spice/komid8_delay.spice
@@ -18,10 +19,11 @@ XBIAS  VDD VSS IREF RANGE VBPM RANGEB komid8_bias
 XFBP   VDD VSS VBPM VBP RANGEB komid8_filter_bp
 XFCP   VDD VSS IREF VCP RANGEB komid8_filter_cp
 
-* array and switches, dump node at VSS
-XARRAY VDD VSS VBP VCP C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15
-+      B0 B1 B2 B3 komid8_array
-XSTEER VDD VSS C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14 C15 B0 B1 B2 B3
+* source array, and the cascodes and switches, dump node at VSS
+XARRAY VDD VSS VBP S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15
++      SB0 SB1 SB2 SB3 komid8_array
+XSTEER VDD VSS VCP S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15
++      SB0 SB1 SB2 SB3
 +      GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15
 +      GPB0 GPB1 GPB2 GPB3
 +      GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15
@@ -69,33 +71,36 @@ XDRVB3  VDD VSS E3  GPB3 GNB3 komid_driver_1
 XWBPM  VBPM   VSS cparasitic c=1f
 XWREF  IREF   VSS cparasitic c=3f
 
-* filters to the array's gate buses, risers over VDD as in KOMID's
+* VBP filter to the array's gate bus, a riser over VDD as in KOMID's
 XWBP   VBP    VSS cparasitic c=1f
-XWCP   VCP    VSS cparasitic c=1f
+
+* VCP filter to the cascode row, about 100 um over VDD metal
+XWCP   VCP    VSS cparasitic c=2f
 
 * RANGEB from the master's buffer to both filters' bypass gates
 XWRB   RANGEB VSS cparasitic c=8f
 
-* array's edge to the switch row, 50 um on metal 3 at 0.1 fF/um
-XWL1   C1     VSS cparasitic c=5f
-XWL2   C2     VSS cparasitic c=5f
-XWL3   C3     VSS cparasitic c=5f
-XWL4   C4     VSS cparasitic c=5f
-XWL5   C5     VSS cparasitic c=5f
-XWL6   C6     VSS cparasitic c=5f
-XWL7   C7     VSS cparasitic c=5f
-XWL8   C8     VSS cparasitic c=5f
-XWL9   C9     VSS cparasitic c=5f
-XWL10  C10    VSS cparasitic c=5f
-XWL11  C11    VSS cparasitic c=5f
-XWL12  C12    VSS cparasitic c=5f
-XWL13  C13    VSS cparasitic c=5f
-XWL14  C14    VSS cparasitic c=5f
-XWL15  C15    VSS cparasitic c=5f
-XWLB0  B0     VSS cparasitic c=5f
-XWLB1  B1     VSS cparasitic c=5f
-XWLB2  B2     VSS cparasitic c=5f
-XWLB3  B3     VSS cparasitic c=5f
+* Source nets from the array's edge to the cascode row, about 50 um
+* over VDD metal at 0.1 fF/um; they follow VDD, so all of it is to VDD
+XWLS1    S1     VDD cparasitic c=5f
+XWLS2    S2     VDD cparasitic c=5f
+XWLS3    S3     VDD cparasitic c=5f
+XWLS4    S4     VDD cparasitic c=5f
+XWLS5    S5     VDD cparasitic c=5f
+XWLS6    S6     VDD cparasitic c=5f
+XWLS7    S7     VDD cparasitic c=5f
+XWLS8    S8     VDD cparasitic c=5f
+XWLS9    S9     VDD cparasitic c=5f
+XWLS10   S10    VDD cparasitic c=5f
+XWLS11   S11    VDD cparasitic c=5f
+XWLS12   S12    VDD cparasitic c=5f
+XWLS13   S13    VDD cparasitic c=5f
+XWLS14   S14    VDD cparasitic c=5f
+XWLS15   S15    VDD cparasitic c=5f
+XWLSB0   SB0    VDD cparasitic c=5f
+XWLSB1   SB1    VDD cparasitic c=5f
+XWLSB2   SB2    VDD cparasitic c=5f
+XWLSB3   SB3    VDD cparasitic c=5f
 
 * output route to the pin, KOMID's extracted IOUT less its switches' share
 XWOUT  IOUT   VSS cparasitic c=13f
