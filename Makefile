@@ -218,15 +218,15 @@ yield: all | $(PYTHON_DEP)
 	    > build/yield/summary.txt; status=$$?; cat build/yield/summary.txt; exit $$status
 
 # ------------------------------------------------------------------
-# KOMID8 walk outside CI, 40 minutes on one core
+# KOMID8 walk outside CI, 40 minutes a corner on one core
 # ------------------------------------------------------------------
 
-# All 512 states of the whole DAC at tt without mismatch, each code
-# against the element sums of the linearity bench
-WALK := build/komid8_walk
+# All 512 states of the whole DAC without mismatch, each code against
+# the element sums of the linearity bench, at CORNER (tt unless given)
+WALK := build/komid8_walk/$(CORNER)
 
 komid8-walk: all
-	$(SIGNOFF) sim signoff/komid8.toml linearity --corner tt --samples 0 -j 1 --out $(WALK)/sums
-	$(SIGNOFF) sim crossings/komid8_crossings.toml walk --corner tt -j 1 --out $(WALK)/walk
-	$(TCLSH) tools/komid8_walk.tcl $(WALK)/sums/spec/linearity/tt/sweep.txt \
-	    $(WALK)/walk/spec/walk/tt/sweep.txt $(WALK)/table.txt
+	$(SIGNOFF) sim signoff/komid8.toml linearity --corner $(CORNER) --samples 0 -j 1 --out $(WALK)/sums
+	$(SIGNOFF) sim crossings/komid8_crossings.toml walk --corner $(CORNER) -j 1 --out $(WALK)/walk
+	$(TCLSH) tools/komid8_walk.tcl $(WALK)/sums/spec/linearity/$(CORNER)/sweep.txt \
+	    $(WALK)/walk/spec/walk/$(CORNER)/sweep.txt $(WALK)/table.txt
