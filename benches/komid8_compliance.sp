@@ -6,16 +6,11 @@
 
 .include spice/komid8_top.spice
 .include benches/komid_fixture.spice
+.include benches/komid8_stack_nodes.spice
 
 * KLU in place of ngspice's default sparse solver gives the same
 * solution with a third of the factor time.
 .option num_threads=1 klu
-
-* 1 TOhm from every node to ground, without which the operating point
-* stalls once a decoder output is high. It draws 1.3 nA more through
-* R_b and raises every element's current by 0.03 %, which this bench's
-* figure, a change of the output, does not see.
-.option rshunt=1e12
 
 VDD   VDD 0 {vdd}
 XDUT  VDD 0 PIN_IREF PIN_RANGE PIN_D0 PIN_D1 PIN_D2 PIN_D3 PIN_D4 PIN_D5 PIN_D6 PIN_D7
@@ -42,6 +37,11 @@ RD7    SRC_HIGH PIN_D7 1k
 
 .control
 set num_threads=1
+
+* a failed operating point stops the run instead of being settled
+* by a hidden transient
+optran 1 1 1 0 1u 0
+
 save i(vout) i(viref)
 dc vout 0 1.5 0.1
 let iout = i(vout)

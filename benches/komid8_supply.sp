@@ -6,15 +6,9 @@
 
 .include spice/komid8_top.spice
 .include benches/komid_fixture.spice
+.include benches/komid8_stack_nodes.spice
 
 .option num_threads=1 method=gear reltol=1e-4
-
-* 1 TOhm from every node to ground. Without it the operating point of
-* any code with a decoder output high stalls: gmin and source stepping
-* fail and the transient operating point stops on a time step too
-* small. It draws 1.3 nA more through R_b and raises every element's
-* current by 0.03 %, about 0.08 uA of the supply current.
-.option rshunt=1e12
 
 VDD   VDD 0 {vdd}
 XDUT  VDD 0 PIN_IREF PIN_RANGE PIN_D0 PIN_D1 PIN_D2 PIN_D3 PIN_D4 PIN_D5 PIN_D6 PIN_D7
@@ -42,6 +36,11 @@ RD7    SRC_HIGH PIN_D7 1k
 
 .control
 set num_threads=1
+
+* a failed operating point stops the run instead of being settled
+* by a hidden transient
+optran 1 1 1 0 1u 0
+
 save i(vdd) i(vload) i(viref)
 tran 1n 2u 0 20n
 meas tran idd avg i(vdd) from = 1u to = 2u
