@@ -188,6 +188,7 @@ datasheet: transfer
 test: | $(PYTHON_DEP)
 	$(TCLSH) tests/run_tests.tcl
 	$(TCLSH) tests/rtl_tests.tcl
+	$(TCLSH) tests/komid8_stack_tests.tcl
 	$(PYTHON) tests/kit_rules_tests.py
 	$(PYTHON) tests/test_yield.py
 
