@@ -11,12 +11,6 @@
 * no charge at a code edge. A capacitor moves no settled value.
 .option num_threads=1 method=gear reltol=1e-4 trtol=40 cshunt=10f
 
-* No rshunt. Each walk starts from the operating point at code 0, which
-* converges without it. A 1 TOhm shunt at every node draws 1.3 nA more
-* through R_b and moves VBPM by 31 uV, so the array delivers 0.030 %
-* more (0.036 LSB at code 120 of the high range, tt). The shift scales
-* with the shunt's conductance.
-
 VDD   VDD 0 {vdd}
 XDUT  VDD 0 PIN_IREF PIN_RANGE PIN_D0 PIN_D1 PIN_D2 PIN_D3 PIN_D4 PIN_D5 PIN_D6 PIN_D7
 +     IOUT komid8_top
