@@ -1890,32 +1890,103 @@ crossings/komid8_crossings.toml.
 5.1 Operating point of the whole DAC
 ------------------------------------
 
-An operating point of komid8_top at any code that sets a decoder output
-high did not converge. Gmin stepping, source stepping and the transient
-operating point all failed at code 255 in the high range, at code 255 in
-the low range and at code 127 in the high range, each after a minute
-or more of stepping. Code 0 converged, as did the analog blocks alone
-(4 s), the decoder with its drivers alone (3 s), and the whole DAC with
-the segment drivers fed from D7 in place of the decoder. With the
-decoder present but its outputs left unloaded the failure stayed, so
-it comes from the decoder's nodes in the large matrix, not from the
-switches. The inner nodes of the gates' series stacks, which sit
-between devices that are all off at these codes, are suspected but were
-not tested alone. The pivot floor of 1e-18 is not the cause, because the point also failed
-without it.
+The decoder and the delay cell hold 50 inner nodes in series stacks, 34
+in the decoder and 16 in the delay cell. Where both neighbouring devices
+are off, such a node is held only by their leakage, a few femtoamperes.
+At code 255 the 25 nodes of the PMOS stacks are in that state, and the
+operating point of komid8_top then fails at tt: Newton, gmin stepping
+and source stepping all give up after about 17 s. The following table
+gives the point at three codes and three corners, each at its corner's
+own supply and temperature, with the options of the whole-DAC benches
+(KLU, gear, reltol=1e-4) and with optran off, so that a point either
+solves or stops. Each figure is ngspice's analysis time of a point that
+solved, without and with the leak paths described below. The points
+come from scratch decks of komid8_top built on the cells of ``signoff
+sim signoff/komid8.toml compliance --corner tt,slow_cold,fast_hot`` at
+commit ee91105, which are unchanged since.
 
-``.option rshunt=1e12`` (1 TOhm from every node to ground) lets the
-point converge in 13 s at tt, and every whole-DAC deck that starts from
-an operating point carries it. The shunt is not free. It draws 1.3 nA
-more through R_b, which lowers VBPM by 31 uV and raises every element's
-current by 0.030 %, 0.077 LSB at high-range full scale, and the shift
-scales with the shunt's conductance (0.31 uV of VBPM at 1e14). The
-figures of the settle, supply-step, range-step and compliance rows are
-changes of the output and do not see it, and the supply current reads
-0.08 uA high. The function bench starts from a VDD ramp with no
-operating point, and the code walk of note 5.6 starts from code 0, so
-neither carries the shunt. The cause of the failed operating point was
-not traced further.
+===================  ========  ========  =========  =========  ========  ========
+Code                 tt        tt        slow_cold  slow_cold  fast_hot  fast_hot
+                     without   with      without    with       without   with
+===================  ========  ========  =========  =========  ========  ========
+255, high range      fails     4.2 s     3.8 s      4.1 s      7.7 s     8.1 s
+255, low range       fails     5.0 s     5.0 s      4.2 s      12.0 s    6.6 s
+127, high range      6.1 s     4.9 s     4.9 s      5.8 s      6.5 s     4.7 s
+===================  ========  ========  =========  =========  ========  ========
+
+The failure depends on the corner, the temperature and the solver.
+Without the leak paths the benches range_step and supply_step stop at tt
+(code 255, low range, KLU), and the supply bench's point fails at
+slow_cold and fast_hot (27 C and 3.3 V, ngspice's own solver), while
+compliance and settle solve. The nodes themselves are the cause. At tt,
+code 255, high range, 1 TOhm on the delay cell's eight PMOS stack nodes
+alone lets the point solve, while 1 TOhm on eight of its driven nodes
+(N0 to N3 and A0 to A3) or on the decoder's 34 nodes alone does not. In
+the low range the 25 PMOS stack nodes alone are not enough, and all 50
+are. Nodesets on the 50 nodes, at the rails or at the voltages of a
+solved point, did not converge either. The resistance has a window at
+tt, code 255, high range: 10 GOhm to 3 TOhm solve, 10 TOhm to 10 POhm
+do not.
+
+benches/komid8_stack_nodes.spice puts 100 GOhm from each of the 50 nodes
+to the rail under its devices (VSS for NMOS, VDD for PMOS), 30 times
+inside that window, and the five whole-DAC decks that start from an
+operating point (compliance, range_step, settle, supply and supply_step)
+include it in place of ``.option rshunt=1e12``. It adds no element to
+any block's netlist. Stacks whose inner nodes always conduct would need
+other gates or keeper devices in the decoder and the delay cell, which
+would change their timing. Each resistor names its node as the deck sees
+it (XDUT.XDEC.P1A), and ngspice joins it to the block's own node: a
+scratch operating point holds the same node vectors with and without the
+file. A misspelt name makes a new node at the rail, which ngspice
+accepts without a word, so tests/komid8_stack_tests.tcl, part of ``make
+test``, checks the file against the stack nodes and rails of both
+netlists. The decks
+also turn optran off, so a point that fails stops the bench instead of
+being settled by a hidden transient. The walk of note 5.6 starts from
+code 0, which solves without the file, and does not include it.
+
+The leak paths draw at most 36 pA each and none of it through R_b. The
+following table gives their effect on the output at high-range full
+scale, code 255, against a point without them, and that of the former
+1 TOhm from every node for comparison. At tt no point solves without
+them, so the reference there is the analog blocks with the segment and
+bit drivers fed from the pins in place of the decoder and the delay
+cell. The same scratch decks are solved here with ngspice's own solver
+at reltol=1e-6, because KLU's solution of one circuit differs from that
+solver's by about 1e-4 LSB at this tolerance.
+
+===============================  ============  ============  ============
+Change of the output             tt            slow_cold     fast_hot
+===============================  ============  ============  ============
+100 GOhm on the 50 stack nodes   +1.3e-6 LSB   -1.1e-7 LSB   +4.3e-7 LSB
+1 TOhm from every node           +0.075 LSB    +0.063 LSB    +0.089 LSB
+===============================  ============  ============  ============
+
+The former shunt also pulled the floating PMOS stack nodes to 0.37 to
+0.56 V at tt and code 255, where leakage alone leaves them at 3.24 to
+3.29 V and the leak paths at 3.28 to 3.30 V. At the settle bench's
+aligned 127 to 128 edge the delay cell's outputs then switched 31 ps
+late, and the load current dipped 0.23 LSB below code 127 against
+0.09 LSB now (scratch copies of the settle run at tt, commit 2a695aa).
+
+The following table gives the whole-DAC rows at tt with the former shunt
+(commit ee91105) and with the leak paths (commit 2a695aa), each from
+``signoff sim signoff/komid8.toml BENCH --corner tt``. Every row is met
+as before, and so at slow_cold and fast_hot (``--corner
+slow_cold,fast_hot -j 2`` at commit 2a695aa), except the supply step's
+2 LSB stretch row, which stays missed at every corner.
+
+=================  ==========  =============  =============
+Row                Limit       1 TOhm shunt   Leak paths
+=================  ==========  =============  =============
+compliance         0.5 LSB     0.0020 LSB     0.0020 LSB
+settle             100 ns      6.856 ns       6.853 ns
+settle_skew        100 ns      27.993 ns      27.995 ns
+supply_step        4 LSB       2.989 LSB      2.989 LSB
+supply             600 uA      267.99 uA      267.89 uA
+range_settle       4 us        3.279 us       3.278 us
+=================  ==========  =============  =============
 
 5.2 Decoder and matching delay
 ------------------------------
@@ -2123,14 +2194,15 @@ signoff/komid8.toml`` at commit 2049cbe, with R_b at 58.5 um, against
 for the sums, then walks all 256 codes of each range on the whole DAC
 (crossings/komid8_walk.sp through crossings/komid8_crossings.toml,
 300 ns a code into the bench load from the operating point at code 0,
-with no shunt), and tools/komid8_walk.tcl compares each code with its
+which solves without the leak paths of note 5.1), and tools/komid8_walk.tcl compares each code with its
 sum in the nominal LSB of the sums' own IREF. It writes the per-code
 table to build/komid8_walk/table.txt and ends with status 1 when a code
 is more than 0.02 LSB off.
 
-A first walk of codes 120 to 135 with the 1 TOhm shunt read 0.036 to
-0.039 LSB above the sums, the shunt's static shift of note 5.1, which
-is why the walk starts each range from code 0 without it. Scratch walks
+A first walk of codes 120 to 135 with the former 1 TOhm shunt on every
+node read 0.036 to 0.039 LSB above the sums, the shunt's static shift
+of note 5.1, which is why the walk starts each range from code 0
+without it. Scratch walks
 around the 127 to 128 carry read within 0.0003 LSB of the sums at
 300 ns and at 1 us a code, so 300 ns is kept.
 
