@@ -2263,14 +2263,36 @@ switches 15 segment edges, and what differs is how far the code swings.
 With D7 last the decoder passes through code 0 on the way up and
 through full scale on the way down. That order read 28.5 ns and a glitch
 of 7.09 LSB at tt against 24.4 ns and 5.15 LSB with D7 first, so the
-bench keeps D7 last. The waveforms at tt show the switches changing 1.3
-to 1.5 ns after the pin edge. With the pins aligned the load current
-overshoots by 0.16 LSB for about 1 ns and settles with the load's own
-10 ns. With the pins skewed, T1 falls to 0.86 V for the 0.6 ns through
-code 0, the segments only begin to switch, C1 dips 59 mV, VCP moves
-0.27 mV and VBP 2 uV, and the load current falls 7.85 LSB below its
-final value at 2 ns (about 74 fC). The glitch is the pins' skew seen
-through the decoder, not a disturbance of the gate lines.
+bench keeps D7 last.
+
+The waveforms below come from a scratch copy of the run folder of
+``signoff sim signoff/komid8.toml settle --corner tt`` at commit 2a695aa
+with T1 to T15, the gate pairs, the element nets, VCP and VBP saved. The
+copy reads the bench's own figures (27.995 ns and a glitch of 6.73 LSB
+with the pins skewed). Times run from the start of the first pin's 1 ns
+edge, so a pin crosses mid-supply 0.5 ns after its edge starts. With the
+pins aligned, segment 8's pair changes at 1.24 and 1.31 ns and the bit
+pairs at 1.40 to 1.42 ns. The load current dips 0.09 LSB below code 127
+at 1.27 ns on the way up, rises 0.02 LSB above code 128 on the way
+down, and settles with the load's own 10 ns.
+
+With the pins skewed on the way up, D6, D5, D4 and D7 cross mid-supply
+at 0.50, 0.70, 0.90 and 1.10 ns, so the pins stand at code 0 for
+0.2 ns. The decoder spreads that over its outputs. T1 to T7 fall between
+1.12 and 1.48 ns and rise again between 1.70 and 1.84 ns, each low for
+0.31 to 0.72 ns and down to within 0.04 V of VSS. T1 falls last and is
+low for the shortest time, 0.31 ns, down to 0.03 V. Segments 1 to 7 all
+switch fully to the dump and back: each GP rises to 3.41 to 3.42 V, each GN
+falls to -0.08 V, with GP above mid-supply for 0.24 to 0.66 ns. Their
+element nets dip 64 to 75 mV and then rise 28 to 30 mV, and T8 rises at
+1.63 ns. The load current falls 6.73 LSB below code 127 at 2.06 ns,
+about 50 fC beyond that level, while VCP moves 0.25 mV at most and VBP
+less than 2 uV. On the way down the code passes through full scale
+instead. T9 to T15 rise between 1.00 and 1.39 ns and fall between 1.72
+and 1.75 ns, segments 9 to 15 switch fully to IOUT and back, and the
+load current rises 6.68 LSB above code 128 at 2.00 ns (49 fC). The
+glitch is the pins' skew seen through the decoder, not a disturbance of
+the gate lines.
 
 The function bench ramps VDD from zero in 10 us with no operating
 point, walks the reduced code set of the low range from 12 us at 250 ns
