@@ -312,9 +312,9 @@ The repository is organised as follows.
 | rtl/ | KOMID8's decoder in SystemVerilog and its Icarus testbench |
 | layout/ | the Magic scripts that draw each leaf and place the macro, their shared drawing procedures, and the plot script |
 | model/ | the Verilog-A model of the DAC |
-| benches/ | one ngspice deck a row of the specification, KOMID8's decks (komid8_*) with its Yosys and Icarus bench scripts, the compliance-voltage and start-up decks, the block benches of the array, switches, master, filters and drivers, the model bench, and the bench reference, transistor sink and load |
+| benches/ | one ngspice deck a row of the specification, KOMID8's decks (komid8_*) with its Yosys and Icarus bench scripts and the leak paths of its logic's stack nodes, the compliance-voltage and start-up decks, the block benches of the array, switches, master, filters and drivers, the model bench, and the bench reference, transistor sink and load |
 | tools/ | DNL, INL, full-scale, range-ratio, function and model-error extraction of both DACs (dnl_inl.tcl), the KOMID8 walk's comparison (komid8_walk.tcl), the kit-rule script, the yield draw and driver, and the datasheet plots |
-| tests/ | tests of the extraction on synthetic staircases in tests/cases/, of the RTL bench scripts, of the kit-rule script on drawn test layouts, of the yield statistics, and the planted faults in tests/faults/ |
+| tests/ | tests of the extraction on synthetic staircases in tests/cases/, of the RTL bench scripts, of KOMID8's stack-node list against its decoder and delay netlists, of the kit-rule script on drawn test layouts, of the yield statistics, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (whole DAC on the extracted macro, the macro's layout and abstract, each leaf, and KOMID8 on its schematic), the locked limits and the pending list |
 | crossings/ | the crossings configuration, its driver, the master-margin deck, KOMID8's crossings configuration with its master-margin and walk decks, and the configuration and deck of the array's VDD drop with wire resistance |
 | doc/ | the datasheet, the design review record, the design notes, the crossings record, the yield record and the plots |
