@@ -8,9 +8,9 @@
 .include benches/komid_fixture.spice
 .include benches/komid8_stack_nodes.spice
 
-* KLU in place of ngspice's default sparse solver gives the same
-* solution with a third of the factor time.
-.option num_threads=1 method=gear reltol=1e-4 klu
+* ngspice's own sparse solver. KLU stops at the high range's operating
+* point, which the sparse solver reaches by gmin stepping.
+.option num_threads=1 method=gear reltol=1e-4
 
 * the step is fixed by the specification, whatever the corner's supply
 VDD   VDD 0 PWL(0 3.0 2u 3.0 2.1u 3.3 7u 3.3 7.1u 3.0)
