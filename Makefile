@@ -25,7 +25,7 @@ DATASHEET  := build/datasheet
 CORNERS    := tt,slow_cold,fast_hot
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all array layout layout-png kit-rules sim transfer test check model yield crossings datasheet venv komid8-walk
+.PHONY: all array layout layout-png sim transfer test check model yield crossings datasheet venv komid8-walk
 
 # ------------------------------------------------------------------
 # Python venv
@@ -113,10 +113,6 @@ $(DRIVERS) &: layout/komid_driver.tcl layout/draw.tcl
 $(TOP) &: layout/komid_top.tcl layout/draw.tcl $(LEAVES)
 	$(call magic_run,layout/komid_top.tcl,$(TOP))
 
-# LU.b and the wide-metal spacing rules, measured by the project's own script
-kit-rules: $(LEAVES) build/layout/komid_top.gds | $(PYTHON_DEP)
-	for gds in $(filter %.gds,$^); do $(PYTHON) tools/kit_rules.py $$gds || exit 1; done
-
 layout-png: doc/komid_array_layout.png doc/komid_steer_layout.png doc/komid_bias_layout.png \
             doc/komid_filter_layout.png doc/komid_driver_layout.png doc/komid_top_layout.png
 
@@ -188,10 +184,9 @@ datasheet: transfer
 test: | $(PYTHON_DEP)
 	$(TCLSH) tests/run_tests.tcl
 	$(TCLSH) tests/rtl_tests.tcl
-	$(PYTHON) tests/kit_rules_tests.py
 	$(PYTHON) tests/test_yield.py
 
-check: all test kit-rules
+check: all test
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # ------------------------------------------------------------------

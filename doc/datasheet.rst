@@ -564,10 +564,10 @@ samples, about 6 %, and any spread beyond a normal distribution.
 
 KOMID is one drawn macro, placed and joined in Magic by a script from
 eight leaf cells, each drawn from the kit's generators. Every leaf and
-the macro pass the sign-off's DRC with zero errors and its LVS, the
-project's own script measures the latch-up rule LU.b and the wide-metal
-spacing rules on each, and the macro's LEF abstract passes the
-sign-off's lef check. The outline and the area are given in the
+the macro pass the sign-off's DRC with zero errors and its LVS, and
+the macro's LEF abstract passes the sign-off's lef check. That DRC runs
+the kit's main KLayout deck, which holds the latch-up rule LU.b and the
+wide-metal spacing rules. The outline and the area are given in the
 following table, with each leaf's own size.
 
 ================  =====================  ============

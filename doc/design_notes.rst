@@ -1272,11 +1272,9 @@ has no error in either cell, LVS matches both uniquely, and the tools'
 wiring figures are 62.6 fF (VBP filter) and 57.1 fF (VCP filter). In
 the LVS netlists the capacitor is a two-pin device without permutation,
 and the layout's (OUT, VDD) pairs with the schematic's XCF OUT VDD, so
-the top plate is OUT as it must be. tools/kit_rules.py reports no
-violation in either GDS (``$PYTHON_EXE tools/kit_rules.py
-build/layout/komid_filter_bp.gds``, and the same for the VCP filter).
-The array's and the switches' GDS, rebuilt after the change to
-layout/draw.tcl, show no difference in a KLayout XOR of every layer.
+the top plate is OUT as it must be. The array's and the switches' GDS,
+rebuilt after the change to layout/draw.tcl, show no difference in a
+KLayout XOR of every layer.
 
 benches/filter.sp holds each filter alone through the specification's
 supply step (3.0 V to 3.3 V in 100 ns). Each filter is fed from its own
@@ -1471,8 +1469,7 @@ stacks at x = 2.30 um, outside the rails' first 2 um.
 The n-well covers the PMOS row from 6.85 um up to the top edge, and an
 n-well tap strip lies under the VDD rail, 0.64 um inside the well's top
 edge. A substrate tap strip lies under the VSS rail, within 5 um of
-every NMOS. The project's latch-up and wide-metal script (``make
-kit-rules``) reads zero violations in each cell.
+every NMOS.
 
 The ports are given in the following table, in um in the cell's own
 GDS. They are the same in the three cells. Each port's metal reaches

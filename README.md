@@ -123,9 +123,9 @@ pending list. On a fresh clone two commands need no other step:
 prints the 64-code transfer table and plots it in
 doc/datasheet_transfer.png. `make test` runs the tests of the
 project's own measurement code and prints one line `N passed, N failed`
-for each of its four test scripts. Both make a venv under build/venv
-from requirements.txt (numpy, matplotlib and klayout from PyPI) the
-first time they need it. A Python given as `make PYTHON=...` is used as
+for each of its three test scripts. Both make a venv under build/venv
+from requirements.txt (numpy and matplotlib from PyPI) the first time
+they need it. A Python given as `make PYTHON=...` is used as
 it is, which is how CI runs with a venv of its own. The layout plots use
 `$PYTHON_EXE`, which must hold the klayout module.
 
@@ -133,11 +133,9 @@ it is, which is how CI runs with a venv of its own. The layout plots use
 eight leaf cells and the macro in Magic (build/layout/) with the
 macro's LEF abstract (build/lef/komid_top.lef), and compiles the
 Verilog-A model with OpenVAF (build/model/komid.osdi). `make layout`
-draws the layouts alone. `make kit-rules` measures the latch-up rule
-LU.b and the wide-metal spacing rules on every drawn block and the
-macro with the project's own script. `make sim BENCH=settle
-CORNER=slow_cold` runs one bench at one corner, and `make check` runs
-the tests and then `signoff run` on every configuration in signoff/.
+draws the layouts alone. `make sim BENCH=settle CORNER=slow_cold` runs
+one bench at one corner, and `make check` runs the tests and then
+`signoff run` on every configuration in signoff/.
 `make layout-png` redraws the layout plots from the GDS files.
 
 `make datasheet` reruns the benches behind the datasheet's plots and
@@ -313,8 +311,8 @@ The repository is organised as follows.
 | layout/ | the Magic scripts that draw each leaf and place the macro, their shared drawing procedures, and the plot script |
 | model/ | the Verilog-A model of the DAC |
 | benches/ | one ngspice deck a row of the specification, KOMID8's decks (komid8_*) with its Yosys and Icarus bench scripts, the compliance-voltage and start-up decks, the block benches of the array, switches, master, filters and drivers, the model bench, and the bench reference, transistor sink and load |
-| tools/ | DNL, INL, full-scale, range-ratio, function and model-error extraction of both DACs (dnl_inl.tcl), the KOMID8 walk's comparison (komid8_walk.tcl), the kit-rule script, the yield draw and driver, and the datasheet plots |
-| tests/ | tests of the extraction on synthetic staircases in tests/cases/, of the RTL bench scripts, of the kit-rule script on drawn test layouts, of the yield statistics, and the planted faults in tests/faults/ |
+| tools/ | DNL, INL, full-scale, range-ratio, function and model-error extraction of both DACs (dnl_inl.tcl), the KOMID8 walk's comparison (komid8_walk.tcl), the yield draw and driver, and the datasheet plots |
+| tests/ | tests of the extraction on synthetic staircases in tests/cases/, of the RTL bench scripts, of the yield statistics, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (whole DAC on the extracted macro, the macro's layout and abstract, each leaf, and KOMID8 on its schematic), the locked limits and the pending list |
 | crossings/ | the crossings configuration, its driver, the master-margin deck, KOMID8's crossings configuration with its master-margin and walk decks, and the configuration and deck of the array's VDD drop with wire resistance |
 | doc/ | the datasheet, the design review record, the design notes, the crossings record, the yield record and the plots |
