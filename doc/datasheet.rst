@@ -609,7 +609,7 @@ VBP filter (under its capacitor's plate) and the driver of bit 5.
 ========================
 
 The following items are not built, not met or not run, or are met with
-a thin margin. The first two are listed in signoff/pending, which CI
+a thin margin. The first is listed in signoff/pending, which CI
 prints.
 
 - The linearity figures come from a transient walk that holds each code

@@ -1790,8 +1790,11 @@ read 0.322 LSB at tt and 0.311 LSB at slow_cold, against 0.318 LSB at
 tt on the same commit without it, so the strip costs about 0.004 LSB.
 A failure of the 0.5 LSB row would need about 15 fF more from VBP to
 VSS, which is a route of over 100 um on a VSS plate. The fault was
-therefore not planted, and it stands in signoff/pending with this
-figure. No route was lengthened to make it catchable.
+therefore not planted, and no route was lengthened to make it
+catchable. It is not kept as an open item either, because no slip of
+the 9.5 um riser can make a row fail, and the class of slip it stood
+for (VBP capacitance to VSS in the layout) is already planted as
+fault_vbp_cap_to_vss (note 3.5.5).
 
 4. Model
 ========

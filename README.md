@@ -103,9 +103,9 @@ fault_vbp_cap_to_vss (supply step, through the VBP filter's layout),
 fault_array_vbp_to_vss and fault_cascode_gate (output resistance of the
 model row, through the macro's layout) and fault_bit_track (LVS) are
 caught. signoff/pending, which CI prints, lists the linearity rows'
-transient walk in place of a DC sweep, and a fault of the VBP route over
-VSS that this floor plan cannot make fail a row (KOMID Design Notes,
-section 3.8). The datasheet is doc/datasheet.rst.
+transient walk in place of a DC sweep. A fault of the VBP route over
+VSS is not planted, because this floor plan cannot make it fail a row
+(KOMID Design Notes, section 3.8). The datasheet is doc/datasheet.rst.
 
 ## 2. Set-up
 
