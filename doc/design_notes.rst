@@ -1796,6 +1796,69 @@ the 9.5 um riser can make a row fail, and the class of slip it stood
 for (VBP capacitance to VSS in the layout) is already planted as
 fault_vbp_cap_to_vss (note 3.5.5).
 
+3.9 Floating nets in the extraction
+-----------------------------------
+
+Sign-off ties every extracted net that reaches no device terminal and
+no port to ground through 1e15 Ohm, with an Rfloat line in the
+netlist. The macro's extraction holds three such nets. They are listed
+in the following table by their names, which give their places in the
+extraction's coordinates (the macro's less 5.64 um and 61.10 um), with
+the capacitance that the extraction puts on each.
+
+==================  ===============================  ==========  ==========
+Net                 Conductor                        Total       To VDD
+==================  ===============================  ==========  ==========
+net_60_93_n32_35    body of R_b, VBPM to IREF        14.04 fF    12.65 fF
+net_41_75_n51_9     body of the VBP filter's XRF     3.22 fF     2.99 fF
+net_179_25_n51_9    body of the VCP filter's XRF     1.51 fF     1.34 fF
+==================  ===============================  ==========  ==========
+
+Each net is the resistive region of an rppd. R_b (0.5 um by 91 um) is
+drawn by layout/komid_bias.tcl, and the filters' XRF (0.5 um by 22 um
+and by 10 um) by layout/komid_filter.tcl. In Magic's .ext file each
+net is a node of layer pres whose area is the resistor's w times l,
+named after the body's lower-left corner. The leaves' own extractions
+(``signoff extract signoff/komid_bias.toml komid_bias`` and the same
+for the two filters) hold the same nets at (3.24, 27.25),
+(39.82, 7.70) and (33.82, 7.70) um in each cell.
+
+Magic's extraction for the kit gives the body of each rppd a node of
+its own. The resistor's device line in the netlist names only its two
+ends and VDD, so the body's capacitance to VDD, to VSS and to its
+neighbours hangs on a node that nothing else touches. None of the three nets is a piece of metal, a
+fill, a plate or a dummy terminal. Tying a body to VDD would short its
+resistor to VDD, and removing it would remove the resistor. The layout
+is therefore not changed, and the Rfloat lines stay in the macro's
+extraction and in those of the master and the filters.
+
+The kit's rppd model (r3_cmc) already places the poly's capacitance to
+its body terminal, which is VDD for all three, half on each end. An AC
+run of the model alone at 1 MHz gives 8.75 fF for R_b, 2.20 fF for the
+22 um resistor and 1.06 fF for the 10 um one, so most of the body
+capacitance to VDD is simulated already. To bound what the floating
+nets leave out, each body's capacitors were moved half to each end of
+its resistor, and the Rfloat lines removed, in copies of the three run
+folders of ``signoff sim signoff/komid.toml supply_step --corner
+tt,slow_cold,fast_hot -j 2 --out build/before_supply_step`` at commit
+ee91105. Each copy was rerun with
+``SPICE_USERINIT_DIR=build/before_supply_step/spice ngspice -b run.sp``.
+The same signoff command at commit 6d9aaac, which changes no layout,
+gave the same figures to five digits. The figures are given in the
+following table.
+
+===========================================  ==========  ==========  ==========
+supply_step.peak_lsb                         tt          slow_cold   fast_hot
+===========================================  ==========  ==========  ==========
+extraction as written, ee91105 and 6d9aaac   0.30865     0.29709     0.31108
+body capacitance moved to the ends           0.31188     0.30036     0.31421
+===========================================  ==========  ==========  ==========
+
+The bodies' capacitance is worth at most 0.0033 LSB of supply step, and
+less than that in fact, because the moved copy counts the model's
+share a second time. Run M's figures stand. No other bench was rerun
+with the moved capacitance.
+
 4. Model
 ========
 

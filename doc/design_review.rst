@@ -343,3 +343,36 @@ the missing OpenROAD flow is a row of signoff/pending with its reason,
 the decoder fault fault_decoder_swap is planted on the decoder row, and
 the segments' mean-square radii are equal to within 3.4 % in the
 placement map.
+
+6. Drawn macro
+==============
+
+One finding on the extraction of the drawn macro is listed below with
+the outcome and the runs that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - Three extracted nets reach no device and are tied to ground
+       through 1e15 Ohm by sign-off, at (179.25, -51.9),
+       (41.75, -51.9) and (60.93, -32.35) um in the extraction's
+       coordinates. One holds 12.7 fF to VDD, which no bench sees.
+     - minor
+     - None in the layout. The nets are the bodies of the three rppd
+       resistors, R_b in the master and XRF in each filter, which
+       Magic extracts as nodes of their own. Tying a body would short
+       its resistor. The kit's rppd model already carries most of that
+       capacitance on the resistor's ends, and moving all of it there
+       raises the supply step by at most 0.0033 LSB (KOMID Design
+       Notes, section 3.9).
+     - ``signoff run signoff/komid_top.toml -j 2`` at commit 6d9aaac
+       (SIGNOFF PASS, the three Rfloat lines present), and the
+       supply-step runs at commits ee91105 and 6d9aaac (KOMID Design
+       Notes, section 3.9).
