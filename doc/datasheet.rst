@@ -564,10 +564,10 @@ samples, about 6 %, and any spread beyond a normal distribution.
 
 KOMID is one drawn macro, placed and joined in Magic by a script from
 eight leaf cells, each drawn from the kit's generators. Every leaf and
-the macro pass the sign-off's DRC with zero errors and its LVS, the
-project's own script measures the latch-up rule LU.b and the wide-metal
-spacing rules on each, and the macro's LEF abstract passes the
-sign-off's lef check. The outline and the area are given in the
+the macro pass the sign-off's DRC with zero errors and its LVS, and
+the macro's LEF abstract passes the sign-off's lef check. That DRC runs
+the kit's main KLayout deck, which holds the latch-up rule LU.b and the
+wide-metal spacing rules. The outline and the area are given in the
 following table, with each leaf's own size.
 
 ================  =====================  ============
@@ -609,7 +609,7 @@ VBP filter (under its capacitor's plate) and the driver of bit 5.
 ========================
 
 The following items are not built, not met or not run, or are met with
-a thin margin. The first two are listed in signoff/pending, which CI
+a thin margin. The first is listed in signoff/pending, which CI
 prints.
 
 - The linearity figures come from a transient walk that holds each code
