@@ -2165,11 +2165,14 @@ Fixed source device, high range (ss_bcs_hot)    0.070 V  0.057 V  0.052 V  0.051
 Switched source device, low range (ss_bcs_hot)  0.088 V  0.076 V  0.071 V  0.069 V
 ==============================================  =======  =======  =======  =======
 
-R_b is now 58.5 um (about 30 kOhm, 0.300 V at tt), where the switched
-cascodes and the source devices keep the same least margin, 0.052 V, a
-little over ten sigma of the margins' 4.6 to 5.2 mV spread. Every
-margin at every corner is in the KOMID Crossings Record, section 5. DNL
-and INL moved by less than 0.0003 LSB between 64 um and 58.5 um.
+The first cut's R_b was 58.5 um (about 30 kOhm, 0.300 V at tt), where
+the switched cascodes and the source devices kept the same least
+margin, 0.052 V, a little over ten sigma of the margins' 4.6 to 5.2 mV
+spread. DNL and INL moved by less than 0.0003 LSB between 64 um and
+58.5 um. The cascodes beside the switches run at four times that
+density, and note 5.10 chooses R_b again, at 82.5 um. Every margin of
+the present master at every crossing is in the KOMID Crossings Record,
+section 5.
 
 5.5 Gate filters, supply step and range change
 ----------------------------------------------
@@ -2372,3 +2375,219 @@ high range and refuses a sweep of fewer than 16 points or a full scale
 outside 24 to 27 x IREF. KOMID's own deck reads the output as
 -i(vout), which is negative, and its spread figure does not care, so it
 is left as it is.
+
+5.9 Wire loads until drawn
+--------------------------
+
+Every KOMID8 netlist carries estimated wire loads as the kit's
+cparasitic capacitors, each with its reason beside it. They come from
+KOMID's extractions, whose floor plan KOMID8 follows, and from route
+lengths at 0.1 fF/um where KOMID has no counterpart. The following
+table gives the sources.
+
+=============================  ==========================================  ==========================
+Net                            KOMID's extracted figure                    KOMID8 estimate
+=============================  ==========================================  ==========================
+source nets S1..S15, SB0..SB3  396 fF of bit-net wiring for 126 slices     3.1 fF a slice to VDD,
+                               (komid_array.toml)                          1 fF to VSS, 5 fF to VDD
+                                                                           from the array's edge
+element nets C1..C15, B0..B3   switch stubs 1.6 fF, 0.35 fF of it to VDD   0.35 fF to VDD, 1.3 fF to
+                               (komid_steer.toml)                          VSS
+VBP, VCP                       3.0 and 4.8 fF to VSS in the macro          VBP 8 fF in the array and
+                               (komid_top.toml)                            1 fF riser, VCP 5 fF
+VBPM, IREF, RANGEB             2.5, 4.1 and 7.4 fF to VSS in the macro     2.5, 4 and 8 fF
+master source nets SF, SS      switched drains 0.46 fF to VSS, 9.9 fF to   13 and 40 fF to VDD, 1
+                               VDD for 15 slices                           and 2 fF to VSS
+IOUT                           22.9 fF in the macro, 10.1 fF of it in the  30 fF in the switches,
+                               switches                                    13 fF to the pin
+T1..T15, E0..E3                none                                        10 fF, the longest route
+GP, GN                         none                                        3 fF each
+=============================  ==========================================  ==========================
+
+The loads were first put on the first cut's structure, so that the
+change of note 5.10 is measured against a loaded baseline. The
+following table gives each row's worst figure over tt, slow_cold and
+fast_hot without the loads (run K, ``signoff run signoff/komid8.toml``
+at commit 2049cbe) and with them (run B, the same command at commit
+c99a9b5, 11 min 22 s on four cores). The linearity rows are the worst
+of 30 samples, and their figures are DC points that no capacitance
+moves.
+
+===================  =======  ======================  ======================
+Row                  Limit    Without loads (K)       With loads (B)
+===================  =======  ======================  ======================
+function             0.5      0.058 (slow_cold)       0.058 (slow_cold)
+dnl_low, dnl_high    0.5      0.224, 0.134            0.224, 0.134
+inl_low, inl_high    0.75     0.339, 0.201            0.339, 0.201
+compliance           0.5      0.0028                  0.0028
+settle               100 ns   8.6                     9.1
+settle_skew          100 ns   31.9                    31.8
+supply_step          4        3.03 (slow_cold)        3.78 (slow_cold)
+supply               600 uA   268.1                   268.1
+range_settle         4 us     3.50 (fast_hot)         3.51 (fast_hot)
+===================  =======  ======================  ======================
+
+The supply step rose from 2.91 to 3.03 LSB to 3.57 to 3.78 LSB, less
+than the 3 to 3.5 LSB that scaling KOMID's wiring to VDD-following
+metal predicted. The element nets rise 65 mV while VDD rises 0.3 V, so
+their estimated 1.22 pF to the VSS shield takes back most of what their
+0.38 pF to VDD-following wiring adds, as KOMID's shield did (note 1.4).
+A first set of estimates took KOMID's guesses from before its macro
+was drawn for VBPM (20 fF) and IREF (10 fF) and read 4.48 LSB at tt.
+KOMID's extracted macro holds 2.5 and 4.1 fF, which replaced them.
+
+5.10 Cascodes beside the switches
+---------------------------------
+
+The array now holds the 510 source devices alone. Each element's
+source drains join on a source net (S1 to S15, SB0 to SB3), which sits
+one cascode VSG above VCP and so follows VDD, and its wiring is
+estimated over VDD metal. Each element's cascode sits beside its
+switch pair in komid8_cascode, at KOMID's high-range slice density of
+2 uA/um: 8u/0.5u in four fingers a segment, 4u, 2u, 1u and 0.5u for the
+bits, 127.5 um in all against 510 um. komid8_steer holds the cascodes
+and the switch pairs, and the element nets C1 to C15 and B0 to B3 are
+short nets inside it. The cascodes are a block of their own so that
+the linearity bench can hold the element nets at the switches' source
+voltage. The output switches' n-wells stay on VDD.
+
+The master's 80 source devices now drain onto two nets, SF for the 20
+fixed slices and SS for the 60 switched ones, each with one group
+cascode at the same density (5u/0.5u and 15u/0.5u), so that the
+master's source devices see the array's drain voltage. At four times
+the cascode density the cascode's VSG and its saturation voltage rise,
+and with R_b at 58.5 um the fixed source devices' least margin at ss,
+125 C with bcs resistors in the high range fell from 0.052 V to
+-0.012 V (73 um, no mismatch). The following table gives the
+structures tried, each from ``signoff sim
+crossings/komid8_crossings.toml master --corner ss_bcs_hot,ff_wcs_hot
+--samples 30 --schematic`` and ``signoff sim signoff/komid8.toml
+supply_step --corner tt,slow_cold,fast_hot`` on scratch copies of the
+tree that became commit c636278. The margins are the least of 30
+samples of the fixed source device in the high range (ss_bcs_hot) and
+of the binding cascode in the low range (ff_wcs_hot).
+
+=================================  ======  ==========  ==========  ============
+Range switch                       R_b     Source      Cascode     Supply step,
+                                                                   slow_cold
+=================================  ======  ==========  ==========  ============
+3u/0.4u at the switched cascode's  73 um   -11.5 mV    57.9 mV     not run
+drain (no mismatch)
+3u/0.4u between the switched       85 um   22.2 mV     20.4 mV     1.66 LSB
+sources and their cascode
+12u/0.4u at the drain              84.5    20.6 mV     20.1 mV     1.84 LSB
+                                   um
+3u/0.4u at the drain (chosen)      82.5    14.3 mV     16.2 mV     1.66 LSB
+                                   um
+=================================  ======  ==========  ==========  ============
+
+A switch between the switched sources and their cascode takes its drop
+out of the switched source devices' margin, which the low range leaves
+wide, but it left the node between switch and cascode without a DC
+path in the high range, where both are off, and the high-range
+operating point of the linearity bench failed. The switch went back to
+the cascode's drain. There its drop comes out of the switched
+cascodes' margin, and a 12u switch, with a quarter of the drop, ties
+VBPM to RSEL (at VSS in the low range) through four times the overlap,
+which cost 0.18 LSB of supply step. The chosen 3u switch and 82.5 um
+of R_b (about 43 kOhm, 0.43 V at tt) keep a least margin of 14.3 mV,
+which is 5.8 times the 2.45 mV sigma of that margin's spread, so the cascodes
+keep four times the slice density, and the supply step does not pay
+for a lower one. The group cascodes' shared drains halve the spread
+against the first cut's slice cascodes (4.6 to 5.2 mV). Cascodes in
+1u fingers throughout (8u as eight fingers, the master's as five and
+fifteen) were tried for a closer match of VSG between master and array:
+they lowered the high-range gain error at fast_hot from 0.063 % to
+0.046 % but took the switched cascodes' least margin to 9.8 mV, and
+were not kept.
+
+5.11 Supply step in both ranges
+-------------------------------
+
+The following table gives the supply step of the new structure at
+each corner, from run N (``signoff run signoff/komid8.toml -j 5`` at
+commit 3d58e5d, 7 min 31 s on five cores). In the low range the output peaks at the end of
+the rising edge, about 0.5 LSB above its level just after the edge,
+and that part is displacement current of the element nets and
+switches. It then stays about 0.7 LSB above the settled level for
+about 0.2 us and relaxes with a time constant of about 0.5 us to the
+reference's static 0.39 LSB. In the high range the filters are
+bypassed, the edge adds little, and the peak is a hump about 0.3 us
+after the edge.
+
+==========  ========  =========  ========  ======  =======
+Range       tt        slow_cold  fast_hot  Row     Stretch
+==========  ========  =========  ========  ======  =======
+low         1.553     1.660      1.416     4 LSB   2 LSB
+high        1.101     1.118      1.061     2 LSB   1 LSB
+==========  ========  =========  ========  ======  =======
+
+The hump is the bench reference's 50 fF. During the edge the IREF
+pin's capacitance to VSS draws about 160 nA, which comes out of the
+VCP capacitor, so VCP falls 3 to 4 mV behind VDD (read in a copy of
+the tt run with VCP, VBP, VBPM and the pin saved). That charge is then
+made up through R_b out of the master, whose VSG rises by up to
+0.47 mV in the high range, and the array copies it. A larger VCP
+capacitor spreads the same charge over a longer time, and a weaker
+bypass of the VBP filter filters the master's hump, but both slow the
+range change. The following table gives the three attempts at the
+high range's 1 LSB stretch row, each on a scratch copy of commit
+c636278 with ``signoff sim signoff/komid8.toml supply_step range_step
+--corner tt,slow_cold,fast_hot``, worst corner each.
+
+==========================================  =============  ===============
+Filters                                     High range     Range change
+==========================================  =============  ===============
+VCP 62 um, VBP bypass 4u (chosen)           1.118 LSB      3.497 us
+VCP 68 um                                   1.035 LSB      3.673 us
+VCP 73 um (8 pF, one device's largest)      0.973 LSB      3.844 us
+VBP bypass 1u                               0.980 LSB      3.797 us
+==========================================  =============  ===============
+
+The filters stay as they were. The range change's 4 us row comes
+before the stretch row, and the attempts that meet the stretch leave
+it 4 to 5 % of margin at fast_hot, with the crossings still to come.
+The stretch row stays in signoff/pending with 1.118 LSB (run N). The VCP
+capacitor no longer holds the cascodes' overlap charge, which is a
+quarter of the first cut's, and is now set by the range change and the
+reference's pin charge.
+
+5.12 Compliance at a partial code
+---------------------------------
+
+The output switches' n-wells stay on VDD. With the wells on the
+element nets, an off output switch at a partial code would have its
+p+ drain at IOUT forward-biased whenever the output sits above its
+element net. The compliance bench now forces the output from 0 V to
+1.5 V a second time at code 127 in the low range, where the
+output-side switches of segments 8 to 15 are off with IOUT on their
+drains, and row compliance_partial holds the spread of the output
+current to 0.5 LSB at every corner. It reads 0.0006 to 0.0025 LSB (run N).
+
+5.13 Gain at fast_hot
+---------------------
+
+The function row reads 0.15 LSB at fast_hot against 0.04 LSB in the
+first cut, a gain error that grows with the code to 0.151 LSB at
+code 255 of the high range, 0.06 % of full scale. The linearity bench
+without mismatch reads the same, 0.063 % at fast_hot against 0.010 %
+at tt (``signoff sim signoff/komid8.toml linearity --corner
+tt,slow_cold,fast_hot --samples 0``). The array's source devices sit
+close to saturation at fast_hot in the high range (about 40 mV of
+least margin in the master), where a few mV of difference between the
+master's and the array's cascode VSG moves their current. Cascodes of
+one finger width took the error to 0.046 % (note 5.10), and the rest,
+which the cascodes' different drain voltages would give, was not
+traced. It is within the 3 % full-scale rows and the 0.5 LSB function
+row.
+
+5.14 Operating point of the high range under KLU
+------------------------------------------------
+
+Without the global shunt, the supply-step bench's operating point in
+the high range failed at tt with KLU, in gmin and source stepping
+alike, on the new structure. ngspice's own sparse solver reaches it by
+dynamic gmin stepping, and a global shunt with KLU reached it too. The
+supply-step deck now uses the sparse solver, and a run of both ranges
+takes about 25 s at tt. The other whole-DAC decks keep KLU, and their
+points solve at every corner of run N.
