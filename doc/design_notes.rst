@@ -2432,9 +2432,12 @@ than the 3 to 3.5 LSB that scaling KOMID's wiring to VDD-following
 metal predicted. The element nets rise 65 mV while VDD rises 0.3 V, so
 their estimated 1.22 pF to the VSS shield takes back most of what their
 0.38 pF to VDD-following wiring adds, as KOMID's shield did (note 1.4).
-A first set of estimates took KOMID's guesses from before its macro
-was drawn for VBPM (20 fF) and IREF (10 fF) and read 4.48 LSB at tt.
-KOMID's extracted macro holds 2.5 and 4.1 fF, which replaced them.
+A first set of estimates (commit ade1e0d) took KOMID's guesses from
+before its macro was drawn for the routes between blocks (VBPM 20 fF,
+IREF 10 fF, VBP and VCP 5 fF) and put the master's switched drains over
+VSS (40 fF), and it read 4.48 LSB at tt. KOMID's extracted macro holds
+2.5, 4.1, 3.0 and 4.8 fF on those nets and runs its switched drains
+over VDD, which replaced them at commit c99a9b5.
 
 5.10 Cascodes beside the switches
 ---------------------------------
