@@ -344,7 +344,94 @@ the decoder fault fault_decoder_swap is planted on the decoder row, and
 the segments' mean-square radii are equal to within 3.4 % in the
 placement map.
 
-6. Drawn macro
+6. Review of KOMID8's first cut
+===============================
+
+KOMID8's first cut, its netlists, benches and waveforms at tt, was read
+by one reviewer, and the plan's changes that follow from it by a
+second, neither of whom had a part in them. Their findings on KOMID8
+are listed below with the run that covers each, and the finding on
+KOMID's macro is in section 7. Run N is ``signoff run
+signoff/komid8.toml`` at commit 3d58e5d, on the schematics with
+their wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K6
+     - Supply step, slow_cold: no KOMID8 netlist held a wire estimate,
+       and KOMID's bit-net wiring scaled to 510 slices would add 3 to
+       3.5 LSB to 3.03 LSB against 4 LSB.
+     - serious
+     - Estimated wire loads on every net of every KOMID8 block, from
+       KOMID's extractions and the route lengths (design notes,
+       section 5.9).
+     - Run B (``signoff run signoff/komid8.toml`` at commit c99a9b5,
+       the first cut with its loads): supply step 3.57 to 3.78 LSB,
+       every other row as before. Run N on the new structure.
+   * - K7
+     - The same row's 2 LSB stretch: the notes gave the peak to the
+       cascode drain junctions alone and proposed shared drains.
+     - serious
+     - The split measured path by path on the first cut (design notes,
+       section 5.5), and the cascodes moved beside the switches with
+       the source nets over VDD (section 5.10).
+     - Scratch runs of section 5.5. Rows supply_step and
+       supply_step_stretch in run N: 1.553, 1.660 and 1.416 LSB at tt, slow_cold and
+       fast_hot.
+   * - K8
+     - Code 255, high range: the global 1 TOhm shunt moved the output
+       by 0.075 LSB and would hide an open pin of an extraction.
+     - moderate
+     - No deck sets rshunt. benches/komid8_stack_nodes.spice puts
+       100 GOhm on each of the 50 inner stack nodes of the decoder and
+       the delay cell, and tests/komid8_stack_tests.tcl checks the list
+       against the netlists (section 5.1).
+     - Every whole-DAC row of run N. The fix moves the output by at
+       most 1.3e-6 LSB (section 5.1).
+   * - K9
+     - settle_skew at tt: the notes said T1 fell to 0.86 V and the
+       segments only began to switch.
+     - minor
+     - Note 5.8 corrected from the waveforms: T1 low for 0.31 ns,
+       segments 1 to 7 switched fully to the dump and back, glitch
+       6.73 LSB.
+     - Row settle_skew in run N: 32.3 ns at worst.
+   * - K10
+     - High range, code 255, tt: the reference's 20 MOhm alone moves
+       full scale by 0.38 uA, so half an LSB is out of reach.
+     - serious
+     - Row supply_step_high of 2 LSB with a 1 LSB stretch row, from the
+       supply-step bench in the high range (``--at range=1``).
+     - Row supply_step_high in run N: 1.101, 1.118 and 1.061 LSB. The stretch row is
+       in signoff/pending after three attempts (section 5.11).
+   * - K11
+     - ss, 125 C, bcs, high range: at four times the cascode density
+       the fixed source devices' margin falls below zero with R_b of
+       58.5 um.
+     - serious
+     - Group cascodes in the master at the array's density and R_b of
+       82.5 um (about 43 kOhm), chosen from the margin deck with 30
+       samples at both crossings (section 5.10).
+     - crossings/komid8_master.sp with 30 samples at ss_bcs_hot and
+       ff_wcs_hot: least margin 14.3 mV, 5.8 sigma of its spread
+       (KOMID Crossings Record, section 5).
+   * - K12
+     - Low range, code 127, IOUT at 1.5 V, fast_hot: with the output
+       switches' n-wells on the element nets their drains at IOUT would
+       be forward-biased.
+     - serious
+     - The output switches' n-wells stay on VDD. The compliance bench
+       adds code 127 in the low range (section 5.12).
+     - Row compliance_partial in run N: 0.0025 LSB at worst.
+
+7. Drawn macro
 ==============
 
 One finding on the extraction of the drawn macro is listed below with

@@ -201,44 +201,52 @@ full scales at four times the resolution: 0 to 63.75 uA (0.25 uA LSB)
 or 0 to 255 uA (1 uA LSB), set by the same 10 uA reference sunk out of
 IREF. Its four MSBs (D4 to D7) are thermometer-decoded into 15 equal
 segments of 16 LSB, and its four LSBs (D0 to D3) steer binary elements
-of 1 to 8 LSB. It reuses KOMID's slice, its gate-filter template, its
-weakest switch driver and its bench fixture, and adds an array of 510
-slices, a master of 80 slices (20 fixed, 60 switched), a thermometer
-decoder and a delay cell that brings the binary bits through the
-decoder's depth. Every block is a schematic so far, and KOMID8 is not
-drawn.
+of 1 to 8 LSB. It reuses KOMID's source device, its gate-filter
+template, its weakest switch driver and its bench fixture. Every block
+is a schematic so far, simulated with estimated wire loads taken from
+KOMID's extractions, and KOMID8 is not drawn.
 
+The array holds 510 source devices alone, spread about its centre.
+Each element's devices drain onto a source net (S1 to S15, SB0 to SB3)
+that follows VDD and is routed over VDD metal, and each element's
+cascode sits beside its switch pair at KOMID's high-range slice
+density of 2 uA/um, so the element nets between cascode and switches
+are short. A supply step then finds little capacitance between the
+element nets, which stay near a fixed voltage, and nodes that follow
+VDD. The master's 80 source devices drain onto one group cascode for
+the 20 fixed and one for the 60 switched slices, at the same density.
 The array and the master are typed out from one placement map
-(spice/komid8_map.tcl). Each segment's 32 slices and each bit's slices
-lie in pairs about the array's centre, dealt ring by ring, so every
-element's centroid is the centre and the segments' mean-square radii
-agree within 3.4 %. The decoder and the delay cell are static 3.3 V
-CMOS from sg13_hv devices, because the kit's standard cells are 1.2 V
-only. The decoder's function is also written in SystemVerilog
+(spice/komid8_map.tcl), in which every element's centroid is the
+array's centre and the segments' mean-square radii agree within 3.4 %.
+The decoder and the delay cell are static 3.3 V CMOS from sg13_hv
+devices, because the kit's standard cells are 1.2 V only. The
+decoder's function is also written in SystemVerilog
 (rtl/komid8_decoder.sv), which Yosys synthesises without warning and
 Icarus checks over all 16 codes.
 
 ```
  IREF  RANGE           VDD
    |     |
- +-+-----+-----+ VBPM +----------------+ VBP  +--------------+ C1..C15 +--------------+
- | komid8_bias |----->|komid8_filter_bp|----->|              | B0..B3  |              |--> IOUT
- | 80 slices   | IREF +----------------+ VCP  | komid8_array |-------->| komid8_steer |
- | R_b 30 kOhm |----->|komid8_filter_cp|----->| 510 slices   |         | 19 PMOS pairs|--> VSS
- +-------------+      +----------------+      +--------------+         +------+-------+
-                                                                              | GP, GN
- D4..D7 --> komid8_decoder --T1..T15--> komid_driver_1 x15 -------------------+
- D0..D3 --> komid8_delay   --E0..E3---> komid_driver_1 x4  -------------------+
+ +-+-----+-----+ VBPM +----------------+ VBP  +--------------+ S1..S15 +------------------+
+ | komid8_bias |----->|komid8_filter_bp|----->| komid8_array | SB0..SB3| komid8_steer     |--> IOUT
+ | 80 slices   |      +----------------+      | 510 source   |-------->| 19 cascodes      |
+ | R_b 43 kOhm | IREF +----------------+ VCP  | devices      |         | C1..C15, B0..B3  |
+ |             |----->|komid8_filter_cp|----+ +--------------+    +--->| 19 PMOS pairs    |--> VSS
+ +-------------+      +----------------+    +---------------------+    +--------+---------+
+                                                                                | GP, GN
+ D4..D7 --> komid8_decoder --T1..T15--> komid_driver_1 x15 ---------------------+
+ D0..D3 --> komid8_delay   --E0..E3---> komid_driver_1 x4  ---------------------+
 ```
 
 The blocks are listed in the following table with their files.
 
 | block | content | file |
 |---|---|---|
-| komid8_bias | 80 master slices, R_b of 58.5 um of rppd (about 30 kOhm), range switch, RANGE buffer | spice/komid8_bias.spice, typed out by komid8_bias.tcl |
+| komid8_bias | 80 master source devices, group cascodes of 5u and 15u, R_b of 82.5 um of rppd (about 43 kOhm), range switch, RANGE buffer | spice/komid8_bias.spice, typed out by komid8_bias.tcl |
 | komid8_filter_bp, komid8_filter_cp | KOMID's filter at 12 um square with 12 um of rppd, and 62 um square (5.8 pF) with 2 um | typed out by spice/komid_sizes.tcl |
-| komid8_array | 510 slices, C1 to C15 of 32 slices each, B0 to B3 of 2 to 16 | spice/komid8_array.spice, typed out by komid8_array.tcl |
-| komid8_steer | 15 segment pairs of 1.28u/0.4u, bit pairs of 0.32u to 0.64u | spice/komid8_steer.spice |
+| komid8_array | 510 source devices of 4u/4u, S1 to S15 of 32 each, SB0 to SB3 of 2 to 16 | spice/komid8_array.spice, typed out by komid8_array.tcl |
+| komid8_cascode | one cascode an element at 2 uA/um, 8u/0.5u a segment, 4u to 0.5u for the bits | spice/komid8_cascode.spice |
+| komid8_steer | the cascodes, 15 segment pairs of 1.28u/0.4u, bit pairs of 0.32u to 0.64u | spice/komid8_steer.spice |
 | komid8_decoder | input buffers, one complex gate a segment, output inverters | spice/komid8_decoder.spice |
 | komid8_delay | the decoder's path for each binary bit | spice/komid8_delay.spice |
 | komid_driver_1 | KOMID's driver, one a switch pair | spice/komid_driver_1.spice |
@@ -252,53 +260,60 @@ bench, two operating points a sample with 30 mismatch samples a corner,
 and the function rows walk a reduced code set (0, 255, every segment
 carry and the 16 codes from 112 to 127) on the whole DAC from a VDD
 ramp. The figures below come from the runs named in the last column,
-all on the schematic.
+all on the schematics with their wire loads.
 
 | run | command |
 |---|---|
-| K | `signoff run signoff/komid8.toml` at commit 2049cbe (9 min 21 s on 8 cores) |
-| W | `make komid8-walk` at commit e746824 (39 min on one core) |
-| G | `signoff sim crossings/komid8_crossings.toml master --corner ss_bcs_hot,ff_wcs_hot --samples 30 --schematic -j 2` at commit 3922880 |
+| N | `signoff run signoff/komid8.toml -j 5` at commit 3d58e5d (7 min 31 s on five cores) |
+| W | `make komid8-walk CORNER=tt` and `CORNER=slow_cold` at commit 71a2463, whose netlists are those of commit 3d58e5d (@@WALKTIME@@ on one core each) |
+| X | `make komid8-crossings` at commit @@XCOMMIT@@ (KOMID Crossings Record, section 5) |
 
 The following table gives each row with its figure at the three
 corners. The linearity figures are the worst of 30 samples.
 
 | row | limit | tt | slow_cold | fast_hot | run |
 |---|---|---|---|---|---|
-| function_tt and function, worst code off its ideal | 0.5 LSB | 0.033 | 0.058 | 0.037 | K |
-| dnl_low | 0.5 LSB | 0.189 | 0.224 | 0.152 | K |
-| dnl_high | 0.5 LSB | 0.117 | 0.134 | 0.096 | K |
-| inl_low | 0.75 LSB | 0.286 | 0.339 | 0.228 | K |
-| inl_high | 0.75 LSB | 0.174 | 0.201 | 0.142 | K |
-| fs_low, against 6.375 x IREF | +-3 % | -0.48 to 0.43 | -0.57 to 0.50 | -0.37 to 0.35 | K |
-| fs_high, against 25.5 x IREF | +-3 % | -0.31 to 0.56 | -0.35 to 0.64 | -0.25 to 0.47 | K |
-| range_ratio | 3.92 to 4.08 | 3.987 to 4.013 | 3.985 to 4.016 | 3.988 to 4.009 | K |
-| decoder, outputs off the table | 0 | 0 | 0 | 0 | K |
-| rtl_synth_warnings, rtl_sim_mismatches | 0 | 0 and 0 (no corner) | | | K |
-| compliance (3.0 V, -40 C) | 0.5 LSB | 0.0020 | 0.0014 | 0.0028 | K |
-| settle, 127 to 128 and back | 100 ns | 6.9 | 8.6 | 5.3 | K |
-| settle_skew, MSB pins 0.2 ns apart | 100 ns | 28.0 | 31.9 | 25.0 | K |
-| supply_step | 4 LSB | 2.99 | 3.03 | 2.91 | K |
-| supply_step_stretch | 2 LSB | 2.99 | 3.03 | 2.91 | K, missed |
-| supply (3.3 V, 27 C) | 600 uA | 268.0 | 267.9 | 268.1 | K |
-| range_settle | 4 us | 3.28 | 3.41 | 3.50 | K |
+| function_tt and function, worst code off its ideal | 0.5 LSB | 0.018 | 0.010 | 0.151 | N |
+| dnl_low | 0.5 LSB | 0.220 | 0.258 | 0.178 | N |
+| dnl_high | 0.5 LSB | 0.139 | 0.158 | 0.120 | N |
+| inl_low | 0.75 LSB | 0.266 | 0.314 | 0.214 | N |
+| inl_high | 0.75 LSB | 0.168 | 0.190 | 0.143 | N |
+| fs_low, against 6.375 x IREF | +-3 % | -0.37 to 0.47 | -0.45 to 0.55 | -0.29 to 0.39 | N |
+| fs_high, against 25.5 x IREF | +-3 % | -0.34 to 0.64 | -0.40 to 0.73 | -0.21 to 0.57 | N |
+| range_ratio | 3.92 to 4.08 | 3.972 to 4.010 | 3.968 to 4.013 | 3.979 to 4.010 | N |
+| decoder, outputs off the table | 0 | 0 | 0 | 0 | N |
+| rtl_synth_warnings, rtl_sim_mismatches | 0 | 0 and 0 (no corner) | | | N |
+| compliance (3.0 V, -40 C) | 0.5 LSB | 0.0020 | 0.0014 | 0.0028 | N |
+| compliance_partial, code 127 low range | 0.5 LSB | 0.0008 | 0.0006 | 0.0025 | N |
+| settle, 127 to 128 and back | 100 ns | 7.0 | 8.7 | 5.2 | N |
+| settle_skew, MSB pins 0.2 ns apart | 100 ns | 28.3 | 32.3 | 25.0 | N |
+| supply_step, low range | 4 LSB | 1.55 | 1.66 | 1.42 | N |
+| supply_step_stretch | 2 LSB | 1.55 | 1.66 | 1.42 | N |
+| supply_step_high, high range | 2 LSB | 1.10 | 1.12 | 1.06 | N |
+| supply_step_high_stretch | 1 LSB | 1.10 | 1.12 | 1.06 | N, missed |
+| supply (3.3 V, 27 C) | 600 uA | 267.7 | 267.6 | 267.9 | N |
+| range_settle | 4 us | 3.31 | 3.46 | 3.50 | N |
 | model | 0.1 LSB | not built | | | |
-| walk of all 512 states against the element sums | 0.02 LSB | 0.0067 (high range, code 255) | not run | not run | W |
-| least master drain margin, 30 samples | positive | 0.052 V at ss, 125 C, bcs and at ff, 125 C, wcs | | | G |
+| walk of all 512 states against the element sums | 0.02 LSB | @@WALKTT@@ | @@WALKSC@@ | not run | W |
+| least master drain margin, 30 samples | positive | @@MARGIN@@ | | | X |
 
-Every row is met except two. The 2 LSB stretch row of the supply step
-is missed at every corner, because the peak is the displacement current
-of the 510 cascode drain junctions, which no gate filter carries (KOMID
-Design Notes, section 5.5). The model row waits for KOMID8's Verilog-A
-model. Both stand in signoff/pending with the missing OpenROAD flow,
-which the kit's 1.2 V cells cannot serve, and the layout, which is not
-drawn. The supply step keeps 1.3 times its margin and the range change
-1.14 times, and the filters trade one against the other, so the drawn
-array's wiring will need both to be looked at again. The planted fault
+Every row is met except two. The high range's 1 LSB stretch row of the
+supply step is missed at every corner by up to 0.12 LSB: the bench
+reference's 50 fF draws its charge out of the VCP capacitor during the
+step, and the master makes it up through R_b, which the array copies.
+A larger VCP capacitor meets the stretch row but takes the range change
+to 3.84 us against its 4 us row (KOMID Design Notes, section 5.11).
+The model row waits for KOMID8's Verilog-A model. Both stand in
+signoff/pending with the missing OpenROAD flow, which the kit's 1.2 V
+cells cannot serve, and the layout, which is not drawn. The supply
+step keeps 2.4 times its margin in the low range and 1.8 times in the
+high range, and the range change 1.14 times. Before the cascodes moved,
+the first cut with the same wire loads read 3.57 to 3.78 LSB of supply
+step (run B of the design notes, section 5.9). The planted fault
 fault_decoder_swap (two thermometer outputs exchanged) is caught by the
-decoder row. The master margins at the crossings are in the KOMID
-Crossings Record, section 5, and the design choices in the design
-notes, section 5.
+decoder row. The figures at the crossings are in the KOMID Crossings
+Record, section 5, and the design choices in the design notes,
+section 5.
 
 ## 5. Contents
 
