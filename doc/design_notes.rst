@@ -2594,3 +2594,22 @@ dynamic gmin stepping, and a global shunt with KLU reached it too. The
 supply-step deck now uses the sparse solver, and a run of both ranges
 takes about 25 s at tt. The other whole-DAC decks keep KLU, and their
 points solve at every corner of run N.
+
+5.15 Waveforms of the new structure
+-----------------------------------
+
+The settle and range-step runs of run N were read in copies of their
+run folders with the gate lines, two source nets and two element nets
+saved (tt for the settle bench, fast_hot for the range step). At the
+aligned 127 to 128 step the load current follows the load's own time
+constant of about 10 ns, the element net of segment 8 steps 12.8 mV
+with a 48 mV spike for 0.5 ns, and the source nets move by 0.05 mV at
+most, so the cascodes keep the switching off the long nets. VCP moves
+by 10 to 60 uV and VBP by less than 1 uV. With the MSB pins skewed,
+segments 1 to 7 switch to the dump and back, C1 spikes 24 mV and the
+current falls 6.6 LSB below its final value at 3 ns, as in note 5.8.
+In the range change both gate lines settle together with a time
+constant of about 0.56 us at fast_hot: VCP moves 137 mV and VBP
+125 mV from low to high range, and the error falls from 46.5 LSB at
+1 us to 0.5 LSB at 3.5 us. The source net S1 sits at 3.34 V, 0.26 V
+below VDD, in both ranges.
