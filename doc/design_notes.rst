@@ -2256,38 +2256,45 @@ signoff/komid8.toml`` at commit 2049cbe, with R_b at 58.5 um, against
 5.6 Walk of the whole DAC against the element sums
 --------------------------------------------------
 
-``make komid8-walk`` runs the linearity bench at tt without mismatch
-for the sums, then walks all 256 codes of each range on the whole DAC
-(crossings/komid8_walk.sp through crossings/komid8_crossings.toml,
-300 ns a code into the bench load from the operating point at code 0,
-which solves without the leak paths of note 5.1), and tools/komid8_walk.tcl compares each code with its
-sum in the nominal LSB of the sums' own IREF. It writes the per-code
-table to build/komid8_walk/table.txt and ends with status 1 when a code
-is more than 0.02 LSB off.
+``make komid8-walk`` runs the linearity bench without mismatch at the
+corner CORNER (tt unless given) for the sums, then walks all 256 codes
+of each range on the whole DAC (crossings/komid8_walk.sp through
+crossings/komid8_crossings.toml, 300 ns a code into the bench load
+from the operating point at code 0, which solves without the leak
+paths of note 5.1), and tools/komid8_walk.tcl compares each code with
+its sum in the nominal LSB of the sums' own IREF. It writes the
+per-code table to build/komid8_walk/CORNER/table.txt and ends with
+status 1 when a code is more than 0.02 LSB off.
 
 A first walk of codes 120 to 135 with the former 1 TOhm shunt on every
 node read 0.036 to 0.039 LSB above the sums, the shunt's static shift
 of note 5.1, which is why the walk starts each range from code 0
-without it. Scratch walks
-around the 127 to 128 carry read within 0.0003 LSB of the sums at
-300 ns and at 1 us a code, so 300 ns is kept.
+without it. Scratch walks around the 127 to 128 carry read within
+0.0003 LSB of the sums at 300 ns and at 1 us a code, so 300 ns is kept.
 
-The run at commit e746824 took 39 min 12 s on one core. The following
-table gives the largest difference of each range.
+The first cut's walk at tt (commit e746824, 39 min 12 s on one core)
+read at most 0.0067 LSB, at code 255 of the high range. The structure
+of note 5.10 was walked at tt and at slow_cold (``make komid8-walk
+CORNER=tt`` and ``CORNER=slow_cold`` at commit 71a2463, whose netlists
+are those of run N, 21 min 18 s and 20 min 19 s on one core each, side
+by side). The following table gives the largest difference of each
+range.
 
-==========  ===================  =====  =============================
-Range       Largest difference   Code   Walk and sums at code 255
-==========  ===================  =====  =============================
-low         0.00058 LSB          255    64.4833 uA and 64.4834 uA
-high        0.0067 LSB           255    257.774 uA and 257.781 uA
-==========  ===================  =====  =============================
+==========  ==========  ===================  =====  ================================
+Corner      Range       Largest difference   Code   Walk and sums at code 255
+==========  ==========  ===================  =====  ================================
+tt          low         0.00031 LSB          255    64.44442 uA and 64.44450 uA
+tt          high        0.0020 LSB           255    257.6331 uA and 257.6351 uA
+slow_cold   low         0.00090 LSB          253    64.29572 uA and 64.29594 uA
+slow_cold   high        0.0033 LSB           254    257.0513 uA and 257.0546 uA
+==========  ==========  ===================  =====  ================================
 
-Every code of both ranges is within the 0.02 LSB target, so the element
-sums stand for the settled codes of the whole DAC at tt. In the high
-range the walk falls below the sums as the output rises (-0.00044 LSB
-at code 127, -0.0029 LSB at 223, -0.0067 LSB at 255, where IOUT is at
-1.27 V). The on switches' sources rise only 8 mV at code 255, worth
-0.0001 LSB, and the rest of the cause was not traced.
+Every code of both ranges is within the 0.02 LSB target at both
+corners, so the element sums stand for the settled codes of the whole
+DAC. In the high range the walk falls below the sums as the output
+rises (at tt -0.00004 LSB at code 127 and -0.0020 LSB at code 255),
+a third of the first cut's fall, and its cause was not traced further.
+fast_hot was not walked.
 
 5.7 Decoder reference and planted fault
 ---------------------------------------

@@ -265,7 +265,7 @@ all on the schematics with their wire loads.
 | run | command |
 |---|---|
 | N | `signoff run signoff/komid8.toml -j 5` at commit 3d58e5d (7 min 31 s on five cores) |
-| W | `make komid8-walk CORNER=tt` and `CORNER=slow_cold` at commit 71a2463, whose netlists are those of commit 3d58e5d (@@WALKTIME@@ on one core each) |
+| W | `make komid8-walk CORNER=tt` and `CORNER=slow_cold` at commit 71a2463, whose netlists are those of commit 3d58e5d (21 min and 20 min on one core each) |
 | X | `make komid8-crossings` at commit @@XCOMMIT@@ (KOMID Crossings Record, section 5) |
 
 The following table gives each row with its figure at the three
@@ -294,7 +294,7 @@ corners. The linearity figures are the worst of 30 samples.
 | supply (3.3 V, 27 C) | 600 uA | 267.7 | 267.6 | 267.9 | N |
 | range_settle | 4 us | 3.31 | 3.46 | 3.50 | N |
 | model | 0.1 LSB | not built | | | |
-| walk of all 512 states against the element sums | 0.02 LSB | @@WALKTT@@ | @@WALKSC@@ | not run | W |
+| walk of all 512 states against the element sums | 0.02 LSB | 0.0020 (high range, code 255) | 0.0033 (high range, code 254) | not run | W |
 | least master drain margin, 30 samples | positive | @@MARGIN@@ | | | X |
 
 Every row is met except two. The high range's 1 LSB stretch row of the
