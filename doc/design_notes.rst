@@ -2050,20 +2050,14 @@ commit 43ed63e). The VCP capacitor also broke the kit's limit for one
 device: the maximal deck's rule MIM.g allows 5625 um2 of MIM a device,
 and the kit's PCell stops at 8 pF, 73 um square.
 
-The plan took the gate path through the VBP filter for the largest part
-of the supply step. The waveforms say otherwise. In a scratch copy of
-the tt run the output peaks at the end of the 100 ns edge, 2.70 LSB
-above its level before, falls to 0.42 LSB within 50 ns once VDD stops,
-rises to 0.69 LSB at 3 us (the gate path) and settles at 0.41 LSB (the
-reference's 20 MOhm). VDD - VBP moves by less than 0.1 mV during the
-edge. The peak is displacement current. The element nets sit a switch's
-VSG above VSS and rise only 65 mV while VDD rises 0.3 V, so every
-capacitance from them to nodes that follow VDD feeds the output while
-VDD moves, and the 510 cascode drain junctions to the VDD n-well are
-the largest part. With their area and perimeter set to zero in a
-scratch copy at slow_cold the peak fell from 3.02 to 1.82 LSB. The VCP
-line is the second path: the cascodes' overlap pulls it behind VDD
-(3.1 mV with a 73 um capacitor, 7.7 mV with KOMID's 40 um).
+The gate path through the VBP filter is not the largest part of the
+supply step. In a scratch copy of the tt run at commit 43ed63e the
+output peaks at the end of the 100 ns edge, 2.70 LSB above its level
+before, falls to 0.42 LSB within 50 ns once VDD stops, rises to
+0.69 LSB at 3 us and settles at 0.41 LSB, while VDD - VBP moves by less
+than 0.1 mV during the edge. Most of the peak is displacement current
+into the element nets, which no gate filter carries. Its paths are
+measured at the end of this note.
 
 The VBP line carries the gates of the 510 slices, 22.4 pF to VDD at tt,
 so its low-range time constant is set by the filter's series path
@@ -2104,17 +2098,144 @@ the IREF pin to VDD as well (2.94 against 3.01 LSB with 30 um). The
 supply step keeps about 1 LSB of margin to its 4 LSB row at every
 corner, and the range change 0.50 us at fast_hot.
 
-The 2 LSB stretch row was tried three ways, each recorded above: the
-first cut's large VBP filter (2.751 LSB at slow_cold), the largest VCP
-capacitor (2.94 to 2.97 LSB), and an extreme VBP filter of 73 um square
-with 200 um of rppd, outside the range change's row (2.63 LSB). No
-filter size reaches 2 LSB, because the peak is the drain junctions'
-displacement current, which no gate filter carries. Shared drains
-between pairs of slices in the drawn array would cut that junction
-area, and the row stays in signoff/pending with its figure at the
-chosen sizes, 3.033 LSB at slow_cold (``signoff run
-signoff/komid8.toml`` at commit 2049cbe, with R_b at 58.5 um, against
-3.025 LSB in the table above at 64 um).
+The supply step was split at tt on two states of the first cut. Commit
+ee91105 has the chosen filters and R_b at 58.5 um, and commit c99a9b5 is
+the same structure with estimated wire loads. Each run is a scratch copy
+of the run folder of ``signoff sim signoff/komid8.toml supply_step
+--corner tt`` at that commit, rerun with ngspice after the change given
+in the following table. Each device change was checked in the simulated
+netlist and in an operating-point print of the PSP model's capacitances,
+and no change except that of run F moves the output before the step by
+more than 0.0001 LSB. The two core dummies, with every terminal at VDD,
+took the array changes as well and carry no current.
+
+===  ====================================================================
+Run  Change in the scratch copy
+===  ====================================================================
+A    None.
+B    Drain area and perimeter of the array cascodes near zero (ad of
+     1e-12 um2, pd of 0, the source side at the kit's 0.34 um2 and
+     2.68 um). cjd falls from 0.264 to 0.021 fF a device, the gate-edge
+     part that follows the width.
+C    The same on the cascodes' source side (cjs 0.346 to 0.029 fF).
+D    Array cascodes on a copy of the kit's sg13_hv_pmos with lov of
+     1e-12 m, which takes cgdol and cgsol from 0.175 fF to 5e-21 F.
+E    Run D, with the drain overlap put back as 19 linear capacitors of
+     0.1747 fF a slice from VCP to a voltage-controlled copy of each
+     element net. VCP keeps its load, and the copies supply the charge.
+F    ref_ohms of 1e15 in place of 20 MOhm.
+G    Junctions of the 38 switches near zero (as and ad of 1e-12 um2, ps
+     and pd of 0, cjs 0.332 to 0.027 fF).
+H    VBP held to VDD by 1 uF.
+I    VBP and VCP each held to VDD by 1 uF.
+J    Element-net wire loads to VDD removed, 384 fF in the array and the
+     switches (c99a9b5 only).
+K    Element-net wire loads to VSS removed, 1344 fF in the array, the
+     switches and the top level (c99a9b5 only).
+L    Runs J and K together.
+M    Gate-line wire loads removed, 9 fF from VBP and 15 fF from VCP to
+     VSS (c99a9b5 only).
+N    Runs B and C together, D, F, G and I, with J, K and M at c99a9b5.
+===  ====================================================================
+
+In run A at ee91105 the output is 2.16 LSB up 20 ns into the edge and
+peaks at its end, 2.99 LSB at 2.100 us. Once VDD stops it falls to
+0.77 LSB at 2.135 us, rises to a hump of 1.17 LSB at 2.40 us and settles
+at 0.395 LSB by about 5 us. The element net C1 rises 65.6 mV during the
+edge. VDD - VCP grows to 4.5 mV at the end of the edge and decays with
+the VCP filter to 0.74 mV at 3 us and 0.55 mV settled, which is the lag
+of the IREF pin itself. VDD - VBP is 0.19 mV at the end of the edge,
+peaks at 0.30 mV at 2.3 us and settles at 0.10 mV, and the hump follows
+it. The current out of the IREF pin rises 163 nA during the edge, 150 nA
+of it the charge of the 50 fF of the bench reference, and settles
+15.0 nA up, the 299.45 mV rise of the pin across the reference's
+20 MOhm. With VBP held (run H) the output stays between 2.42 and
+2.49 LSB from 35 ns into the edge to its end, and 50 ns after the edge
+it is back within 0.06 LSB of its level before, so the rise during the
+edge, the hump and the settled level all come through VBP. At c99a9b5
+run A peaks at 3.72 LSB at the end of the edge, dips to 1.34 LSB at
+2.145 us and has its hump at 1.62 LSB at 2.33 us, with VDD - VBP at
+0.34 mV and VDD - VCP at 5.3 mV at the end of the edge.
+
+The following table gives the share of each path in the peak of the
+rising edge, which is the fall of that peak from run A when the run's
+change is made, in LSB of the low range. Run J moves the peak to the
+hump (1.62 LSB at 2.33 us), so its row gives the change at the end of
+the edge, where run A peaks. The estimates are arithmetic on the
+operating point and on the waveforms of run A. At the end of the edge
+the element nets rise 0.64 mV/ns against VDD's 3 mV/ns, so each
+femtofarad from them to a node that follows VDD feeds 2.36 nA to the
+output (0.0094 LSB), and each femtofarad to VSS takes 0.64 nA away
+(0.0025 LSB). The cascode capacitances are taken from the model at
+3.3 V.
+
+=========================================  ===========  ========  ========  =======  =======
+Path                                       Capacitance  Estimate  Run       ee91105  c99a9b5
+=========================================  ===========  ========  ========  =======  =======
+Whole peak                                                        A         2.99     3.72
+Cascode drain junctions to the n-well      131 fF       1.22      B         1.13     1.13
+Cascode source junctions                                          C         0.02     0.03
+Cascode overlap, charge into element nets  89 fF        0.82      E         0.82     0.81
+Cascode overlap, load on VCP                                      D less E  0.27     0.26
+VBP behind VDD                                                    H         0.50     0.99
+Of the VBP row, gate-line wire loads       24 fF                  M                  0.39
+VCP behind VDD, with VBP held                                     I less H  0.14     0.15
+Switch junctions                           16 fF        0.16      G         0.14     0.14
+Reference's 20 MOhm                                     0         F         -0.02    -0.02
+Element-net wiring to VDD                  384 fF       3.60      J                  3.59
+Element-net wiring to VSS                  1344 fF      -3.39     K                  -3.41
+Element-net wiring, both                                0.21      L                  0.18
+Remainder, the peak of run N                            0.15      N         0.19     0.24
+Sum of the rows, without M, J and K                                         3.20     3.91
+=========================================  ===========  ========  ========  =======  =======
+
+Before rounding, the rows add to 3.20 LSB against the 2.99 LSB of run A
+at ee91105, and to 3.91 against 3.72 LSB at c99a9b5, 0.21 and 0.19 LSB
+too much. The load of the overlap on VCP is counted twice. Run D also
+lowers VDD - VBP at the end of the edge from 0.19 to 0.13 mV, so part of
+its 0.27 LSB is in the rows of runs H and I as well. Without that row
+the parts fall 0.06 and 0.07 LSB short of the total. The displacement
+paths do add, because runs B, D and G made together lower the peak at
+ee91105 by 2.355 LSB against 2.357 LSB for the three single runs.
+
+Run B leaves the gate-edge part of each drain junction (11 fF in all),
+so it measures 1.13 LSB against 1.12 LSB estimated for the 120 fF that
+it removes. The overlap charge (run E) matches its estimate of 510 times
+0.175 fF. The reference's 20 MOhm moves the settled level by 0.38 LSB
+(15.0 nA more reference current) and the peak not at all, because that
+change reaches the output only through the master and the VBP filter,
+after the edge. It lowers the figure of the falling edge by as much
+(2.61 against 3.00 LSB in run F). The remainder is estimated at about
+0.15 LSB, most of it the drain junctions' gate-edge part (0.10 LSB) and
+the off switches' gate overlap to their gates at VDD (0.04 LSB). At
+c99a9b5 the gate lines' wire loads to VSS give 0.39 LSB of the larger
+VBP row, and the two terms of the element-net wiring, 3.59 and
+-3.41 LSB, leave 0.18 LSB. The wire loads of the IREF pin and of the
+output were not split, and VCP was not held alone, because a held VCP
+drives current into the IREF pin through its filter and moves the
+master.
+
+The displacement paths alone miss the 2 LSB stretch row. With both gate
+lines held to VDD (run I) the peak is still 2.34 LSB at ee91105, so no
+filter size reaches 2 LSB. The three filter attempts agree, with the
+first cut's large VBP filter at 2.751 LSB at slow_cold, the largest VCP
+capacitor at 2.94 to 2.97 LSB and an extreme VBP filter of 73 um square
+with 200 um of rppd, outside the range change's row, at 2.63 LSB. The
+row stays in signoff/pending with its figure at the chosen sizes,
+3.033 LSB at slow_cold (``signoff run signoff/komid8.toml`` at commit
+2049cbe, with R_b at 58.5 um, against 3.025 LSB in the table above at
+64 um). Shared drains between pairs of slices would halve the drain
+junctions and save at most about 0.6 LSB.
+
+With the estimated wire loads the first cut reads 3.72, 3.78 and
+3.57 LSB at tt, slow_cold and fast_hot (``signoff sim
+signoff/komid8.toml supply_step --corner tt``, ``--corner slow_cold``
+and ``--corner fast_hot`` at commit c99a9b5). Its margin of 0.22 LSB
+rests on two wiring terms of 3.6 and -3.4 LSB cancelling, and about
+23 fF (6 %) more from the element nets to VDD would use it up. Because
+each element net of a drawn array runs across the whole array, the
+structure cannot be relied on to meet 4 LSB once drawn, so the cascodes
+move beside the switches.
 
 5.6 Walk of the whole DAC against the element sums
 --------------------------------------------------
