@@ -2358,10 +2358,10 @@ filter size reaches 2 LSB. The three filter attempts agree, with the
 first cut's large VBP filter at 2.751 LSB at slow_cold, the largest VCP
 capacitor at 2.94 to 2.97 LSB and an extreme VBP filter of 73 um square
 with 200 um of rppd, outside the range change's row, at 2.63 LSB. The
-row stays in signoff/pending with its figure at the chosen sizes,
-3.033 LSB at slow_cold (``signoff run signoff/komid8.toml`` at commit
-2049cbe, with R_b at 58.5 um, against 3.025 LSB in the table above at
-64 um). Shared drains between pairs of slices would halve the drain
+first cut's row stood in signoff/pending with its figure at the chosen
+sizes, 3.033 LSB at slow_cold (``signoff run signoff/komid8.toml`` at
+commit 2049cbe, with R_b at 58.5 um, against 3.025 LSB in the table
+above at 64 um), and the structure of note 5.10 meets it. Shared drains between pairs of slices would halve the drain
 junctions and save at most about 0.6 LSB.
 
 With the estimated wire loads the first cut reads 3.72, 3.78 and
