@@ -25,7 +25,7 @@ DATASHEET  := build/datasheet
 CORNERS    := tt,slow_cold,fast_hot
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all array layout layout-png kit-rules sim transfer test check model yield crossings datasheet venv komid8-walk
+.PHONY: all array layout layout-png kit-rules sim transfer test check model yield crossings datasheet venv komid8-walk komid8-crossings
 
 # ------------------------------------------------------------------
 # Python venv
@@ -201,6 +201,13 @@ check: all test kit-rules
 
 crossings: all
 	SIGNOFF=$(SIGNOFF) $(TCLSH) crossings/run.tcl
+
+# ------------------------------------------------------------------
+# KOMID8 crossings outside CI, about 50 minutes on 2 cores
+# ------------------------------------------------------------------
+
+komid8-crossings: all
+	SIGNOFF=$(SIGNOFF) $(TCLSH) crossings/run.tcl komid8
 
 # ------------------------------------------------------------------
 # Mismatch yield of the model outside CI, about 21 minutes on 2 cores

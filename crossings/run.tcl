@@ -1,18 +1,39 @@
 # ------------------------------------------------------------------
-# run.tcl    KOMID crossings run and figure table
+# run.tcl    KOMID and KOMID8 crossings runs and figure tables
 # ------------------------------------------------------------------
 
 cd [file dirname [file dirname [file normalize [info script]]]]
 
-set config  crossings/komid_crossings.toml
+proc fail {message} {
+    puts stderr "crossings: $message"
+    exit 1
+}
+
 set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
-set output  build/crossings
+set dac     [expr {$argc > 0 ? [lindex $argv 0] : "komid"}]
+
+# the whole-DAC benches differ, the runs around them are shared
+switch -- $dac {
+    komid {
+        set config      crossings/komid_crossings.toml
+        set output      build/crossings
+        set dac_benches {function settle supply_step headroom startup}
+    }
+    komid8 {
+        set config      crossings/komid8_crossings.toml
+        set output      build/komid8_crossings
+        set dac_benches {function settle supply_step range_step decoder}
+    }
+    default {
+        fail "no crossings for $dac, give komid or komid8"
+    }
+}
 
 set crossings [join {slow_cold fast_hot_3v0 ss_bcs_hot ff_wcs_hot fast_hot_wcs_res} ,]
 
 # Each run: folder, benches, options
 set runs [list \
-    [list benches        {function settle supply_step headroom startup} [list --corner $crossings]] \
+    [list benches        $dac_benches  [list --corner $crossings]] \
     [list linearity      {linearity}   [list --corner $crossings --samples 0]] \
     [list compliance     {compliance}  [list --corner $crossings --at temp=-40,125]] \
     [list weak_reference {supply_step} {--corner slow_cold_ref_2meg,fast_hot_ref_2meg}] \
@@ -26,11 +47,6 @@ set number_pattern "^$number\$"
 
 # a mismatch run prints each figure as least..greatest(sigma s)
 set spread_pattern "^($number)\\.\\.($number)\\(sigma ($number)\\)\$"
-
-proc fail {message} {
-    puts stderr "crossings: $message"
-    exit 1
-}
 
 # ------------------------------------------------------------------
 # Runs
@@ -137,9 +153,14 @@ foreach run $runs {
 # Figure table
 # ------------------------------------------------------------------
 
-set lines [list [format "%-32s %-36s %s" figure crossing value]]
+# KOMID8's master figures run past KOMID's 32 characters
+set width 32
 foreach row $table {
-    lappend lines [format "%-32s %-36s %s" {*}$row]
+    set width [expr {max($width, [string length [lindex $row 0]])}]
+}
+set lines [list [format "%-*s %-36s %s" $width figure crossing value]]
+foreach row $table {
+    lappend lines [format "%-*s %-36s %s" $width {*}$row]
 }
 lappend lines "" {*}$verdicts
 set channel [open $output/figures.txt w]
