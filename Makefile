@@ -203,7 +203,7 @@ crossings: all
 	SIGNOFF=$(SIGNOFF) $(TCLSH) crossings/run.tcl
 
 # ------------------------------------------------------------------
-# KOMID8 crossings outside CI, about 50 minutes on 2 cores
+# KOMID8 crossings outside CI, about 18 minutes on 2 cores
 # ------------------------------------------------------------------
 
 komid8-crossings: all

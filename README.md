@@ -151,9 +151,13 @@ and the supply step with a 2 MOhm reference) through
 crossings/komid_crossings.toml, in about 9 minutes on 2 cores.
 doc/crossings.rst records every figure with its command. The times are
 those of the three runs at commit 329968a, made side by side on the
-same machine. `make komid8-walk` walks all 512 states of KOMID8 at tt
+same machine. `make komid8-crossings` runs KOMID8's whole-DAC benches,
+its linearity bench without mismatch and its master margins at the same
+crossings through crossings/komid8_crossings.toml (about 18 minutes on
+2 cores at commit 6fb6f3b), whose figures are in the KOMID Crossings
+Record, section 5. `make komid8-walk` walks all 512 states of KOMID8 at tt
 and compares each code with the element sums of its linearity bench
-(about 40 minutes on one core). None of these five targets runs in CI.
+(about 40 minutes on one core). None of these six targets runs in CI.
 
 ## 3. Layout
 
