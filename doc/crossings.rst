@@ -1,5 +1,5 @@
 .. ------------------------------------------------------------------
-.. crossings.rst    KOMID figures at the crossings outside CI
+.. crossings.rst    KOMID and KOMID8 figures at the crossings outside CI
 .. ------------------------------------------------------------------
 
 ===============
@@ -615,37 +615,383 @@ The following were not run at the crossings:
 - a verdict by ``signoff sim`` on the linearity rows, whose figures
   are compared with their limits in section 2.2.
 
-5. KOMID8 master margins
-========================
+5. KOMID8
+=========
 
-KOMID8's master holds 80 slices at a quarter of KOMID's slice current,
-with R_b of 58.5 um of rppd (about 30 kOhm). The master-margin deck
-crossings/komid8_master.sp solves the schematic master alone with the
-bench reference and prints VDS - VDSAT of the cascode and the source
-device of a fixed slice in both ranges and of a switched slice in the
-low range. crossings/komid8_crossings.toml includes signoff/komid8.toml
-and adds the two crossings of section 1.2 that close R_b's window from
-either side: ss, 3.0 V, 125 C with bcs resistors (ss_bcs_hot) and ff,
-3.0 V, 125 C with wcs resistors (ff_wcs_hot). The following table gives
-the least margin of 30 mismatch samples at each corner, from ``signoff
-sim crossings/komid8_crossings.toml master --corner
-ss_bcs_hot,ff_wcs_hot --samples 30 --schematic -j 2`` and the same
-command with ``--corner tt,slow_cold,fast_hot``, both at commit
-3922880.
+5.1 Design as simulated
+-----------------------
 
-==================================  ==========  ==========  ======  =========  ========
-Margin (V), least of 30 samples     ss_bcs_hot  ff_wcs_hot  tt      slow_cold  fast_hot
-==================================  ==========  ==========  ======  =========  ========
-Fixed cascode, high range           0.331       0.162       0.382   0.503      0.204
-Fixed source device, high range     0.052       0.120       0.121   0.153      0.078
-Fixed cascode, low range            0.236       0.072       0.312   0.446      0.113
-Fixed source device, low range      0.074       0.140       0.143   0.175      0.099
-Switched cascode, low range         0.209       0.052       0.292   0.422      0.097
-Switched source device, low range   0.071       0.137       0.140   0.172      0.096
-==================================  ==========  ==========  ======  =========  ========
+KOMID8 is simulated from its schematics, komid8_top and the blocks it
+includes, through crossings/komid8_crossings.toml. That configuration
+includes signoff/komid8.toml with its cells, benches, rows and corners
+(tt, slow_cold and fast_hot), and adds the crossings and the master-margin and walk decks. It
+lies outside signoff/, so CI does not run it. The array holds 510 slices
+of source devices only (4u/4u, KOMID's slice source), and each element's
+drains join on its own source net. Every element's cascode stands beside
+its switch pair (komid8_cascode inside komid8_steer), sized at 2 uA/um
+in the high range, so the element net, which the switch holds near a
+fixed voltage, is short and carries one cascode drain in place of a
+drain in every slice. The master holds 80 slices, 20 fixed and 60
+switched, with one group cascode for each group at the same current
+density, a 3u/0.4u range switch and R_b of 0.5 um by 82.5 um of rppd
+(about 43 kOhm). The VBP filter is 12 um square with 12 um of rppd and
+the VCP filter 62 um square with 2 um.
 
-Every margin is positive in every sample. The least, 0.052 V, is shared
-by the switched cascodes at ff_wcs_hot and the fixed source devices at
-ss_bcs_hot, where IREF x R_b reads 0.336 to 0.341 V and 0.275 to
-0.279 V. The spread of each margin over the samples has a sigma of 4.6
-to 5.2 mV. KOMID8's other benches were not run at these crossings.
+KOMID8 is not drawn, so no extraction exists. Its own blocks and its top
+level carry estimated wire loads, 189 capacitors in all (1.74 pF to VDD
+and 0.50 pF to VSS), scaled from KOMID's extracted macro on the
+assumption that KOMID8 follows its floor plan. The netlists hold no
+wiring resistance and no n-well junction to the substrate, and the
+device junctions are those that the kit's sg13_hv models compute from w
+and ng. The transient figures (function, settle, supply step, range
+change and decoder) therefore depend on those estimates and will move
+when the array is drawn. The operating points (master margins,
+compliance and the linearity sums) see no capacitance, so the estimates
+do not enter them.
+
+5.2 Crossings and run
+---------------------
+
+The crossings are those of KOMID, listed with their reasons in the
+table of section 1.2, and the 2 MOhm reference enters through the same
+parameter ref_ohms of benches/komid_fixture.spice. Their reasons carry
+over to KOMID8's master, whose R_b and cascodes play the same parts,
+but the margins quoted there are KOMID's. KOMID8's own are in section
+5.8.
+
+Every figure of this section comes from one run of ``make
+komid8-crossings`` at commit 6fb6f3b on 2026-12-25, started at
+15:12 UTC, which took 1079 s (17 min 59 s) on 2 cores while other
+simulations shared the machine. The run reported no uncommitted change
+under spice/, benches/, crossings/, tools/ or signoff/, and the later
+commits change only this record, the README and a Makefile comment. The
+target runs crossings/run.tcl with the argument komid8, which runs
+commands 8A to 8G below, writes every figure and verdict to
+build/komid8_crossings/figures.txt, and treats a run that ends with
+status 1 because a row is missed as complete. It ended with every run
+complete and four rows missed. CROSSINGS stands for
+``slow_cold,fast_hot_3v0,ss_bcs_hot,ff_wcs_hot,fast_hot_wcs_res``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - Run
+     - Command
+   * - 8A
+     - ``signoff sim crossings/komid8_crossings.toml function settle
+       supply_step range_step decoder --corner CROSSINGS -j 2 --out
+       build/komid8_crossings/benches``
+   * - 8B
+     - ``signoff sim crossings/komid8_crossings.toml linearity --corner
+       CROSSINGS --samples 0 -j 2 --out build/komid8_crossings/linearity``
+   * - 8C
+     - ``signoff sim crossings/komid8_crossings.toml compliance --corner
+       CROSSINGS --at temp=-40,125 -j 2 --out
+       build/komid8_crossings/compliance``
+   * - 8D
+     - ``signoff sim crossings/komid8_crossings.toml supply_step --corner
+       slow_cold_ref_2meg,fast_hot_ref_2meg -j 2 --out
+       build/komid8_crossings/weak_reference``
+   * - 8E
+     - ``signoff sim crossings/komid8_crossings.toml master --corner
+       tt,fast_hot,CROSSINGS --schematic -j 2 --out
+       build/komid8_crossings/master``
+   * - 8F
+     - ``signoff sim crossings/komid8_crossings.toml master --corner
+       ss_bcs_hot,ff_wcs_hot --at temp=-40 --schematic -j 2 --out
+       build/komid8_crossings/master_cold``
+   * - 8G
+     - ``signoff sim crossings/komid8_crossings.toml master --corner
+       ss_bcs_hot,ff_wcs_hot --schematic --samples 30 -j 2 --out
+       build/komid8_crossings/master_spread``
+
+``--corner`` replaces each row's corners, so the rows of
+signoff/komid8.toml were judged at the crossings, function_tt included.
+The supply-step bench ran in both ranges at every crossing, because the
+rows supply_step_high and supply_step_high_stretch set range=1, and
+``signoff sim`` prints those runs as ``supply_step CROSSING range=1``.
+Every KOMID8 cell is a schematic, so ``--schematic`` changes no netlist
+in runs 8E to 8G. It only keeps the device names that the master deck
+reads. ``signoff sim`` marks every run "Not a sign-off" and names the
+schematics it simulated.
+
+5.3 Results in brief
+--------------------
+
+Three rows are missed, all of them supply-step rows. At the crossings
+with the 20 MOhm reference only the stretch row supply_step_high_stretch
+(1 LSB) is missed, with 1.1177 LSB at slow_cold, 1.0614 LSB at
+fast_hot_3v0 and 1.0591 LSB at ss_bcs_hot (run 8A). With the 2 MOhm
+reference (run 8D) three rows are missed at both crossings, as follows:
+
+- supply_step_high (2 LSB), 3.4567 LSB at slow_cold_ref_2meg and
+  3.4162 LSB at fast_hot_ref_2meg;
+- supply_step_stretch (2 LSB), 3.4451 LSB and 3.3966 LSB;
+- supply_step_high_stretch (1 LSB), 3.4567 LSB and 3.4162 LSB.
+
+supply_step (4 LSB) is met there. Every other row is met at every
+crossing, and every drain margin of the master is positive at every
+crossing and in every mismatch sample. ``signoff sim`` gives no verdict
+on the linearity rows in run 8B, because ``--samples 0`` leaves out the
+rows that have samples, and their figures are compared with the limits
+in section 5.4.
+
+5.4 Function and static accuracy
+--------------------------------
+
+The function bench powers the whole DAC up from a VDD ramp and walks
+the reduced code set (0, 255, every segment carry and codes 112 to 127)
+in each range. Its figure is the worst settled code off code x nominal
+LSB, so it includes the full-scale error. The figures are given in the
+following table (run 8A, rows function and function_tt, limit
+0.5 LSB).
+
+==================  ===========  ===============  ======
+Crossing            Worst error  Worst code       Status
+                    (LSB)
+==================  ===========  ===============  ======
+slow_cold           0.0101       255, low range   met
+fast_hot_3v0        0.1126       255, high range  met
+ss_bcs_hot          0.1812       255, high range  met
+ff_wcs_hot          0.0289       255, low range   met
+fast_hot_wcs_res    0.0350       255, low range   met
+==================  ===========  ===============  ======
+
+Every worst code is full scale. At ss_bcs_hot the high range's full
+scale reads 0.0753 % high in the element sums below, which is 0.19 LSB,
+so the function figure there is a full-scale error that the sums show
+as well, not an error of the walk. The two crossings with the largest
+error are also those with the least source margin in the master
+(section 5.8). The cause was not traced further.
+
+The linearity bench was run with mismatch off, one run a crossing. It
+sums the element currents of the master, both filters, the array and
+the cascodes. The figures are given in the following table (run 8B),
+with the limits of signoff/komid8.toml in the first line. Every figure
+is within its limit.
+
+==================  ========  ========  ========  ========  ========  ========  ============
+Crossing            DNL low   DNL high  INL low   INL high  FS low    FS high   Ratio
+                    (LSB)     (LSB)     (LSB)     (LSB)     (%)       (%)
+==================  ========  ========  ========  ========  ========  ========  ============
+Limit               0.5       0.5       0.75      0.75      +-3       +-3       3.92 to 4.08
+slow_cold           0.0001    0.0003    0.0001    0.0003    0.0039    0.0041    3.9980
+fast_hot_3v0        0.0008    0.0031    0.0008    0.0030    0.0120    0.0468    3.9985
+ss_bcs_hot          0.0004    0.0026    0.0004    0.0025    0.0110    0.0753    3.9996
+ff_wcs_hot          0.0006    0.0009    0.0005    0.0009    0.0103    0.0129    3.9972
+fast_hot_wcs_res    0.0006    0.0010    0.0006    0.0009    0.0131    0.0183    3.9974
+==================  ========  ========  ========  ========  ========  ========  ============
+
+5.5 Output compliance
+---------------------
+
+The compliance bench forces the output from 0 V to 1.5 V, first at
+code 255 in the high range (row compliance, fixed at 3.0 V and -40 C),
+then at code 127 in the low range (row compliance_partial, at the
+crossing's supply). Each case was run at -40 C and 125 C, and ``signoff
+sim`` judged all ten values of each row against its limit. The spread
+of the output current is given in the following table (run 8C, in LSB,
+limit 0.5 LSB, every entry met).
+
+==================  ==========  ==========  ==========  ==========
+Crossing            compliance  compliance  partial     partial
+                    -40 C       125 C       -40 C       125 C
+==================  ==========  ==========  ==========  ==========
+slow_cold           0.00143     0.00534     0.00062     0.00141
+fast_hot_3v0        0.00281     0.01614     0.00139     0.00297
+ss_bcs_hot          0.00204     0.02584     0.00074     0.00204
+ff_wcs_hot          0.00227     0.00517     0.00120     0.00242
+fast_hot_wcs_res    0.00227     0.00517     0.00073     0.00212
+==================  ==========  ==========  ==========  ==========
+
+The largest figure, 0.0258 LSB at ss_bcs_hot and 125 C, leaves nearly
+all of the limit. Once the row fixes 3.0 V, fast_hot_wcs_res differs
+from ff_wcs_hot only in its capacitors, so the two read the same. Its
+partial figures are at 3.6 V. At 3.0 V they equal those of ff_wcs_hot.
+
+5.6 Settling and decoder
+------------------------
+
+The settle bench steps the high range from code 127 to 128 and back,
+first with the code pins aligned (row settle) and then with the four
+MSB pins 0.2 ns apart (row settle_skew). Each figure is the later of
+the two steps' times to the last exit from +-0.5 LSB. The figures are
+given in the following table (run 8A, limit 100 ns for both rows), with
+the skewed case's largest excursion.
+
+==================  ==========  ==========  ======  ==============
+Crossing            Aligned     Skewed      Status  Skewed glitch
+                    (ns)        (ns)                (LSB)
+==================  ==========  ==========  ======  ==============
+slow_cold           8.66        32.30       met     5.51
+fast_hot_3v0        4.84        25.13       met     7.97
+ss_bcs_hot          5.13        25.29       met     7.76
+ff_wcs_hot          7.93        32.84       met     5.22
+fast_hot_wcs_res    6.50        28.97       met     6.72
+==================  ==========  ==========  ======  ==============
+
+The decoder bench walks D7 to D4 through all 16 codes with every output
+loaded by its driver and switch pair. Its row counts outputs that miss
+the thermometer table. The delays are those of the slowest decoder
+output and the slowest delay-cell output, from the first pin crossing
+to the output's 50 % point, and the skew is their difference. The
+figures are given in the following table (run 8A, row decoder, limit
+0).
+
+==================  =========  ========  ==========  =======  ======
+Crossing            off_table  Decoder   Delay cell  Skew     Status
+                               (ns)      (ns)        (ns)
+==================  =========  ========  ==========  =======  ======
+slow_cold           0          0.894     0.875       0.019    met
+fast_hot_3v0        0          0.901     0.863       0.038    met
+ss_bcs_hot          0          1.105     1.045       0.060    met
+ff_wcs_hot          0          0.921     0.883       0.038    met
+fast_hot_wcs_res    0          0.787     0.758       0.029    met
+==================  =========  ========  ==========  =======  ======
+
+5.7 Supply step and range change
+--------------------------------
+
+The supply-step bench holds code 255 while VDD steps from 3.0 V to
+3.3 V and back with 100 ns edges, whatever the crossing's supply, and
+reads the peak move of the output in the range's own LSB. The figures
+are given in the following table (runs 8A and 8D), against the rows
+supply_step (4 LSB) and supply_step_stretch (2 LSB) in the low range
+and supply_step_high (2 LSB) and supply_step_high_stretch (1 LSB) in
+the high range.
+
+==================  =========  ========  ===========  ========  ========  ===========  ========
+Crossing            Reference  Low       supply_step  stretch   High      supply_step  stretch
+                               (LSB)     (4 LSB)      (2 LSB)   (LSB)     _high        (1 LSB)
+                                                                          (2 LSB)
+==================  =========  ========  ===========  ========  ========  ===========  ========
+slow_cold           20 MOhm    1.6597    met          met       1.1177    met          missed
+fast_hot_3v0        20 MOhm    1.4161    met          met       1.0614    met          missed
+ss_bcs_hot          20 MOhm    1.4125    met          met       1.0591    met          missed
+ff_wcs_hot          20 MOhm    1.3838    met          met       0.9597    met          met
+fast_hot_wcs_res    20 MOhm    1.3822    met          met       0.9993    met          met
+slow_cold_ref_2meg  2 MOhm     3.4451    met          missed    3.4567    missed       missed
+fast_hot_ref_2meg   2 MOhm     3.3966    met          missed    3.4162    missed       missed
+==================  =========  ========  ===========  ========  ========  ===========  ========
+
+With the 20 MOhm reference the low range peaks at the end of the rising
+edge and keeps at least 2.3 LSB to its row and 0.34 LSB to its stretch
+row. The high range peaks 0.18 us to 0.28 us after the rising edge ends
+and keeps at least 0.88 LSB to its row. Its stretch row is missed at
+slow_cold, fast_hot_3v0 and ss_bcs_hot, and is met at fast_hot_wcs_res
+by only 0.0007 LSB. By the end of the 3.3 V step the output stands
+0.38 LSB to 0.42 LSB above its level before, and 0.38 LSB of that is
+the 20 MOhm reference's own change of 15 nA.
+
+The bench saves the output and the reference current (supply_step.txt
+in each run folder), which give the 2 MOhm case. At slow_cold_ref_2meg
+the reference current rises from 10.833 uA to 10.980 uA in the low
+range, and the output rises by 6.379 times as much, against an output
+of 6.375 times the reference before the step. In the high range the
+reference rises from 10.782 uA to 10.928 uA and the output by
+25.53 times as much, against 25.50 before. fast_hot_ref_2meg reads the
+same ratios (6.381 against 6.376 and 25.56 against 25.51). The peak is
+the settled level at the end of the 3.3 V step, and the output never
+falls below its level before. The DAC therefore copies its reference,
+and the figure is the 2 MOhm reference's own change of about 0.15 uA,
+ten times that of 20 MOhm. KOMID's conditions of use ask for at least
+20 MOhm at the IREF pin (KOMID Datasheet, section 3.2). KOMID8 has no
+datasheet yet, and under the same condition the three misses at 2 MOhm
+lie outside it.
+
+The range-step bench holds code 255 and toggles RANGE both ways. The
+time from the RANGE edge to the last exit from +-0.5 LSB of the new
+range's final current is given in the following table (run 8A, row
+range_settle, limit 4 us).
+
+==================  ==========  ==========  ======
+Crossing            Low to      High to     Status
+                    high (us)   low (us)
+==================  ==========  ==========  ======
+slow_cold           2.923       3.456       met
+fast_hot_3v0        3.541       3.592       met
+ss_bcs_hot          3.602       3.913       met
+ff_wcs_hot          3.833       3.930       met
+fast_hot_wcs_res    3.555       3.610       met
+==================  ==========  ==========  ======
+
+ff_wcs_hot, whose filters have the longest time constants, leaves
+0.070 us of the 4 us row, and ss_bcs_hot 0.087 us.
+
+5.8 Bias master margins
+-----------------------
+
+crossings/komid8_master.sp solves the master alone with the bench
+reference and prints VDS - VDSAT of the group cascode and of one source
+device of the fixed slices in both ranges, and of the switched slices
+in the low range, where they carry current (Sw. in the tables). These
+margins have no row, and each must stay positive. The nominal figures
+are given in the following table (run 8E, and run 8F for the two lines
+at -40 C, in V).
+
+==================  =======  =======  =======  =======  =======  =======  =======  =======
+Crossing            IREF x   Switch   Fixed    Fixed    Fixed    Fixed    Sw.      Sw.
+                    R_b,     drop,    casc.,   source,  casc.,   source,  casc.,   source,
+                    high     low      high     high     low      low      low      low
+==================  =======  =======  =======  =======  =======  =======  =======  =======
+tt                  0.425    0.016    0.341    0.113    0.270    0.174    0.254    0.174
+fast_hot            0.391    0.013    0.186    0.043    0.095    0.106    0.082    0.106
+slow_cold           0.462    0.021    0.443    0.163    0.385    0.225    0.364    0.224
+fast_hot_3v0        0.390    0.016    0.187    0.043    0.096    0.105    0.080    0.105
+ss_bcs_hot          0.390    0.024    0.310    0.018    0.215    0.083    0.191    0.083
+ff_wcs_hot          0.476    0.016    0.126    0.102    0.036    0.164    0.020    0.163
+fast_hot_wcs_res    0.477    0.013    0.125    0.103    0.035    0.165    0.022    0.164
+ss_bcs_hot, -40 C   0.378    0.021    0.503    0.104    0.445    0.165    0.424    0.165
+ff_wcs_hot, -40 C   0.462    0.014    0.315    0.189    0.259    0.248    0.246    0.248
+==================  =======  =======  =======  =======  =======  =======  =======  =======
+
+Every margin is positive. The cascode margins are least at ff_wcs_hot
+and fast_hot_wcs_res, where R_b is high, and the source margins at
+ss_bcs_hot, where R_b is low. Both are far larger at -40 C. KOMID's
+master is designed to keep its source devices 0.1 V above saturation
+(section 2.6), and KOMID8's does not. Its fixed source devices keep
+0.043 V in the high range at the locked corner fast_hot and 0.018 V at
+ss_bcs_hot.
+
+Thirty mismatch samples of the master at the two crossings spread each
+margin as given in the following table (run 8G, nominal figures from
+run 8E).
+
+=================================  ==========  ==========  ==========  ==========  ==========  ==========
+Margin                             ss_bcs_hot  ss_bcs_hot  ss_bcs_hot  ff_wcs_hot  ff_wcs_hot  ff_wcs_hot
+                                   nominal     least       sigma       nominal     least       sigma
+                                   (V)         (V)         (mV)        (V)         (V)         (mV)
+=================================  ==========  ==========  ==========  ==========  ==========  ==========
+Fixed cascode, high range          0.310       0.305       2.07        0.126       0.120       2.29
+Fixed source device, high range    0.018       0.014       2.45        0.102       0.097       2.69
+Fixed cascode, low range           0.215       0.210       2.01        0.036       0.030       2.23
+Fixed source device, low range     0.083       0.080       2.18        0.164       0.160       2.37
+Sw. cascode, low range             0.191       0.187       1.38        0.020       0.016       1.52
+Sw. source device, low range       0.083       0.080       1.42        0.163       0.160       1.55
+=================================  ==========  ==========  ==========  ==========  ==========  ==========
+
+Every sample keeps every margin positive. The margin that binds is that
+of the fixed source devices in the high range at ss_bcs_hot, with a
+least sample of 0.0143 V and a nominal margin of 7.5 sigma. The
+switched cascodes at ff_wcs_hot come next, with a least sample of
+0.0162 V and a nominal margin of 13.2 sigma. R_b of 82.5 um thus
+splits the window nearly evenly in volts (0.018 V and 0.020 V nominal)
+and leaves the source devices the smaller share in sigma. IREF x R_b
+spreads with a sigma of 1.0 mV at ss_bcs_hot and 1.3 mV at ff_wcs_hot.
+
+5.9 Not run
+-----------
+
+The following were not run at the crossings:
+
+- the supply bench, whose row fixes 3.3 V and 27 C;
+- the linearity rows with mismatch, the walk of all 512 states, and
+  mismatch in any bench other than the master's margins of run 8G;
+- the model row, whose Verilog-A model is not built, and the RTL
+  benches, which no corner bears on;
+- the compliance row above 3.0 V, and any crossing between 3.0 V and
+  3.6 V or between the temperature limits;
+- the weak reference at tt or in any bench other than the supply step;
+- a layout, an extraction, wiring resistance and the n-well junctions to
+  the substrate, none of which KOMID8 has yet.
