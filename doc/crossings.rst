@@ -669,7 +669,8 @@ target runs crossings/run.tcl with the argument komid8, which runs
 commands 8A to 8G below, writes every figure and verdict to
 build/komid8_crossings/figures.txt, and treats a run that ends with
 status 1 because a row is missed as complete. It ended with every run
-complete and four rows missed. CROSSINGS stands for
+complete and four missed verdicts, one row in run 8A and three in
+run 8D. CROSSINGS stands for
 ``slow_cold,fast_hot_3v0,ss_bcs_hot,ff_wcs_hot,fast_hot_wcs_res``.
 
 .. list-table::

@@ -2741,3 +2741,29 @@ constant of about 0.56 us at fast_hot: VCP moves 137 mV and VBP
 125 mV from low to high range, and the error falls from 46.5 LSB at
 1 us to 0.5 LSB at 3.5 us. The source net S1 sits at 3.34 V, 0.26 V
 below VDD, in both ranges.
+
+5.16 KOMID8 at the crossings
+----------------------------
+
+``make komid8-crossings`` ran every whole-DAC bench, the linearity bench
+without mismatch and the master deck at KOMID's crossings (KOMID
+Crossings Record, section 5, commit 6fb6f3b, whose netlists and benches
+are those of run N). Every row is met at the five crossings with the
+20 MOhm reference except the high range's 1 LSB stretch row, which is
+missed at slow_cold, fast_hot_3v0 and ss_bcs_hot (1.06 to 1.12 LSB), as
+at the corners of run N. With a 2 MOhm reference the supply step reads
+3.40 to 3.46 LSB in both ranges and misses supply_step_high (2 LSB)
+and both stretch rows. The output there follows the reference current,
+which rises about 0.15 uA with the step, at 6.38 and 25.5 times, so the
+figure is the reference's own change. KOMID's conditions of use ask
+for at least 20 MOhm at the IREF pin, and the misses are left as
+recorded, with no change to the design.
+
+The range change keeps 0.070 us of its 4 us row at ff_wcs_hot
+(3.930 us from high to low) and 0.087 us at ss_bcs_hot, against 0.50 us
+at the corners of run N. The larger R_b of note 5.10 lengthens the
+IREF node's time constant with the VCP capacitor, and the filters were
+not made faster for it, because that would cost the supply step in
+both ranges (note 5.11). The function row reads 0.18 LSB at
+ss_bcs_hot, the gain error of note 5.13 at the crossing with the least
+source-device margin.

@@ -153,9 +153,10 @@ same machine. `make komid8-crossings` runs KOMID8's whole-DAC benches,
 its linearity bench without mismatch and its master margins at the same
 crossings through crossings/komid8_crossings.toml (about 18 minutes on
 2 cores at commit 6fb6f3b), whose figures are in the KOMID Crossings
-Record, section 5. `make komid8-walk` walks all 512 states of KOMID8 at tt
-and compares each code with the element sums of its linearity bench
-(about 40 minutes on one core). None of these six targets runs in CI.
+Record, section 5. `make komid8-walk` walks all 512 states of KOMID8 at tt,
+or at the corner given as CORNER, and compares each code with the
+element sums of its linearity bench (about 20 minutes a corner on one
+core). None of these six targets runs in CI.
 
 ## 3. Layout
 
@@ -270,7 +271,7 @@ all on the schematics with their wire loads.
 |---|---|
 | N | `signoff run signoff/komid8.toml -j 5` at commit 3d58e5d (7 min 31 s on five cores) |
 | W | `make komid8-walk CORNER=tt` and `CORNER=slow_cold` at commit 71a2463, whose netlists are those of commit 3d58e5d (21 min and 20 min on one core each) |
-| X | `make komid8-crossings` at commit @@XCOMMIT@@ (KOMID Crossings Record, section 5) |
+| X | `make komid8-crossings` at commit 6fb6f3b, whose netlists and benches are those of commit 3d58e5d (18 min on 2 cores; KOMID Crossings Record, section 5) |
 
 The following table gives each row with its figure at the three
 corners. The linearity figures are the worst of 30 samples.
@@ -299,7 +300,7 @@ corners. The linearity figures are the worst of 30 samples.
 | range_settle | 4 us | 3.31 | 3.46 | 3.50 | N |
 | model | 0.1 LSB | not built | | | |
 | walk of all 512 states against the element sums | 0.02 LSB | 0.0020 (high range, code 255) | 0.0033 (high range, code 254) | not run | W |
-| least master drain margin, 30 samples | positive | @@MARGIN@@ | | | X |
+| least master drain margin, 30 samples | positive | 14.3 mV, fixed source devices at ss, 125 C, bcs; 16.2 mV, switched cascodes at ff, 125 C, wcs | | | X |
 
 Every row is met except two. The high range's 1 LSB stretch row of the
 supply step is missed at every corner by up to 0.12 LSB: the bench
