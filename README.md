@@ -316,9 +316,13 @@ high range, and the range change 1.14 times. Before the cascodes moved,
 the first cut with the same wire loads read 3.57 to 3.78 LSB of supply
 step (run B of the design notes, section 5.9). The planted fault
 fault_decoder_swap (two thermometer outputs exchanged) is caught by the
-decoder row. The figures at the crossings are in the KOMID Crossings
-Record, section 5, and the design choices in the design notes,
-section 5.
+decoder row. At the crossings (run X) every row is met with the
+20 MOhm reference except the same stretch row, and the range change
+keeps only 0.07 us of its row at ff, 125 C with wcs resistors. With a
+2 MOhm reference, outside KOMID's conditions of use, the supply step
+follows the reference's own change and misses supply_step_high. The
+figures are in the KOMID Crossings Record, section 5, and the design
+choices in the design notes, section 5.
 
 ## 5. Contents
 
