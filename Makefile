@@ -221,7 +221,7 @@ yield: all | $(PYTHON_DEP)
 	    > build/yield/summary.txt; status=$$?; cat build/yield/summary.txt; exit $$status
 
 # ------------------------------------------------------------------
-# KOMID8 walk outside CI, 40 minutes a corner on one core
+# KOMID8 walk outside CI, about 20 minutes a corner on one core
 # ------------------------------------------------------------------
 
 # All 512 states of the whole DAC without mismatch, each code against

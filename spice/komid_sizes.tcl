@@ -39,10 +39,7 @@ lappend sizes komid8_filter_cp komid_filter {cw 62u cl 62u rl 2u} "KOMID8 VCP fi
 # Estimated wire loads of the KOMID8 filters, which are not drawn yet.
 # KOMID's drawn filters put MID between the series PMOS and the rppd
 # within a few um; IN and OUT carry the top level's route estimates.
-set loads {
-    komid8_filter_bp {"* estimated wire load, a few um of metal 1" "XWMID MID VSS cparasitic c=1f"}
-    komid8_filter_cp {"* estimated wire load, a few um of metal 1" "XWMID MID VSS cparasitic c=1f"}
-}
+set filter_loads {"* estimated wire load, a few um of metal 1" "XWMID MID VSS cparasitic c=1f"}
 
 # SPICE number to a Tcl double, and back with a micro suffix
 proc value {text} {
@@ -92,8 +89,8 @@ foreach {cell template parameters use} $sizes {
         }
         if {!$body} continue
         if {[regexp {^\.ends} $line]} {
-            if {[dict exists $loads $cell]} {
-                lappend output {*}[dict get $loads $cell] ""
+            if {[string match komid8_filter_* $cell]} {
+                lappend output {*}$filter_loads ""
             }
             lappend output ".ends $cell"
             break
