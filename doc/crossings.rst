@@ -594,7 +594,10 @@ and the miss at 2 MOhm is outside the conditions of use.
 
 The following were not run at the crossings:
 
-- the supply and range_step benches;
+- the supply bench;
+- the range_step bench at the crossings of section 1.2. At ss, 125 C
+  and 3.0 V with wcs passives, which is not one of them, the range
+  change misses its 2 us stretch row;
 - the linearity rows with mismatch (30 samples), and mismatch in any
   bench other than the master's margins of run G;
 - the compliance row above 3.0 V, and any crossing between 3.0 V and

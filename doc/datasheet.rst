@@ -472,11 +472,12 @@ excess over that level halves in about 0.43 us.
 ----------------
 
 The output at code 63 while RANGE rises and falls is shown below. A
-range change settles to 0.5 LSB within 1.91 us at every corner, inside
-the 2 us stretch row. Low to high is the slower direction at fast_hot,
-where the master node VBPM carries the gate lines through the master's
-own 1/gm, and high to low at slow_cold, where the whole VBP filter is
-in the path.
+range change settles to 0.5 LSB within 1.91 us at tt, slow_cold and
+fast_hot, inside the 2 us stretch row. At ss, 125 C and 3.0 V with wcs
+passives it takes longer than 2 us. Low to high is the slower
+direction at fast_hot, where the master node VBPM carries the gate
+lines through the master's own 1/gm, and high to low at slow_cold,
+where the whole VBP filter is in the path.
 
 .. image:: datasheet_range_step.png
 
@@ -631,7 +632,8 @@ prints.
   row all the same.
 - The area of 37,397 um2 keeps 6.5 % to the project's budget of
   40,000 um2, and the range change at fast_hot (1.91 us) keeps 4.3 % to
-  its 2 us stretch row.
+  its 2 us stretch row. The range change misses that row at ss, 125 C
+  and 3.0 V with wcs passives.
 - The high-range source devices of the master keep 0.108 V of drain
   margin at ss, 125 C with bcs resistors against a 0.1 V target, and
   the least of 30 mismatch samples 0.095 V, and the switched cascodes

@@ -90,12 +90,13 @@ well junctions the supply step reads 0.354 to 0.369 LSB (KOMID Design
 Notes, section 3.7.4). The yield run met every linearity row in 500 of
 500 model sets at each of tt, slow_cold and fast_hot, so the yield is
 above 99.26 % at each corner with 95 % confidence (doc/yield.rst). At
-the crossings every row was met with the 20 MOhm reference of the
-conditions of use (run X), and the compliance voltage is largest at ss
-with bcs passives, 125 C and 3.0 V, at 0.553 V. With a 2 MOhm
-reference, outside those conditions, the supply step reads 0.854 LSB,
-which meets the specification's row and misses the project's half
-row.
+the crossings every row of run X was met with the 20 MOhm reference of
+the conditions of use. Run X leaves out the range change, which misses
+its 2 us stretch row at ss, 125 C and 3.0 V with wcs passives. The
+compliance voltage is largest at ss with bcs passives, 125 C and 3.0 V,
+at 0.553 V. With a 2 MOhm reference, outside those conditions, the
+supply step reads 0.854 LSB, which meets the specification's row and
+misses the project's half row.
 
 Every drawn block and the macro pass DRC with zero errors and LVS, and
 the macro's LEF abstract passes the lef check. The planted faults
